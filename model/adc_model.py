@@ -1,0 +1,106 @@
+"""Equation model of one conversion of the unattended-rssi-adc dual-slope ADC.
+
+One model serves two uses (architecture, "Model"): the trim procedure's tests run it with given
+parameters, and the real-value model will run it with parameters measured by block benches.
+
+Quantities (SI units):
+    Iin     input current into SUM during integration
+    Iref    reference current, Iref(GAIN) = scale * (I_fixed + sum_k bit_k(GAIN) * w_k)
+    Cint    integrating capacitor; Cpd the photodiode capacitance at SUM during integration
+    A0      OTA DC gain: SUM moves by dOUT/A0, and Cpd takes that charge from the input
+    Vth     comparator threshold across Cint (OUT - SUM) = pedestal + comparator offset
+    td      comparator delay on the de-integration ramp
+    q0      charge on Cint when the reset switch opens (injection), counted like integrated charge
+    Vos     OTA offset: with the photodiode steered to SUM before the reset opens (pd_early), its
+            capacitance carries no offset charge; without it, Cpd * Vos lands on Cint (review case 1)
+
+Integration of exactly M = 256 clocks leaves on Cint
+    Q = Iin * M * Tclk / (1 + Cpd / (A0 * Cint)) + q0 + Q_pd
+and de-integration at Iref/Cint crosses the threshold x clocks after it starts:
+    x = (Q / Cint + Vth) * Cint / (Iref * Tclk) + td / Tclk
+The controller counts N = max(0, ceil(x) + L) (L = 1, rtl/adc_ctrl.sv), or times out when N > 320, and
+    CODE = clamp(N - OFFSET, 0, 255); OVF = time-out or N - OFFSET > 256; UNF = N - L <= 3.
+"""
+
+import math
+from dataclasses import dataclass, field, replace
+
+TCLK = 250e-9
+M_INT = 256
+DEINT_MAX = 320
+LATENCY = 1
+# Reference array (cells/iref.spice): Iref(GAIN) = I_FIXED + GAIN * I_UNIT, 177..228 nA, so that GAIN
+# reaches 200 nA for reference errors from -12.3 % to +13.0 % (the specification's +-12 %). The plan's
+# 176 nA + GAIN * 0.762 nA spanned only -10.7 %..+13.6 % (docs/failures.md).
+I_FIXED = 177e-9
+I_UNIT = 0.81e-9
+LSB = 200e-9 / 256
+
+
+def nominal_weights():
+    return [I_UNIT * (1 << k) for k in range(6)]
+
+
+@dataclass(frozen=True)
+class Params:
+    scale: float = 1.0                 # reference error: Iref multiplied by this
+    i_fixed: float = I_FIXED
+    weights: tuple = tuple(nominal_weights())
+    cint: float = 21e-12
+    cpd: float = 10e-12
+    a0: float = 3000.0
+    pedestal: float = 0.025            # V, designed threshold across Cint
+    cmp_offset: float = 0.0            # V
+    td: float = 60e-9                  # s, comparator delay
+    q0: float = 0.0                    # C, reset injection
+    vos: float = 0.0                   # V, OTA offset
+    pd_early: bool = True              # photodiode steered to SUM before the reset opens
+    leak: float = 0.0                  # A into SUM over the whole conversion
+    tclk: float = TCLK
+    latency: int = LATENCY
+
+    def iref(self, gain):
+        if not 0 <= gain <= 63:
+            raise ValueError(f"GAIN {gain} is outside 0..63")
+        return self.scale * (self.i_fixed + sum(w for k, w in enumerate(self.weights) if gain >> k & 1))
+
+    def with_pedestal_clocks(self, clocks, gain=63):
+        """Set the pedestal so that it lasts this many clocks of de-integration at this GAIN."""
+        return replace(self, pedestal=clocks * self.iref(gain) * self.tclk / self.cint)
+
+
+@dataclass
+class Conversion:
+    code: int
+    n: int
+    ovf: bool
+    unf: bool
+    done: bool = True
+    x: float = 0.0
+
+
+def crossing(p, iin, gain):
+    """Clocks from the start of de-integration to the comparator's (delayed) trip."""
+    t_int = M_INT * p.tclk
+    q = (iin + p.leak) * t_int / (1 + p.cpd / (p.a0 * p.cint)) + p.q0
+    if not p.pd_early:
+        q += p.cpd * (-p.vos)
+    iref = p.iref(gain) - p.leak
+    return (q / p.cint + p.pedestal + p.cmp_offset) * p.cint / (iref * p.tclk) + p.td / p.tclk
+
+
+def convert(p, iin, gain, offset):
+    """One conversion as the controller counts it."""
+    if not -64 <= offset <= 63:
+        raise ValueError(f"OFFSET {offset} is outside -64..63")
+    x = crossing(p, iin, gain)
+    n = max(0, math.ceil(x) + p.latency)
+    if n > DEINT_MAX:
+        return Conversion(255, DEINT_MAX, True, False, True, x)
+    diff = n - offset
+    code = min(255, max(0, diff))
+    return Conversion(code, n, diff > 256, n - p.latency <= 3, True, x)
+
+
+def ideal_code(iin):
+    return iin / LSB

@@ -1,0 +1,176 @@
+// tb_adc_ctrl: RTL bench of the conversion controller (Icarus, `make rtl-test`).
+// A behavioural integrator stands in for the analog part: the comparator trips x clocks after DEINT
+// starts, x given by each case. Each case prints PASS or FAIL; the last line counts them.
+`timescale 1ns / 1ps
+module tb_adc_ctrl;
+    localparam real TCLK = 250.0;
+    localparam int LATENCY = 1;
+
+    logic clk = 0, rst_n = 0, start = 0, comp = 0;
+    logic signed [6:0] offset = 7'sd0;
+    logic ph_rst, ph_int, ph_deint, done, ovf, unf, busy;
+    logic [7:0] code;
+
+    adc_ctrl dut (.*);
+
+    always #(TCLK / 2) clk = ~clk;
+
+    int passed = 0, failed = 0;
+    int early_at;               // RESET edge at which the photodiode went to SUM
+    real trip_clocks = 1.0e9;   // comparator trips this many clocks after DEINT starts
+    bit  trip_at_start = 0;     // comparator already high when DEINT starts
+    realtime deint_t0;
+
+    // Behavioural comparator.
+    always @(posedge ph_deint) deint_t0 = $realtime;
+    always @* begin
+        if (trip_at_start) comp = 1'b1;
+        else if (!ph_deint) comp = 1'b0;
+    end
+    always @(posedge ph_deint) begin
+        if (!trip_at_start && trip_clocks < 1.0e8) begin
+            #(trip_clocks * TCLK);
+            if (ph_deint) comp = 1'b1;
+        end
+    end
+
+    task automatic check(input string name, input bit ok, input string detail);
+        if (ok) begin passed++; $display("PASS %s: %s", name, detail); end
+        else    begin failed++; $display("FAIL %s: %s", name, detail); end
+    endtask
+
+    // Count the clocks in RESET before INT, and return the result of one conversion.
+    task automatic convert(input real x, output int reset_clocks, output logic [7:0] c,
+                           output logic o, output logic u);
+        int n;
+        early_at = -1;
+        trip_clocks = x;
+        @(negedge clk) start = 1;
+        @(negedge clk) start = 0;
+        n = 0;
+        while (ph_rst) begin @(posedge clk); #1; n++; if (ph_int && early_at < 0) early_at = n; end
+        reset_clocks = n;         // edges in RESET; START's own edge took IDLE to RESET
+        wait (done);
+        c = code; o = ovf; u = unf;
+        @(negedge clk);
+    endtask
+
+    function automatic int expect_code(input real x, input int off);
+        int n;
+        n = $ceil(x) + LATENCY - off;
+        return n < 0 ? 0 : n > 255 ? 255 : n;
+    endfunction
+
+    int rc; logic [7:0] c; logic o, u;
+    int t_busy; logic [7:0] c_first;
+
+    initial begin
+        #(3 * TCLK) rst_n = 1;
+
+        // 1. Power-up: the first conversion gets the long reset.
+        offset = 7'sd11;
+        convert(128.0 + 10.3, rc, c, o, u);
+        check("power_up_long_reset", rc == 64, $sformatf("reset clocks %0d (64 expected)", rc));
+        check("photodiode_early", early_at == rc - 2,
+              $sformatf("photodiode to SUM after RESET edge %0d, reset switch opens after edge %0d", early_at, rc));
+        check("normal_128", c == expect_code(138.3, 11) && !o && !u,
+              $sformatf("code %0d (expected %0d) ovf %0b unf %0b", c, expect_code(138.3, 11), o, u));
+
+        // 2. Normal codes, short reset.
+        for (int k = 0; k < 5; k++) begin
+            real x; int e;
+            x = (k * 51) + 10.6 + 0.13 * k;
+            e = expect_code(x, 11);
+            convert(x, rc, c, o, u);
+            check($sformatf("normal_%0d", k), c == e && !o && rc == 8,
+                  $sformatf("x %.2f code %0d expected %0d ovf %0b reset %0d", x, c, e, o, rc));
+        end
+
+        // 3. Full scale: N - OFFSET = 256 is the ideal value of 200 nA; it reads 255 without OVF.
+        convert(256.0 + 11.0 - LATENCY - 0.5, rc, c, o, u);
+        check("full_scale_no_ovf", c == 255 && !o, $sformatf("code %0d ovf %0b", c, o));
+
+        // 4. Over range: N - OFFSET > 256 gives OVF, code 255, and a long reset next.
+        convert(262.0 + 11.0, rc, c, o, u);
+        check("ovf_over_range", c == 255 && o, $sformatf("code %0d ovf %0b", c, o));
+        convert(100.2, rc, c, o, u);
+        check("long_reset_after_ovf", rc == 64 && !o, $sformatf("reset clocks %0d ovf %0b", rc, o));
+
+        // 5. Time-out: no trip within 320 clocks.
+        convert(1.0e9, rc, c, o, u);
+        check("timeout_ovf", c == 255 && o && !u, $sformatf("code %0d ovf %0b unf %0b", c, o, u));
+        convert(50.5, rc, c, o, u);
+        check("long_reset_after_timeout", rc == 64 && c == expect_code(50.5, 11),
+              $sformatf("reset clocks %0d code %0d", rc, c));
+
+        // 6. Under range: the comparator is already tripped, or trips within 3 clocks.
+        trip_at_start = 1;
+        convert(0.0, rc, c, o, u);
+        trip_at_start = 0;
+        check("unf_at_start", u && c == 0 && !o, $sformatf("code %0d unf %0b", c, u));
+        convert(2.7, rc, c, o, u);
+        check("unf_within_3", u, $sformatf("x 2.7 unf %0b code %0d", u, c));
+        convert(3.2, rc, c, o, u);
+        check("no_unf_after_3", !u, $sformatf("x 3.2 unf %0b code %0d", u, c));
+
+        // 7. Negative offset and the clamp at 0.
+        offset = -7'sd5;
+        convert(20.4, rc, c, o, u);
+        check("negative_offset", c == expect_code(20.4, -5), $sformatf("code %0d expected %0d", c, expect_code(20.4, -5)));
+        offset = 7'sd40;
+        convert(12.2, rc, c, o, u);
+        check("clamp_zero", c == 0 && !o, $sformatf("code %0d", c));
+        offset = 7'sd11;
+
+        // 8. START while BUSY is ignored: a pulse during INT changes nothing.
+        trip_clocks = 80.4;
+        @(negedge clk) start = 1;
+        @(negedge clk) start = 0;
+        wait (ph_int);
+        repeat (20) @(negedge clk);
+        start = 1; @(negedge clk) start = 0;
+        t_busy = 0;
+        wait (done);
+        c_first = code;
+        repeat (3) @(negedge clk);
+        check("start_while_busy", c_first == expect_code(80.4, 11) && !busy,
+              $sformatf("code %0d, busy after done %0b", c_first, busy));
+
+        // 9. RST_N in the middle of integration: the outputs go to IDLE at once, and the next
+        //    conversion has the long reset and a right code.
+        trip_clocks = 60.3;
+        @(negedge clk) start = 1;
+        @(negedge clk) start = 0;
+        wait (ph_int);
+        repeat (200) @(negedge clk);
+        #30 rst_n = 0;
+        #1 check("rst_n_async", ph_rst && !ph_int && !ph_deint && !busy,
+                 $sformatf("ph_rst %0b ph_int %0b busy %0b", ph_rst, ph_int, busy));
+        #(2 * TCLK) rst_n = 1;
+        convert(60.3, rc, c, o, u);
+        check("long_reset_after_rst_n", rc == 64 && c == expect_code(60.3, 11),
+              $sformatf("reset clocks %0d code %0d", rc, c));
+
+        // 10. START held high converts back to back with short resets.
+        trip_clocks = 30.5;
+        @(negedge clk) start = 1;
+        wait (done); @(negedge clk);
+        rc = 0;
+        while (ph_rst) begin @(posedge clk); #1; rc++; end
+        start = 0;
+        wait (done);
+        check("back_to_back", rc == 1 + 8 && code == expect_code(30.5, 11),
+              $sformatf("clocks from done to INT %0d, code %0d", rc, code));
+
+        $display("%0d passed, %0d failed", passed, failed);
+        $finish;
+    end
+
+    // A bound by count: the bench stops itself after 100,000 clocks.
+    initial begin
+        repeat (100000) @(posedge clk);
+        $display("FAIL bench did not finish within 100000 clocks");
+        $display("%0d passed, %0d failed", passed, failed + 1);
+        $finish;
+    end
+endmodule

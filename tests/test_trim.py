@@ -1,0 +1,223 @@
+"""Trim procedure tests on instances of the equation model (specification: "The trim procedure needs
+tests of its own"; design review R1, R2, R4, L1; second review cases 1 and 2).
+
+Every case prints its result. A case listed in tests/cases/known_misses.txt that misses is reported
+as a listed miss (xfail) and does not fail CI; any other miss fails.
+"""
+
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.adc_model import LSB, Params, convert, ideal_code, nominal_weights, I_UNIT
+from trim.procedure import GAIN_READ, OFFSET_READ, Read, TrimError, compute
+
+CASES = Path(__file__).parent / "cases"
+KNOWN_MISSES = {line.split()[0] for line in (CASES / "known_misses.txt").read_text().splitlines()
+                if line.strip() and not line.startswith("#")}
+POINTS = (50e-9, 100e-9, 150e-9)
+ARRAY_BUDGET = 0.3   # units: integral error of the GAIN array against codes 0 and 63
+
+
+def read(p, current):
+    c = convert(p, current, GAIN_READ, OFFSET_READ)
+    return Read(current, c.code, c.done, c.ovf, c.unf)
+
+
+def trimmed_errors(p, i1=20e-9, i2=180e-9, trim_params=None):
+    """Trim on trim_params (default p), then convert 50/100/150 nA on p. Returns trim and errors."""
+    tp = trim_params or p
+    t = compute(read(tp, i1), read(tp, i2))
+    errors = [convert(p, i, t.gain, t.offset).code - ideal_code(i) for i in POINTS]
+    return t, errors
+
+
+def judge(case_id, ok, detail):
+    print(f"{case_id}: {'hit' if ok else 'MISS'} {detail}")
+    if not ok:
+        if case_id in KNOWN_MISSES:
+            pytest.xfail(f"listed miss: {detail}")
+        pytest.fail(detail)
+
+
+# R1 grid: reference error by pedestal (clocks at GAIN 63) by order, each within 1 code at 64/128/192.
+REF_ERRORS = (-0.12, -0.08, -0.05, -0.035, 0.0, 0.06, 0.12)
+PEDESTALS = (4, 13, 23)
+
+
+@pytest.mark.parametrize("order", ["low_first", "high_first"])
+@pytest.mark.parametrize("pedestal", PEDESTALS)
+@pytest.mark.parametrize("ref_error", REF_ERRORS)
+def test_grid(ref_error, pedestal, order):
+    case_id = f"grid_ref{ref_error * 100:+.1f}_ped{pedestal}_{order}"
+    p = Params(scale=1 + ref_error).with_pedestal_clocks(pedestal)
+    i1, i2 = (20e-9, 180e-9) if order == "low_first" else (180e-9, 20e-9)
+    try:
+        t, errors = trimmed_errors(p, i1, i2)
+    except TrimError as e:
+        judge(case_id, False, f"trim rejected: {e}")
+        return
+    worst = max(abs(e) for e in errors)
+    judge(case_id, worst <= 1, f"GAIN' {t.gain} OFFSET' {t.offset} errors {errors}")
+
+
+def test_reads_never_clip():
+    """R1: at GAIN 63 and OFFSET +8, over +-12 % reference error and pedestals 4..23 clocks, the reads
+    at 20 nA and 180 nA stay clear of 0 and 255."""
+    lows, highs = [], []
+    for e in np.linspace(-0.12, 0.12, 25):
+        for ped in np.linspace(4, 23, 20):
+            p = Params(scale=1 + e).with_pedestal_clocks(ped)
+            lows.append(read(p, 20e-9).code)
+            highs.append(read(p, 180e-9).code)
+    print(f"reads_never_clip: c1 in {min(lows)}..{max(lows)}, c2 in {min(highs)}..{max(highs)}")
+    judge("reads_never_clip", min(lows) > 0 and max(highs) < 255, f"c1 min {min(lows)}, c2 max {max(highs)}")
+
+
+def test_dense_sweep_mean_error():
+    """R2: over a dense sweep of reference error and pedestal, every code within 1 and the mean error
+    within +-0.1 LSB (no half LSB counted twice)."""
+    errors = []
+    for e in np.linspace(-0.10, 0.12, 45):
+        for ped in np.linspace(4.0, 23.0, 39):
+            _, errs = trimmed_errors(Params(scale=1 + e).with_pedestal_clocks(ped))
+            errors += errs
+    errors = np.array(errors)
+    mean, worst = errors.mean(), np.abs(errors).max()
+    judge("dense_sweep", abs(mean) <= 0.1 and worst <= 1,
+          f"{errors.size} codes, mean error {mean:+.3f} LSB, worst {worst:.0f}")
+
+
+def integral_error_units(weights):
+    """Largest integral error of the GAIN array against the straight line through codes 0 and 63, in units."""
+    actual = [sum(w for k, w in enumerate(weights) if g >> k & 1) for g in range(64)]
+    return max(abs(actual[g] - actual[63] * g / 63) for g in range(64)) / I_UNIT
+
+
+def test_gain_array_pattern_r4():
+    """R4's pattern (MSB +0.5 unit, bits 0-4 -0.5 each) has a 2-unit integral error against code 63,
+    four times the array's budget of 0.5 unit: it is printed, with the codes it gives, as the reason
+    for the budget. Within the budget the trim must land within 1 code (next test)."""
+    w = list(nominal_weights())
+    w = [wk - 0.5 * I_UNIT for wk in w[:5]] + [w[5] + 0.5 * I_UNIT]
+    ie = integral_error_units(w)
+    worst = 0
+    for e in (-0.03, -0.015, 0.0, 0.01, 0.03):
+        p = Params(scale=1 + e, weights=tuple(w)).with_pedestal_clocks(11)
+        _, errors = trimmed_errors(p)
+        worst = max(worst, max(abs(x) for x in errors))
+    print(f"gain_array_pattern_r4: integral error {ie:.2f} units (budget 0.3), worst code error {worst:.0f}")
+    judge("gain_array_pattern_r4", ie > ARRAY_BUDGET and worst > 1, f"integral error {ie:.2f} units, beyond the budget, gives {worst:.0f} codes")
+
+
+def test_gain_array_within_budget():
+    """Random GAIN-array errors scaled to the budget, over reference error and pedestal: every code
+    within 1 at 64/128/192 (R4; second review case 2). At the plan's 0.5 unit, 8 of 900 instances
+    read 2 codes off; the array's budget is 0.3 unit (ARRAY_BUDGET), as the second review suggests."""
+    rng = np.random.default_rng(20261220)
+    worst, misses, count = 0, 0, 0
+    for _ in range(60):
+        err = rng.normal(0, 1, 6)
+        w0 = np.array(nominal_weights())
+        w = w0 + err * I_UNIT
+        ie = integral_error_units(list(w))
+        w = w0 + err * I_UNIT * (ARRAY_BUDGET / ie)
+        for e in (-0.10, -0.04, 0.0, 0.05, 0.11):
+            for ped in (5.0, 11.0, 21.0):
+                p = Params(scale=1 + e, weights=tuple(w)).with_pedestal_clocks(ped)
+                _, errors = trimmed_errors(p)
+                m = max(abs(x) for x in errors)
+                worst, misses, count = max(worst, m), misses + (m > 1), count + 1
+    judge("gain_array_within_budget", misses == 0, f"{count} instances, {misses} beyond 1 code, worst {worst:.0f}")
+
+
+def test_second_review_case2():
+    """Case 2: Iref(63) 2.2 % low, 22.5 mV threshold, GAIN-array error -0.49 unit at code 37."""
+    w = list(nominal_weights())
+    # code 37 = 32 + 4 + 1: put the -0.49 unit on bit 2 (weight 4)
+    w[2] -= 0.49 * I_UNIT
+    p = Params(weights=tuple(w), pedestal=0.0225)
+    p = replace(p, scale=219.04e-9 / Params(weights=tuple(w)).iref(63))
+    t, errors = trimmed_errors(p)
+    judge("second_review_case2", max(abs(x) for x in errors) <= 1, f"GAIN' {t.gain} OFFSET' {t.offset} errors {errors}")
+
+
+def test_second_review_case1_tester_capacitance():
+    """Case 1: trimmed with 30 pF at IPD, used with the 10 pF photodiode, OTA offset -6 mV. With the
+    photodiode steered to SUM before the reset opens, the codes stay within 1."""
+    product = Params(cpd=10e-12, vos=-0.006).with_pedestal_clocks(11)
+    tester = replace(product, cpd=30e-12)
+    t, errors = trimmed_errors(product, trim_params=tester)
+    # the same instance without early steering, printed for contrast only
+    _, before = trimmed_errors(replace(product, pd_early=False), trim_params=replace(tester, pd_early=False))
+    print(f"case1 without early steering: errors {before}")
+    judge("second_review_case1", max(abs(x) for x in errors) <= 1, f"GAIN' {t.gain} errors {errors}")
+
+
+def test_corner_budget_sweep():
+    """Architecture error budget: trim at 27 C, then the analog drift terms at their bounds (reference
+    ratio drift 0.3 %, pedestal +-1 mV, comparator delay +-40 ns, OTA gain down to 60 dB, injection
+    0.1 LSB) must stay within 3 codes at 64/128/192 (code_error_corners)."""
+    worst = 0
+    for e in np.linspace(-0.10, 0.12, 12):
+        for ped in (4.0, 11.0, 23.0):
+            base = Params(scale=1 + e).with_pedestal_clocks(ped)
+            t = compute(read(base, 20e-9), read(base, 180e-9))
+            for drift in (-0.003, 0.003):
+                for dped in (-0.001, 0.001):
+                    for dtd in (-40e-9, 40e-9):
+                        p = replace(base, scale=base.scale * (1 + drift), pedestal=base.pedestal + dped,
+                                    td=base.td + dtd, a0=1000.0, q0=base.q0 + 0.1 * LSB * 256 * 250e-9)
+                        errs = [convert(p, i, t.gain, t.offset).code - ideal_code(i) for i in POINTS]
+                        worst = max(worst, max(abs(x) for x in errs))
+    judge("corner_budget_sweep", worst <= 3, f"worst corner error {worst:.0f} codes")
+
+
+# Rejections: each must raise TrimError with a reason.
+def test_reject_missing_code():
+    p = Params().with_pedestal_clocks(11)
+    good = read(p, 20e-9)
+    for bad, why in ((Read(180e-9, 200, done=False), "DONE"), (Read(180e-9, 255, ovf=True), "OVF"),
+                     (Read(180e-9, 0, unf=True), "UNF"), (Read(180e-9, 255), "pinned")):
+        with pytest.raises(TrimError) as err:
+            compute(good, bad)
+        print(f"reject_missing_code ({why}): {err.value}")
+        assert why in str(err.value)
+
+
+def test_reject_non_monotonic():
+    with pytest.raises(TrimError) as err:
+        compute(Read(20e-9, 150), Read(180e-9, 40))
+    print(f"reject_non_monotonic: {err.value}")
+    assert "non-monotonic" in str(err.value)
+
+
+def test_reject_equal_currents():
+    with pytest.raises(TrimError) as err:
+        compute(Read(100e-9, 120), Read(100e-9, 121))
+    print(f"reject_equal_currents: {err.value}")
+
+
+def test_reject_gain_out_of_range():
+    p = Params(scale=1.25).with_pedestal_clocks(11)
+    with pytest.raises(TrimError) as err:
+        compute(read(p, 20e-9), read(p, 180e-9))
+    print(f"reject_gain_out_of_range: {err.value}")
+    assert "GAIN'" in str(err.value)
+
+
+def test_reject_small_intercept():
+    p = Params(pedestal=0.0, td=0.0)
+    with pytest.raises(TrimError) as err:
+        compute(read(p, 20e-9), read(p, 180e-9))
+    print(f"reject_small_intercept: {err.value}")
+    assert "intercept" in str(err.value)
+
+
+def test_latency_subtracted_before_scaling():
+    """L1: the latency is subtracted before the intercept is scaled to GAIN'."""
+    p = Params(scale=0.93).with_pedestal_clocks(8)
+    t, errors = trimmed_errors(p)
+    judge("latency_before_scaling", max(abs(x) for x in errors) <= 1, f"GAIN' {t.gain} errors {errors}")

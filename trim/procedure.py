@@ -1,0 +1,115 @@
+"""Production trim of the unattended-rssi-adc (architecture, "Trim"; design review R1, R2, R8, L1;
+second review case 2).
+
+The tester sets GAIN = 63 and OFFSET = +8 (R1: neither read can clip over +-12 % of reference error
+and +-4 sigma of pedestal), forces two currents I1 and I2 (in either order) and reads two codes. From
+the reads:
+
+    N_i   = c_i + 8 - L                      counts less the controller's latency (L1)
+    s     = (N_2 - N_1) / (I_2 - I_1)        clocks per ampere at GAIN 63
+    P     = N_1 - s * I_1                    intercept (pedestal and delay), in clocks at GAIN 63
+    GAIN' = round(((I_fixed + 63 * I_unit) * s / s_ideal - I_fixed) / I_unit),  s_ideal = 256 / 200 nA
+            with Iref(GAIN) = I_fixed + GAIN * I_unit = 177 nA + GAIN * 0.81 nA (model/adc_model.py)
+
+The offset is computed after GAIN' is rounded (second review, case 2): at GAIN' the slope and the
+pedestal scale by r = Iref(63) / Iref(GAIN') (nominal weights), and OFFSET' puts the predicted count
+right at mid-scale (100 nA, code 128), so that GAIN's rounding error splits evenly over the range
+instead of piling up at the top:
+
+    OFFSET' = round(s * r * I_mid + (P - 1/2) * r + 1/2 + L - 128)
+
+with no added half LSB (R2): the counted reads already carry the half of the counting (a count is
+ceil(x), x + 1/2 on average), so it is kept once; it is taken out of P before the scaling by r and put
+back after, since it comes from the counting and not from the pedestal's voltage.
+
+The tester's capacitance at IPD: the controller steers the photodiode to SUM for the last two reset
+clocks, so the capacitance at IPD settles at SUM's level before integration and carries no OTA-offset
+charge (second review, case 1). That settling must finish within those two clocks (500 ns) through
+the reset switch and the OTA: the tester's capacitance at IPD is allowed up to 50 pF (the product's
+photodiode is 10 pF), and the trim currents must be settled before START.
+
+Rejections (each says why): a read without DONE, with OVF or UNF, or pinned at 0 or 255; equal
+currents; a non-monotonic pair (the larger current must give the larger code); an intercept under
+4 clocks (the pedestal is gone: codes near zero would read UNF, R8); GAIN' more than one step outside
+0..63 (within one step it is clamped to the end, since the reads' quantization alone can put it
+there); OFFSET' outside -64..63.
+"""
+
+from dataclasses import dataclass
+
+from model.adc_model import I_FIXED, I_UNIT, LATENCY
+
+GAIN_READ = 63
+OFFSET_READ = 8
+S_IDEAL = 256 / 200e-9
+I_MID = 100e-9
+CODE_MID = 128
+MIN_INTERCEPT = 4.0
+MAX_TESTER_CPD = 50e-12
+
+
+class TrimError(ValueError):
+    """The trim can't be computed from these reads; the message says why."""
+
+
+@dataclass(frozen=True)
+class Read:
+    current: float     # A, forced into IPD
+    code: int
+    done: bool = True
+    ovf: bool = False
+    unf: bool = False
+
+
+@dataclass(frozen=True)
+class Trim:
+    gain: int
+    offset: int
+    slope: float       # clocks per ampere at GAIN 63
+    intercept: float   # clocks at GAIN 63, latency removed
+    gain_exact: float
+
+
+def iref_nominal(gain):
+    return I_FIXED + gain * I_UNIT
+
+
+def _check_read(r, which):
+    if not r.done:
+        raise TrimError(f"read {which} ({r.current * 1e9:g} nA) has no DONE: the conversion never ended")
+    if r.ovf:
+        raise TrimError(f"read {which} ({r.current * 1e9:g} nA) is over range (OVF)")
+    if r.unf:
+        raise TrimError(f"read {which} ({r.current * 1e9:g} nA) is under range (UNF)")
+    if not 0 < r.code < 255:
+        raise TrimError(f"read {which} ({r.current * 1e9:g} nA) is pinned at code {r.code}")
+
+
+def compute(read_a, read_b, latency=LATENCY, offset_read=OFFSET_READ):
+    """GAIN' and OFFSET' from two reads taken at GAIN 63 and OFFSET +8, in either order."""
+    _check_read(read_a, "1")
+    _check_read(read_b, "2")
+    if read_a.current == read_b.current:
+        raise TrimError("the two trim currents are equal: no slope can be fitted")
+    lo, hi = sorted((read_a, read_b), key=lambda r: r.current)
+    if hi.code <= lo.code:
+        raise TrimError(f"non-monotonic reads: {hi.current * 1e9:g} nA gave code {hi.code}, "
+                        f"not above {lo.code} at {lo.current * 1e9:g} nA")
+    n_lo = lo.code + offset_read - latency
+    n_hi = hi.code + offset_read - latency
+    slope = (n_hi - n_lo) / (hi.current - lo.current)
+    intercept = n_lo - slope * lo.current
+    if intercept < MIN_INTERCEPT:
+        raise TrimError(f"intercept {intercept:.2f} clocks is under {MIN_INTERCEPT:g}: the comparator's pedestal "
+                        "is missing, so small inputs would read UNF")
+    gain_exact = (iref_nominal(GAIN_READ) * slope / S_IDEAL - I_FIXED) / I_UNIT
+    # The reads' quantization alone moves GAIN' by up to about 1.5 steps, so a part within one step
+    # beyond an end of the array is clamped to that end; further out it is rejected.
+    if not -1.0 <= gain_exact <= 64.0:
+        raise TrimError(f"GAIN' {gain_exact:.2f} is outside 0..63: the reference is beyond the trim range")
+    gain = min(63, max(0, round(gain_exact)))
+    ratio = iref_nominal(GAIN_READ) / iref_nominal(gain)
+    offset = round(slope * ratio * I_MID + (intercept - 0.5) * ratio + 0.5 + latency - CODE_MID)
+    if not -64 <= offset <= 63:
+        raise TrimError(f"OFFSET' {offset} is outside -64..63")
+    return Trim(gain, offset, slope, intercept, gain_exact)
