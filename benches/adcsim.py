@@ -20,11 +20,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 TCLK = 250e-9
 LATENCY = 1                 # rtl/adc_ctrl.sv: N = ceil(x) + LATENCY
-T_START = 0.51e-6           # START rises between the clock edges at 0.375 us and 0.625 us
-FIRST_EDGE = 125e-9         # clock rising edges at 125 ns + k * 250 ns
+T_START = 0.51e-6           # START rises between the clock edges at 0.5 us and 0.75 us
+FIRST_EDGE = 250e-9         # clock rising edges at k * 250 ns, k >= 1 (d_osc below)
 VCM = 1.1
 CPD = 10e-12
-NGSPICE_STEP_LIMIT = 2      # runs a conversion again at most this many times with a longer window
 
 
 class SimError(RuntimeError):
@@ -69,6 +68,7 @@ class Scenario:
     conversions: int = 1           # DONE pulses to read
     t_end: float = 165e-6
     probes: list = field(default_factory=list)   # extra lines for the .control block (measures)
+    maxstep: float = 20e-9         # transient step limit; see run() for why it is not larger
 
     def pwl(self, points, scale=1.0, edge=1e-9):
         out, last = [], None
@@ -97,34 +97,52 @@ def deck(scenario, header_text, netlist_path, vvp, save_waves=False):
     for k, b in enumerate(gain_bits):
         lines.append(f"VG{k} g{k} 0 {{vdd*{b}}}")
     lines += ["Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp adc_top",
-              "* controller inputs", f"VCLK clk 0 PULSE(0 {{vdd}} {FIRST_EDGE - 0.5e-9:.6g} 1n 1n {TCLK / 2 - 1e-9:.6g} {TCLK:.6g})",
+              "* controller inputs. The 4 MHz clock is digital (XSPICE d_osc): it reaches only the controller,",
+              "* and an analog clock's edges would cost the transient 3 times the time steps (docs/failures.md)",
+              "VCNTL cntl 0 0", "aclk cntl dclk clk4m",
+              f".model clk4m d_osc cntl_array=[0 1] freq_array=[{1 / TCLK:.6g} {1 / TCLK:.6g}] duty_cycle=0.5 "
+              "init_phase=180 rise_delay=10p fall_delay=10p",
               f"VRST rstn 0 {s.pwl(rst_n, 1.8)}", f"VSTART start 0 {s.pwl(start, 1.8)}",
-              "aadc [clk rstn start comp] [dclk drstn dstart dcomp] bridge_in",
+              "aadc [rstn start comp] [drstn dstart dcomp] bridge_in",
               ".model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p"]
     for k, b in enumerate(off_bits):
         lines.append(f"aoff{k} doff{k} {'hi' if b else 'lo'}")
     lines += [".model hi d_pullup", ".model lo d_pulldown",
               "acos [doff6 doff5 doff4 doff3 doff2 doff1 doff0 dcomp dstart drstn dclk] "
-              "[dphr dphi dphd dbusy dunf dovf ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl",
+              "[dphrn dphi dphd dbusy dunf dovf ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl",
               f'.model ctrl d_cosim simulation="ivlng" sim_args=["{vvp}"]',
-              "* phase lines to the analog top; PH_RST starts high (the controller powers up in reset)",
-              "aphr [dphr] [phr] bridge_hi", "aphs [dphi dphd] [phi phd] bridge_lo",
+              "* phase lines to the analog top; PH_RST comes inverted (rtl/adc_cosim.sv) so that it is high at the",
+              "* operating point, before the Verilog runs: the controller powers up in reset",
+              "ainv dphrn dphr dinv", ".model dinv d_inverter rise_delay=10p fall_delay=10p",
+              "aphr [dphr] [phr] bridge_lo", "aphs [dphi dphd] [phi phd] bridge_lo",
               "aflg [dbusy dunf dovf ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] "
               "[busy unf ovf done c7 c6 c5 c4 c3 c2 c1 c0] bridge_lo",
-              ".model bridge_hi dac_bridge out_low=0 out_high={vdd} out_undef={vdd} input_load=1e-15 t_rise=2n t_fall=2n",
               ".model bridge_lo dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1e-15 t_rise=2n t_fall=2n",
               ".control", "set num_threads=1",
               f"save vdda#branch v(xtop.out) v(xtop.sum) v(done) v(busy) v(phi) v(phd) v(comp) v(unf) v(ovf) "
               + " ".join(f"v(c{k})" for k in range(8)) + (" all" if save_waves else ""),
-              f"tran 10n {s.t_end:.6g} 0 20n"]
+              *(["* one conversion: the run stops as DONE is high, so nothing after the result is simulated",
+                  "stop when v(done)>1.5"] if s.conversions == 1 else []),
+              f"tran 10n {s.t_end:.6g} 0 {s.maxstep:.3g}"]
     for n in range(1, s.conversions + 1):
         # the bridges swing 0..vdd (1.7 to 1.9 V): 0.8 V is a safe logic threshold at every corner
         lines.append(f"meas tran t_done{n} when v(done)=0.8 rise={n}")
-        lines.append(f"let t_read{n} = t_done{n} + 100n")
-        for name in ["unf", "ovf"] + [f"c{k}" for k in range(8)]:
-            lines.append(f"meas tran {name}_{n} find v({name}) at=$&t_read{n}")
-    lines += [f"meas tran out_min min v(xtop.out) from=2u to={s.t_end:.6g}",
-              f"meas tran out_max max v(xtop.out) from=2u to={s.t_end:.6g}", *s.probes]
+        if s.conversions == 1:
+            # read at the run's last point, where DONE (and with it CODE and the flags) is above 1.5 V
+            lines.append("let last = length(time) - 1")
+            for name in ["unf", "ovf"] + [f"c{k}" for k in range(8)]:
+                lines += [f"let {name}_{n} = v({name})[last]", f"print {name}_{n}"]
+        else:
+            lines.append(f"let t_read{n} = t_done{n} + 100n")
+            for name in ["unf", "ovf"] + [f"c{k}" for k in range(8)]:
+                lines.append(f"meas tran {name}_{n} find v({name}) at=$&t_read{n}")
+        # de-integration start and the comparator's trip, for the count's cross-check in results()
+        lines.append(f"meas tran t_deint{n} when v(phd)=0.8 rise={n}")
+        lines.append(f"let t_from{n} = t_deint{n}")
+        lines.append(f"meas tran t_trip{n} when v(comp)=0.9 rise=1 from=$&t_from{n}")
+    lines.append("let t_last = time[length(time) - 1]")
+    lines += ["meas tran out_min min v(xtop.out) from=2u to=$&t_last",
+              "meas tran out_max max v(xtop.out) from=2u to=$&t_last", *s.probes]
     if save_waves:
         lines.append("write waves.raw")
     lines += [".endc", ".end", ""]
@@ -150,19 +168,31 @@ FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)(?!.*measure)|simulation\(s\) abo
                    r"no such command|Unable to open|could not find a valid modelname")
 
 
+REVERSAL = "time reversal"
+
+
 def run(scenario, header_text, netlist_path, folder, vvp, save_waves=False):
-    """Run one scenario in its own folder. Returns the parsed values; raises SimError on any failure."""
-    folder = Path(folder) / scenario.name
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "deck.sp").write_text(deck(scenario, header_text, netlist_path, vvp, save_waves))
+    """Run one scenario in its own folder. Returns the parsed values; raises SimError on any failure.
+
+    The controller runs in Icarus through d_cosim, which cannot step back: when ngspice rejects a time
+    point at which the Verilog has already run, the shim prints 'time reversal' and the Verilog keeps
+    its later time (it is not run twice). Such messages are counted (values['reversals']); whether the
+    count is still right is checked for every conversion against the analog comparator's trip time
+    (check_count), so a run that went out of step is an error, not a result.
+    """
+    sub = Path(folder) / scenario.name
+    sub.mkdir(parents=True, exist_ok=True)
+    (sub / "deck.sp").write_text(deck(scenario, header_text, netlist_path, vvp, save_waves))
     env = dict(os.environ, OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, env=env)
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=sub, capture_output=True, text=True, env=env)
     text = done.stdout + "\n" + done.stderr
-    (folder / "run.log").write_text(text)
-    if done.returncode != 0 or FATAL.search(text):
-        bad = [ln for ln in text.splitlines() if FATAL.search(ln)][:3]
-        raise SimError(f"ngspice failed in {folder}: {'; '.join(bad) or 'exit ' + str(done.returncode)}")
-    return parse(text)
+    (sub / "run.log").write_text(text)
+    bad = [ln for ln in text.splitlines() if FATAL.search(ln) and REVERSAL not in ln]
+    if done.returncode != 0 or bad:
+        raise SimError(f"ngspice failed in {sub}: {'; '.join(bad[:3]) or 'exit ' + str(done.returncode)}")
+    values = parse(text)
+    values["reversals"] = text.count(REVERSAL)
+    return values
 
 
 @dataclass
@@ -182,30 +212,81 @@ def results(values, scenario):
         bit = lambda name: int(values[f"{name}_{n}"] > 0.9)  # noqa: E731
         code = sum(bit(f"c{k}") << k for k in range(8))
         out.append(Result(code, bit("ovf"), bit("unf"), values[f"t_done{n}"]))
+        check_count(scenario, values, n, code)
     return out
 
 
-def single(name, iin, gain, offset, expect_n=None, window_extra=24):
-    """One conversion after power-up (long reset). The window ends a margin after the expected count."""
-    t_deint = T_START + TCLK * (1 + 64 + 256) + FIRST_EDGE
-    n = 320 if expect_n is None else min(320, max(0, expect_n))
-    t_end = t_deint + TCLK * (n + window_extra)
+def check_count(scenario, values, n, code):
+    """Cross-check of the co-simulation: the controller's count must be the one that the analog
+    comparator's trip time gives, N = ceil(x) + L with x in clocks from the edge that started the
+    de-integration (rtl/adc_ctrl.sv). A trip within 2 ns of an edge is not judged (either count is
+    right there). A mismatch means the two simulators went out of step: an error, never a result."""
+    t_deint, t_trip = values.get(f"t_deint{n}"), values.get(f"t_trip{n}")
+    if t_deint is None or t_trip is None or t_trip < t_deint:
+        return
+    edge0 = math.floor((t_deint - FIRST_EDGE) / TCLK + 1e-6) * TCLK + FIRST_EDGE
+    x = (t_trip - edge0) / TCLK
+    if abs(x - round(x)) * TCLK < 2e-9:
+        return
+    expect = max(0, math.ceil(x) + LATENCY)
+    offset = scenario.offset
+    if expect <= 320 and 0 <= expect - offset <= 255 and code != expect - offset:
+        raise SimError(f"{scenario.name}: conversion {n} counted {code + offset} clocks, but the comparator "
+                       f"tripped {x:.3f} clocks into de-integration (count {expect}): co-simulation out of step")
+
+
+def single(name, iin, gain, offset):
+    """One conversion after power-up (long reset); the run stops at DONE, within the 320-clock window."""
+    t_end = T_START + TCLK * (2 + 64 + 256 + 321 + 4)
     return Scenario(name=name, ipd=[(0, iin)], gain=gain, offset=offset, t_end=t_end)
 
 
-def convert(name, iin, gain, offset, header_text, netlist_path, folder, vvp, expect_n=None):
-    """One conversion; if its DONE falls outside the window, once more with the whole 320-clock window."""
-    scenario = single(name, iin, gain, offset, expect_n)
-    for attempt in range(NGSPICE_STEP_LIMIT):
-        values = run(scenario, header_text, netlist_path, folder, vvp)
-        if "t_done1" in values:
-            res = results(values, scenario)[0]
-            return res, values
-        scenario = single(name + "_full", iin, gain, offset, None)
-    raise SimError(f"{name}: no DONE within the full window")
+def convert(name, iin, gain, offset, header_text, netlist_path, folder, vvp):
+    """One conversion: its Result (checked against the comparator's trip) and all measured values."""
+    scenario = single(name, iin, gain, offset)
+    values = run(scenario, header_text, netlist_path, folder, vvp)
+    return results(values, scenario)[0], values
 
 
 def expected_count(iin, gain, pedestal_clocks=11.0):
     """A rough count for the simulation window: N = 256 Iin / Iref(GAIN) + pedestal + latency."""
-    iref = 176e-9 + gain * 0.762e-9
+    iref = (218 + gain) * 62.5e-9 / 77
     return int(math.ceil(256 * iin / iref + pedestal_clocks)) + LATENCY
+
+
+def power_deck():
+    """benches/power.sp, the plain deck of the power row (generated by `python3 benches/adcsim.py power`).
+
+    One 200 nA conversion after power-up at GAIN 32 and OFFSET 0, the controller in d_cosim (compiled by
+    `make rtl` into build/rtl/). power_uw is the average of VDDA's voltage times its current (IBIAS's
+    1 uA included) over the whole conversion, from the START edge to DONE, measured in the transient.
+    """
+    s = single("power", 200e-9, 32, 0)
+    text = deck(s, "", "CELLS", "$ROOT/build/rtl/adc_cosim.vvp")
+    lines = text.split("\n")
+    lines[0] = ("power: analog supply power over one full-scale (200 nA) conversion, controller in the loop "
+                "(generated by benches/adcsim.py power_deck; do not edit)")
+    lines = [ln for ln in lines if ln and ln != '.include "CELLS"']
+    lines = [ln.replace(f'.include "{ROOT / "cells/adc_top.spice"}"', ".include $ROOT/cells/adc_top.spice")
+             for ln in lines]
+    lines.insert(1, ".param vdd=1.8")
+    edge0 = T_START + TCLK - (T_START - FIRST_EDGE) % TCLK
+    end = lines.index(".endc")
+    lines[end:end] = [
+        "* average VDDA power from the START edge to the end of DONE",
+        f"meas tran idd_avg avg vdda#branch from={edge0:.6g} to=$&t_done1",
+        "let power_uw = -idd_avg * $&vdda_v * 1e6",
+        "print power_uw",
+    ]
+    # the supply's value for the power product, read from the source at the end of the run
+    lines.insert(end, "meas tran vdda_v find v(vdda) at=2u")
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    import sys
+    if sys.argv[1:] == ["power"]:
+        (ROOT / "benches/power.sp").write_text(power_deck())
+    else:
+        print("usage: python3 benches/adcsim.py power   (writes benches/power.sp)")
+        sys.exit(2)

@@ -29,11 +29,12 @@ TCLK = 250e-9
 M_INT = 256
 DEINT_MAX = 320
 LATENCY = 1
-# Reference array (cells/iref.spice): Iref(GAIN) = I_FIXED + GAIN * I_UNIT, 177..228 nA, so that GAIN
-# reaches 200 nA for reference errors from -12.3 % to +13.0 % (the specification's +-12 %). The plan's
-# 176 nA + GAIN * 0.762 nA spanned only -10.7 %..+13.6 % (docs/failures.md).
-I_FIXED = 177e-9
-I_UNIT = 0.81e-9
+# Reference array (cells/iref.spice): Iref(GAIN) = I_FIXED + GAIN * I_UNIT with I_FIXED = 218 units of
+# 62.5 nA / 77 = 0.8117 nA (177.0 nA), 177..228 nA, so that GAIN reaches 200 nA for reference errors
+# from -12.3 % to +13.0 % (the specification's +-12 %). The plan's 176 nA + GAIN * 0.762 nA spanned only
+# -10.7 %..+13.6 % (docs/failures.md). Only the ratio I_FIXED / I_UNIT = 218 enters the trim.
+I_UNIT = 62.5e-9 / 77
+I_FIXED = 218 * I_UNIT
 LSB = 200e-9 / 256
 
 

@@ -9,7 +9,7 @@ the reads:
     s     = (N_2 - N_1) / (I_2 - I_1)        clocks per ampere at GAIN 63
     P     = N_1 - s * I_1                    intercept (pedestal and delay), in clocks at GAIN 63
     GAIN' = round(((I_fixed + 63 * I_unit) * s / s_ideal - I_fixed) / I_unit),  s_ideal = 256 / 200 nA
-            with Iref(GAIN) = I_fixed + GAIN * I_unit = 177 nA + GAIN * 0.81 nA (model/adc_model.py)
+            with Iref(GAIN) = I_fixed + GAIN * I_unit = 177 nA + GAIN * 0.812 nA (model/adc_model.py)
 
 The offset is computed after GAIN' is rounded (second review, case 2): at GAIN' the slope and the
 pedestal scale by r = Iref(63) / Iref(GAIN') (nominal weights), and OFFSET' puts the predicted count

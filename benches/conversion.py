@@ -1,0 +1,90 @@
+"""conversion: the command bench of rows code_error_typ, code_error_corners and swing_margin.
+
+At each corner (run by signoff with $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
+  1. the two trim reads (20 nA and 180 nA at GAIN 63, OFFSET +8) at 27 C and 1.8 V on the corner's
+     process, resistor and capacitor models (the header's .temp and vdd replaced for those runs);
+  2. the trim procedure (trim/procedure.py) gives GAIN' and OFFSET';
+  3. 50, 100 and 150 nA at the corner's own supply and temperature, and 220 nA (110 % of full scale)
+     for the swing.
+Every conversion is a transistor transient with the SystemVerilog controller in d_cosim.
+Prints code_error_lsb (largest |code - ideal| at 50/100/150 nA), swing_margin_v (the integrator
+output's least distance from either rail over the 220 nA conversion), the trim codes, and each code
+beside its ideal value. Any failed simulation or trim exits non-zero.
+"""
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import adcsim  # noqa: E402
+from model.adc_model import ideal_code  # noqa: E402
+from trim.procedure import GAIN_READ, OFFSET_READ, Read, TrimError, compute  # noqa: E402
+
+WORKERS = 2            # ngspice runs at once in this bench, one thread each
+TRIM_CURRENTS = (20e-9, 180e-9)
+POINTS = (50e-9, 100e-9, 150e-9)
+SWING_POINT = 220e-9
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    vvp = adcsim.compile_controller(folder)
+    trim_header = adcsim.header_at(header, temp=27, vdd=1.8)
+    t0 = time.time()
+
+    def job(args):
+        name, iin, gain, offset, hdr = args
+        t = time.time()
+        res, values = adcsim.convert(name, iin, gain, offset, hdr, netlist, folder, vvp)
+        return name, iin, res, values, time.time() - t
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        reads = list(pool.map(job, [(f"trim_{i * 1e9:g}n", i, GAIN_READ, OFFSET_READ, trim_header)
+                                    for i in TRIM_CURRENTS]))
+        for name, iin, res, _, secs in reads:
+            print(f"trim read {iin * 1e9:g} nA at 27 C, 1.8 V: code {res.code} ovf {res.ovf} unf {res.unf} ({secs:.0f} s)")
+        try:
+            trim = compute(*[Read(iin, res.code, True, bool(res.ovf), bool(res.unf)) for _, iin, res, _, _ in reads])
+        except TrimError as e:
+            print(f"trim failed: {e}", file=sys.stderr)
+            return 3
+        print(f"trim_gain = {trim.gain}")
+        print(f"trim_offset = {trim.offset}")
+        runs = list(pool.map(job, [(f"conv_{i * 1e9:g}n", i, trim.gain, trim.offset, header)
+                                   for i in (*POINTS, SWING_POINT)]))
+    errors = []
+    for name, iin, res, values, secs in runs:
+        ideal = ideal_code(iin)
+        print(f"{iin * 1e9:g} nA: code {res.code} against ideal {ideal:g} (error {res.code - ideal:+g}), "
+              f"ovf {res.ovf} unf {res.unf} ({secs:.0f} s)")
+        print(f"code_{iin * 1e9:.0f}na = {res.code}")
+        if iin in POINTS:
+            errors.append(abs(res.code - ideal))
+            if res.ovf or res.unf:
+                print(f"{iin * 1e9:g} nA raised a flag", file=sys.stderr)
+                return 4
+        else:
+            swing = min(values["out_min"], vdd - values["out_max"])
+            print(f"out_min_v = {values['out_min']:.4f}")
+            print(f"out_max_v = {values['out_max']:.4f}")
+            print(f"swing_margin_v = {swing:.4f}")
+            print(f"ovf_220na = {res.ovf}")
+    print(f"code_error_lsb = {max(errors):g}")
+    print(f"conversions_s = {time.time() - t0:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except adcsim.SimError as e:
+        print(f"conversion bench failed: {e}", file=sys.stderr)
+        sys.exit(2)
