@@ -119,7 +119,7 @@ def deck(scenario, header_text, netlist_path, vvp, save_waves=False):
               "[busy unf ovf done c7 c6 c5 c4 c3 c2 c1 c0] bridge_lo",
               ".model bridge_lo dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1e-15 t_rise=2n t_fall=2n",
               ".control", "set num_threads=1",
-              f"save vdda#branch v(xtop.out) v(xtop.sum) v(done) v(busy) v(phi) v(phd) v(comp) v(unf) v(ovf) "
+              f"save vdda#branch v(vdda) v(xtop.out) v(xtop.sum) v(done) v(busy) v(phi) v(phd) v(comp) v(unf) v(ovf) "
               + " ".join(f"v(c{k})" for k in range(8)) + (" all" if save_waves else ""),
               *(["* one conversion: the run stops as DONE is high, so nothing after the result is simulated",
                   "stop when v(done)>1.5"] if s.conversions == 1 else []),

@@ -23,10 +23,8 @@ Xota vddo 0 vcm inng out nbias pbias ota
 XCI sum out sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
 * photodiode capacitance (bench model of the photodiode)
 CPD sum 0 10p
-* STAND-IN for the comparator's inputs (cells/cmp.spice is being written): 30 fF at OUT (its INP)
-* and 30 fF at SUM (its INN). Replace with the cmp instance once it exists.
-CCMPP out 0 30f
-CCMPN sum 0 30f
+* the comparator in place: its INP on OUT and its INN on SUM, as in adc_top
+Xcmp vdda 0 out sum comp nbias pbias cmp
 * DC-only path across Cint (resonance with Cint near 0.03 Hz, far below the band of interest)
 LDC out sum 1e12
 * the break: DC through LBRK, AC test signal through CINJ
@@ -39,8 +37,7 @@ Xbe vdda 0 pbiase nbiase bias
 Xe vdda 0 vcm inge oute nbiase pbiase ota
 XCIE sume oute sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
 CPDE sume 0 10p
-CCPE oute 0 30f
-CCNE sume 0 30f
+Xcmpe vdda 0 oute sume compe nbiase pbiase cmp
 IPDE 0 sume 220n
 VCIE sume ldce 0.8
 LDCE ldce oute 1e12
@@ -53,8 +50,7 @@ Xbf vdda 0 pbiasf nbiasf bias
 Xf vdda 0 vcm ingf outf nbiasf pbiasf ota
 XCIF sumf outf sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
 CPDF sumf 0 10p
-CCPF outf 0 30f
-CCNF sumf 0 30f
+Xcmpf vdda 0 outf sumf compf nbiasf pbiasf cmp
 IPDF sumf 0 200n
 VCIF sumf ldcf {1.4-vdd}
 LDCF ldcf outf 1e12

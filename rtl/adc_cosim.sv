@@ -5,7 +5,10 @@
 // ph_rst leaves inverted (ph_rst_n) and the bench inverts it back with an XSPICE inverter: before the
 // Verilog has run (the operating point), d_cosim's outputs are all 0, and the inverter then holds the
 // reset switch closed, as the controller does from power-up.
-`timescale 1ns / 1ps
+// Time unit and precision 1 ns (adc_ctrl.sv too): the shim lets ngspice step back by up to one
+// Verilog tick without complaint, and with 1 ps ticks every sub-ns step-back of the analog solver
+// was reported as a "time reversal" (docs/failures.md). The controller has no delays of its own.
+`timescale 1ns / 1ns
 module adc_cosim (
     input  logic [10:0] din,
     output logic [14:0] dout

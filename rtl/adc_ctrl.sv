@@ -22,7 +22,7 @@
 //
 // START is sampled in IDLE; START held high converts back to back. START while BUSY is ignored.
 // RST_N is asynchronous and forces IDLE (reset switch closed) at once.
-`timescale 1ns / 1ps
+`timescale 1ns / 1ns
 module adc_ctrl #(
     parameter int RESET_SHORT = 8,
     parameter int RESET_LONG  = 64,
