@@ -4,6 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/adc.toml
 CODE_IN ?= 20n,180n
+CPD_TESTER ?= 10p
 CORNERS := tt ss_cold ff_hot
 CELLS := ota iref rst_sw pdsw cmp bias phase
 
@@ -28,9 +29,10 @@ corners: rtl
 	  grep -h -E "nA: code|^trim" build/signoff/adc.sim.conversion/spec/conversion/$$c/command.log; \
 	done
 
-# Production trim on transistors at typical: writes build/trim.txt.
+# Production trim on transistors at typical: writes build/trim.txt. CPD_TESTER is the tester's
+# capacitance at IPD (0 to 50 pF; default the photodiode's 10 pF).
 trim:
-	$(PYTHON) -m trim.cli "$(CODE_IN)"
+	$(PYTHON) -m trim.cli "$(CODE_IN)" "$(CPD_TESTER)"
 
 # RTL bench of the controller (Icarus), and the three readers of the RTL.
 rtl-test:

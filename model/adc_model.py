@@ -8,14 +8,17 @@ Quantities (SI units):
     Iref    reference current, Iref(GAIN) = scale * (I_fixed + sum_k bit_k(GAIN) * w_k)
     Cint    integrating capacitor; Cpd the photodiode capacitance at SUM during integration
     A0      OTA DC gain: SUM moves by dOUT/A0, and Cpd takes that charge from the input
+    wu      OTA unity-gain angular frequency: to ramp OUT at Iin/Cint the OTA needs an input error of
+            (Iin/Cint)/wu at SUM, whose charge on Cpd also never reaches Cint (0.65 % of the input
+            with 10 pF at wu = 1.15e6 rad/s: a gain term that the trim removes only for the same Cpd)
     Vth     comparator threshold across Cint (OUT - SUM) = pedestal + comparator offset
     td      comparator delay on the de-integration ramp
     q0      charge on Cint when the reset switch opens (injection), counted like integrated charge
-    Vos     OTA offset: with the photodiode steered to SUM before the reset opens (pd_early), its
-            capacitance carries no offset charge; without it, Cpd * Vos lands on Cint (review case 1)
+    Vos     OTA offset: with the photodiode at SUM outside de-integration (pd_early, rtl/adc_ctrl.sv),
+            its capacitance carries no offset charge; without it, Cpd * Vos lands on Cint (review case 1)
 
 Integration of exactly M = 256 clocks leaves on Cint
-    Q = Iin * M * Tclk / (1 + Cpd / (A0 * Cint)) + q0 + Q_pd
+    Q = Iin * M * Tclk - Cpd * (dOUT / A0 + Iin / (Cint * wu)) + q0 + Q_pd,   dOUT = Iin * M * Tclk / Cint
 and de-integration at Iref/Cint crosses the threshold x clocks after it starts:
     x = (Q / Cint + Vth) * Cint / (Iref * Tclk) + td / Tclk
 The controller counts N = max(0, ceil(x) + L) (L = 1, rtl/adc_ctrl.sv), or times out when N > 320, and
@@ -36,6 +39,11 @@ LATENCY = 1
 I_UNIT = 62.5e-9 / 77
 I_FIXED = 218 * I_UNIT
 LSB = 200e-9 / 256
+CINT = 21e-12
+CPD = 10e-12
+# OTA unity-gain angular frequency: the integrator loop crosses over at 123.96 kHz with a feedback factor
+# Cint / (Cint + Cpd + wiring) = 0.677 (bench ota_loop at tt), so wu = 2 pi 123.96 kHz / 0.677.
+WU_OTA = 2 * math.pi * 123.96e3 / 0.677
 
 
 def nominal_weights():
@@ -47,9 +55,10 @@ class Params:
     scale: float = 1.0                 # reference error: Iref multiplied by this
     i_fixed: float = I_FIXED
     weights: tuple = tuple(nominal_weights())
-    cint: float = 21e-12
-    cpd: float = 10e-12
+    cint: float = CINT
+    cpd: float = CPD
     a0: float = 3000.0
+    wu: float = math.inf               # rad/s; the OTA of cells/ota.spice has about 1.15e6
     pedestal: float = 0.025            # V, designed threshold across Cint
     cmp_offset: float = 0.0            # V
     td: float = 60e-9                  # s, comparator delay
@@ -83,7 +92,8 @@ class Conversion:
 def crossing(p, iin, gain):
     """Clocks from the start of de-integration to the comparator's (delayed) trip."""
     t_int = M_INT * p.tclk
-    q = (iin + p.leak) * t_int / (1 + p.cpd / (p.a0 * p.cint)) + p.q0
+    q_in = (iin + p.leak) * t_int
+    q = q_in - p.cpd * (q_in / p.cint / p.a0 + iin / (p.cint * p.wu)) + p.q0
     if not p.pd_early:
         q += p.cpd * (-p.vos)
     iref = p.iref(gain) - p.leak

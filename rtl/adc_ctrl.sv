@@ -1,14 +1,17 @@
 // adc_ctrl: conversion controller of the unattended-rssi-adc dual-slope ADC.
 //
 // Sequence (architecture, "Conversion sequence"), one state per phase:
-//   IDLE   reset switch closed, photodiode and reference to VDUM; waits for START
-//   RESET  8 clocks, or 64 after OVF, a time-out, RST_N or power-up (review R6); for its last
-//          PD_EARLY clocks the photodiode is already steered to SUM while the reset switch is still
-//          closed, so that its capacitance settles at SUM's level before integration starts and
-//          carries no OTA-offset charge onto Cint (second review, case 1)
-//   INT    exactly 256 clocks, photodiode to SUM
-//   DEINT  reference to SUM; counts clocks until the synchronised comparator trips, at most 320
-//   DONE   one clock: CODE, OVF and UNF are updated and DONE pulses
+//   IDLE   reset switch closed, photodiode to SUM, reference to VDUM; waits for START
+//   RESET  8 clocks, or 64 after OVF, a time-out, RST_N or power-up (review R6); as in IDLE
+//   INT    exactly 256 clocks: reset switch open, photodiode to SUM
+//   DEINT  reference to SUM, photodiode to VDUM; counts clocks until the synchronised comparator
+//          trips, at most 320
+//   DONE   one clock: reset switch closed, photodiode back to SUM; CODE, OVF, UNF updated, DONE pulses
+// The photodiode leaves SUM only during DEINT (ph_int is "photodiode to SUM"). Outside DEINT its current
+// flows through the closed reset switch into the OTA's output, and its capacitance sits at SUM's level
+// (VCM plus the OTA's offset) long before integration starts, so it carries no offset charge onto
+// Cint whatever its size (second review, case 1). The OTA follower needs microseconds to settle that
+// capacitance through the reset switch; a START after an idle of 10 us or more has it settled.
 //
 // Counting: DEINT starts at clock edge E0. The comparator is sampled by a two-flop synchroniser, and
 // the count N stops at the first edge that sees the synchronised trip. A comparator crossing x clocks
@@ -27,8 +30,7 @@ module adc_ctrl #(
     parameter int RESET_SHORT = 8,
     parameter int RESET_LONG  = 64,
     parameter int INT_CLOCKS  = 256,
-    parameter int DEINT_MAX   = 320,
-    parameter int PD_EARLY    = 2
+    parameter int DEINT_MAX   = 320
 ) (
     input  logic             clk,
     input  logic             rst_n,
@@ -36,7 +38,7 @@ module adc_ctrl #(
     input  logic             comp,      // 1 when OUT is above SUM plus the pedestal (asynchronous)
     input  logic signed [6:0] offset,   // static trim, two's complement
     output logic             ph_rst,    // reset switch closed
-    output logic             ph_int,    // photodiode steered to SUM
+    output logic             ph_int,    // photodiode steered to SUM (every phase but DEINT)
     output logic             ph_deint,  // reference steered to SUM
     output logic [7:0]       code,
     output logic             done,      // one-clock pulse with each new code
@@ -136,7 +138,7 @@ module adc_ctrl #(
     // Phase outputs: registered state decoded; RST_N low gives IDLE at once.
     assign ph_rst   = (state == S_IDLE) || (state == S_RESET) || (state == S_DONE);
     assign reset_last = 9'(long_rst ? RESET_LONG - 1 : RESET_SHORT - 1);
-    assign ph_int   = (state == S_INT) || (state == S_RESET && cnt > reset_last - 9'(PD_EARLY));
+    assign ph_int   = (state != S_DEINT);
     assign ph_deint = (state == S_DEINT);
     assign busy     = (state != S_IDLE);
 endmodule

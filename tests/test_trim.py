@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.adc_model import LSB, Params, convert, ideal_code, nominal_weights, I_UNIT
+from model.adc_model import LSB, Params, convert, ideal_code, nominal_weights, I_UNIT, WU_OTA
 from trim.procedure import GAIN_READ, OFFSET_READ, Read, TrimError, compute
 
 CASES = Path(__file__).parent / "cases"
@@ -26,10 +26,10 @@ def read(p, current):
     return Read(current, c.code, c.done, c.ovf, c.unf)
 
 
-def trimmed_errors(p, i1=20e-9, i2=180e-9, trim_params=None):
+def trimmed_errors(p, i1=20e-9, i2=180e-9, trim_params=None, **trim_args):
     """Trim on trim_params (default p), then convert 50/100/150 nA on p. Returns trim and errors."""
     tp = trim_params or p
-    t = compute(read(tp, i1), read(tp, i2))
+    t = compute(read(tp, i1), read(tp, i2), **trim_args)
     errors = [convert(p, i, t.gain, t.offset).code - ideal_code(i) for i in POINTS]
     return t, errors
 
@@ -145,15 +145,36 @@ def test_second_review_case2():
 
 
 def test_second_review_case1_tester_capacitance():
-    """Case 1: trimmed with 30 pF at IPD, used with the 10 pF photodiode, OTA offset -6 mV. With the
-    photodiode steered to SUM before the reset opens, the codes stay within 1."""
+    """Case 1: trimmed with 30 pF at IPD, used with the 10 pF photodiode, OTA offset -6 mV, the OTA's
+    finite bandwidth included. With the photodiode at SUM outside de-integration (no offset charge)
+    and the trim's slope corrected from the tester's capacitance to the product's, the codes stay
+    within 1, also with the OTA's bandwidth 15 % away from the value the trim assumes: the trim runs at
+    27 C, where the MIM's corners move Cc by +-11 % (ota_loop's crossover moves only 119..125 kHz over
+    the three corners, where temperature partly compensates)."""
+    worst, worst_uncorrected = 0, 0
+    for wu_error in (0.85, 1.0, 1.15):
+        for e in (-0.08, 0.0, 0.06):
+            for ped in (5.0, 12.0, 20.0):
+                product = Params(cpd=10e-12, vos=-0.006, wu=WU_OTA * wu_error, scale=1 + e).with_pedestal_clocks(ped)
+                tester = replace(product, cpd=30e-12)
+                _, errors = trimmed_errors(product, trim_params=tester, cpd_tester=30e-12, cpd_product=10e-12)
+                _, plain = trimmed_errors(product, trim_params=tester)
+                worst = max(worst, max(abs(x) for x in errors))
+                worst_uncorrected = max(worst_uncorrected, max(abs(x) for x in plain))
+    # the same part without the photodiode at SUM before integration, printed for contrast only
     product = Params(cpd=10e-12, vos=-0.006).with_pedestal_clocks(11)
-    tester = replace(product, cpd=30e-12)
-    t, errors = trimmed_errors(product, trim_params=tester)
-    # the same instance without early steering, printed for contrast only
-    _, before = trimmed_errors(replace(product, pd_early=False), trim_params=replace(tester, pd_early=False))
-    print(f"case1 without early steering: errors {before}")
-    judge("second_review_case1", max(abs(x) for x in errors) <= 1, f"GAIN' {t.gain} errors {errors}")
+    _, before = trimmed_errors(replace(product, pd_early=False), trim_params=replace(product, pd_early=False, cpd=30e-12))
+    print(f"case1: without the photodiode at SUM before integration: errors {before}; "
+          f"without the slope correction: worst {worst_uncorrected:.0f} codes")
+    judge("second_review_case1", worst <= 1, f"worst error {worst:.0f} codes over 27 instances")
+
+
+def test_reject_tester_capacitance():
+    p = Params().with_pedestal_clocks(11)
+    with pytest.raises(TrimError) as err:
+        compute(read(p, 20e-9), read(p, 180e-9), cpd_tester=80e-12)
+    print(f"reject_tester_capacitance: {err.value}")
+    assert "outside 0..50 pF" in str(err.value)
 
 
 def test_corner_budget_sweep():

@@ -47,3 +47,12 @@ def test_cli_exit_status():
     done = subprocess.run([sys.executable, "-m", "trim.cli", "20n"], cwd=ROOT, capture_output=True, text=True)
     print(done.stderr.strip())
     assert done.returncode == 2 and "two currents" in done.stderr
+
+
+@pytest.mark.parametrize("text, says", [("70p", "above 50p"), ("ten", "not a capacitance"), ("-5p", "not a capacitance")])
+def test_rejects_cpd(text, says):
+    from trim.cli import parse_cpd
+    with pytest.raises(InputError) as err:
+        parse_cpd(text)
+    print(f"CPD_TESTER={text!r}: {err.value}")
+    assert says in str(err.value)

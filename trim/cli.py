@@ -1,11 +1,13 @@
 """make trim CODE_IN=20n,180n: the production trim on transistors at the typical corner.
 
-    python3 -m trim.cli 20n,180n
+    python3 -m trim.cli 20n,180n [10p]
 
 checks the two currents, then runs the bench `trim` (benches/trim_run.py) through
 `signoff sim signoff/adc.toml trim --corner tt`, which converts both currents at GAIN 63 and OFFSET +8
 with the controller in the loop, computes GAIN' and OFFSET' (trim/procedure.py) and writes
-build/trim.txt. A malformed CODE_IN stops here with a message and exit status 2, before anything runs.
+build/trim.txt. The optional second argument (make trim CPD_TESTER=...) is the tester's capacitance at
+IPD, 0 to 50 pF, default the photodiode's 10 pF (trim/procedure.py). A malformed CODE_IN or CPD_TESTER
+stops here with a message and exit status 2, before anything runs.
 """
 
 import os
@@ -16,6 +18,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITS = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
+MAX_CPD = 50e-12
 MAX_CURRENT = 220e-9
 
 
@@ -50,16 +53,28 @@ def parse_code_in(text):
     return currents
 
 
+def parse_cpd(text):
+    """The tester's capacitance at IPD, such as 10p, 0 to 50 pF."""
+    m = re.fullmatch(r"\s*([0-9]*\.?[0-9]+)\s*pF?\s*", text or "")
+    if not m:
+        raise InputError(f"CPD_TESTER='{text}' is not a capacitance such as 10p")
+    value = float(m[1]) * 1e-12
+    if value > MAX_CPD:
+        raise InputError(f"CPD_TESTER='{text}' is above 50p, outside what the trim can correct")
+    return value
+
+
 def main(argv):
-    if len(argv) != 1:
-        print("usage: python3 -m trim.cli I1,I2   (e.g. 20n,180n)", file=sys.stderr)
+    if len(argv) not in (1, 2):
+        print("usage: python3 -m trim.cli I1,I2 [CPD]   (e.g. 20n,180n 10p)", file=sys.stderr)
         return 2
     try:
         currents = parse_code_in(argv[0])
+        cpd = parse_cpd(argv[1]) if len(argv) == 2 else 10e-12
     except InputError as e:
         print(f"make trim: {e}", file=sys.stderr)
         return 2
-    env = dict(os.environ, TRIM_CURRENTS=",".join(f"{c:.6e}" for c in currents))
+    env = dict(os.environ, TRIM_CURRENTS=",".join(f"{c:.6e}" for c in currents), TRIM_CPD=f"{cpd:.6e}")
     done = subprocess.run(["signoff", "sim", "signoff/adc.toml", "trim", "--corner", "tt"], cwd=ROOT, env=env)
     out = ROOT / "build/trim.txt"
     if done.returncode != 0 or not out.exists():

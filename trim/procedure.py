@@ -22,11 +22,18 @@ with no added half LSB (R2): the counted reads already carry the half of the cou
 ceil(x), x + 1/2 on average), so it is kept once; it is taken out of P before the scaling by r and put
 back after, since it comes from the counting and not from the pedestal's voltage.
 
-The tester's capacitance at IPD: the controller steers the photodiode to SUM for the last two reset
-clocks, so the capacitance at IPD settles at SUM's level before integration and carries no OTA-offset
-charge (second review, case 1). That settling must finish within those two clocks (500 ns) through
-the reset switch and the OTA: the tester's capacitance at IPD is allowed up to 50 pF (the product's
-photodiode is 10 pF), and the trim currents must be settled before START.
+The tester's capacitance at IPD (second review, case 1). Two effects make the reads depend on it:
+  - the OTA's offset: the controller keeps the photodiode at SUM in every phase but de-integration, so
+    the capacitance at IPD sits at SUM's level before integration and carries no offset charge onto
+    Cint; the OTA follower settles it in microseconds, so each read's START must follow at least 10 us
+    of IDLE (a tester's single conversions do);
+  - the OTA's bandwidth: to ramp OUT at Iin/Cint the OTA needs (Iin/Cint)/wu at SUM, and that charge on
+    the capacitance at IPD never reaches Cint: a gain loss of Cpd * k_cpd, k_cpd = 1/(Cint wu T_int)
+    (0.065 % per pF; 1.3 % between a 30 pF tester and the 10 pF photodiode, up to 2.5 codes).
+    The slope is corrected from the tester's capacitance to the product's:
+        s_product = s * (1 - k_cpd * C_product) / (1 - k_cpd * C_tester)
+The tester's capacitance at IPD is allowed from 0 to 50 pF and is an input of the trim (CPD_TESTER,
+default the photodiode's 10 pF); a value outside that range is refused.
 
 Rejections (each says why): a read without DONE, with OVF or UNF, or pinned at 0 or 255; equal
 currents; a non-monotonic pair (the larger current must give the larger code); an intercept under
@@ -37,7 +44,7 @@ there); OFFSET' outside -64..63.
 
 from dataclasses import dataclass
 
-from model.adc_model import I_FIXED, I_UNIT, LATENCY
+from model.adc_model import CINT, CPD, I_FIXED, I_UNIT, LATENCY, M_INT, TCLK, WU_OTA
 
 GAIN_READ = 63
 OFFSET_READ = 8
@@ -46,6 +53,7 @@ I_MID = 100e-9
 CODE_MID = 128
 MIN_INTERCEPT = 4.0
 MAX_TESTER_CPD = 50e-12
+K_CPD = 1 / (CINT * WU_OTA * M_INT * TCLK)      # gain lost per farad at IPD, 1/F
 
 
 class TrimError(ValueError):
@@ -85,8 +93,12 @@ def _check_read(r, which):
         raise TrimError(f"read {which} ({r.current * 1e9:g} nA) is pinned at code {r.code}")
 
 
-def compute(read_a, read_b, latency=LATENCY, offset_read=OFFSET_READ):
-    """GAIN' and OFFSET' from two reads taken at GAIN 63 and OFFSET +8, in either order."""
+def compute(read_a, read_b, latency=LATENCY, offset_read=OFFSET_READ, cpd_tester=CPD, cpd_product=CPD):
+    """GAIN' and OFFSET' from two reads taken at GAIN 63 and OFFSET +8, in either order, with the
+    tester's capacitance cpd_tester at IPD, for a product whose photodiode has cpd_product."""
+    for name, c in (("tester", cpd_tester), ("photodiode", cpd_product)):
+        if not 0 <= c <= MAX_TESTER_CPD:
+            raise TrimError(f"the {name}'s capacitance at IPD, {c * 1e12:g} pF, is outside 0..{MAX_TESTER_CPD * 1e12:g} pF")
     _check_read(read_a, "1")
     _check_read(read_b, "2")
     if read_a.current == read_b.current:
@@ -97,8 +109,9 @@ def compute(read_a, read_b, latency=LATENCY, offset_read=OFFSET_READ):
                         f"not above {lo.code} at {lo.current * 1e9:g} nA")
     n_lo = lo.code + offset_read - latency
     n_hi = hi.code + offset_read - latency
-    slope = (n_hi - n_lo) / (hi.current - lo.current)
-    intercept = n_lo - slope * lo.current
+    slope_read = (n_hi - n_lo) / (hi.current - lo.current)
+    intercept = n_lo - slope_read * lo.current
+    slope = slope_read * (1 - K_CPD * cpd_product) / (1 - K_CPD * cpd_tester)
     if intercept < MIN_INTERCEPT:
         raise TrimError(f"intercept {intercept:.2f} clocks is under {MIN_INTERCEPT:g}: the comparator's pedestal "
                         "is missing, so small inputs would read UNF")

@@ -16,7 +16,7 @@ module tb_adc_ctrl;
     always #(TCLK / 2) clk = ~clk;
 
     int passed = 0, failed = 0;
-    int early_at;               // RESET edge at which the photodiode went to SUM
+    int early_at;               // RESET edge at which the photodiode left SUM (-1: never)
     real trip_clocks = 1.0e9;   // comparator trips this many clocks after DEINT starts
     bit  trip_at_start = 0;     // comparator already high when DEINT starts
     realtime deint_t0;
@@ -48,7 +48,7 @@ module tb_adc_ctrl;
         @(negedge clk) start = 1;
         @(negedge clk) start = 0;
         n = 0;
-        while (ph_rst) begin @(posedge clk); #1; n++; if (ph_int && early_at < 0) early_at = n; end
+        while (ph_rst) begin @(posedge clk); #1; n++; if (!ph_int && early_at < 0) early_at = n; end
         reset_clocks = n;         // edges in RESET; START's own edge took IDLE to RESET
         wait (done);
         c = code; o = ovf; u = unf;
@@ -71,10 +71,20 @@ module tb_adc_ctrl;
         offset = 7'sd11;
         convert(128.0 + 10.3, rc, c, o, u);
         check("power_up_long_reset", rc == 64, $sformatf("reset clocks %0d (64 expected)", rc));
-        check("photodiode_early", early_at == rc - 2,
-              $sformatf("photodiode to SUM after RESET edge %0d, reset switch opens after edge %0d", early_at, rc));
+        check("photodiode_at_sum_in_reset", early_at < 0 && ph_int,
+              $sformatf("photodiode left SUM at RESET edge %0d (never expected); at INT ph_int %0b", early_at, ph_int));
         check("normal_128", c == expect_code(138.3, 11) && !o && !u,
               $sformatf("code %0d (expected %0d) ovf %0b unf %0b", c, expect_code(138.3, 11), o, u));
+
+        // 1b. The photodiode leaves SUM only during DEINT.
+        trip_clocks = 40.5;
+        @(negedge clk) start = 1;
+        @(negedge clk) start = 0;
+        wait (ph_deint);
+        #1 check("photodiode_off_sum_in_deint", !ph_int && !ph_rst, $sformatf("ph_int %0b ph_rst %0b in DEINT", ph_int, ph_rst));
+        wait (done);
+        #1 check("photodiode_back_at_done", ph_int && ph_rst, $sformatf("ph_int %0b ph_rst %0b after DONE", ph_int, ph_rst));
+        @(negedge clk);
 
         // 2. Normal codes, short reset.
         for (int k = 0; k < 5; k++) begin
@@ -144,7 +154,7 @@ module tb_adc_ctrl;
         wait (ph_int);
         repeat (200) @(negedge clk);
         #30 rst_n = 0;
-        #1 check("rst_n_async", ph_rst && !ph_int && !ph_deint && !busy,
+        #1 check("rst_n_async", ph_rst && ph_int && !ph_deint && !busy,
                  $sformatf("ph_rst %0b ph_int %0b busy %0b", ph_rst, ph_int, busy));
         #(2 * TCLK) rst_n = 1;
         convert(60.3, rc, c, o, u);
