@@ -30,6 +30,25 @@ class SimError(RuntimeError):
     """A simulation that failed or gave no result: never a pass."""
 
 
+def bench_setup():
+    """What every command bench starts with, from signoff's environment: its run folder, the header
+    (models, .temp, vdd), the netlist of the leaf cells, and the controller compiled into the folder."""
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return folder, header, netlist, compile_controller(folder)
+
+
+def bench_main(main, name):
+    """Run a command bench's main(); a failed simulation exits non-zero with its reason."""
+    import sys
+    try:
+        sys.exit(main())
+    except SimError as e:
+        print(f"{name} bench failed: {e}", file=sys.stderr)
+        sys.exit(2)
+
+
 def compile_controller(folder):
     """Compile the controller and its d_cosim wrapper into the run folder."""
     folder = Path(folder)
@@ -122,7 +141,7 @@ def deck(scenario, header_text, netlist_path, vvp, save_waves=False):
               "[busy unf ovf done c7 c6 c5 c4 c3 c2 c1 c0] bridge_lo",
               ".model bridge_lo dac_bridge out_low=0 out_high={vdd} out_undef=0 input_load=1e-15 t_rise=2n t_fall=2n",
               ".control", "set num_threads=1",
-              f"save vdda#branch v(vdda) v(xtop.out) v(xtop.sum) v(done) v(busy) v(phi) v(phd) v(comp) v(unf) v(ovf) "
+              "save vdda#branch v(vdda) v(xtop.out) v(xtop.sum) v(done) v(busy) v(phi) v(phd) v(comp) v(unf) v(ovf) "
               + " ".join(f"v(c{k})" for k in range(8)) + (" all" if save_waves else ""),
               *(["* one conversion: the run stops as DONE is high, so nothing after the result is simulated",
                   "stop when v(done)>1.5"] if s.conversions == 1 else []),

@@ -32,11 +32,8 @@ SWING_POINT = 220e-9
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
+    folder, header, netlist, vvp = adcsim.bench_setup()
     vdd = float(os.environ["SIGNOFF_VDD"])
-    vvp = adcsim.compile_controller(folder)
     trim_header = adcsim.header_at(header, temp=27, vdd=1.8)
     t0 = time.time()
 
@@ -83,8 +80,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except adcsim.SimError as e:
-        print(f"conversion bench failed: {e}", file=sys.stderr)
-        sys.exit(2)
+    adcsim.bench_main(main, "conversion")

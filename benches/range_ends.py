@@ -3,7 +3,6 @@ several clocks (the comparator's pedestal; no early trip), with neither flag; 22
 GAIN 32 and OFFSET 0, so that each code is the raw count N (de-integration clocks plus the latency).
 """
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -15,10 +14,7 @@ GAIN, OFFSET = 32, 0
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vvp = adcsim.compile_controller(folder)
+    folder, header, netlist, vvp = adcsim.bench_setup()
 
     def job(iin):
         res, _ = adcsim.convert(f"ends_{iin * 1e9:g}n", iin, GAIN, OFFSET, header, netlist, folder, vvp)
@@ -41,8 +37,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except adcsim.SimError as e:
-        print(f"range_ends bench failed: {e}", file=sys.stderr)
-        sys.exit(2)
+    adcsim.bench_main(main, "range_ends")

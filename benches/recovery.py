@@ -9,7 +9,6 @@ Prints each code and r6_back2back_diff / r6_rst_n_diff (codes, against idle). Ex
 failed simulation or a missing DONE.
 """
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -22,10 +21,7 @@ GAIN, OFFSET = 32, 0
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vvp = adcsim.compile_controller(folder)
+    folder, header, netlist, vvp = adcsim.bench_setup()
     edge0 = T_START + TCLK - (T_START - FIRST_EDGE) % TCLK      # the edge that takes START
     t_int = edge0 + 64 * TCLK                                     # first INT after the power-up reset
     t_deint = t_int + 256 * TCLK
@@ -66,8 +62,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except adcsim.SimError as e:
-        print(f"recovery bench failed: {e}", file=sys.stderr)
-        sys.exit(2)
+    adcsim.bench_main(main, "recovery")

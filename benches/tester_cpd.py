@@ -10,7 +10,6 @@ row's 1.5 LSB.
 Prints code_error_lsb at 50/100/150 nA, the trim codes and each code against its ideal value.
 """
 
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -28,10 +27,7 @@ VOS = -0.006
 
 
 def main():
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vvp = adcsim.compile_controller(folder)
+    folder, header, netlist, vvp = adcsim.bench_setup()
     bench = dict(vcm=adcsim.VCM + VOS, vdum=adcsim.VCM)
 
     def job(args):
@@ -61,8 +57,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except adcsim.SimError as e:
-        print(f"tester_cpd bench failed: {e}", file=sys.stderr)
-        sys.exit(2)
+    adcsim.bench_main(main, "tester_cpd")

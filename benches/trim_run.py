@@ -22,10 +22,7 @@ from trim.procedure import GAIN_READ, OFFSET_READ, Read, TrimError, compute  # n
 def main():
     currents = [float(x) for x in os.environ["TRIM_CURRENTS"].split(",")]
     cpd = float(os.environ.get("TRIM_CPD", "10e-12"))      # the tester's capacitance at IPD
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    netlist = os.environ["SIGNOFF_NETLIST"]
-    vvp = adcsim.compile_controller(folder)
+    folder, header, netlist, vvp = adcsim.bench_setup()
 
     def job(iin):
         res, _ = adcsim.convert(f"trim_{iin * 1e9:g}n", iin, GAIN_READ, OFFSET_READ, header, netlist, folder, vvp,
@@ -58,8 +55,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except adcsim.SimError as e:
-        print(f"trim run failed: {e}", file=sys.stderr)
-        sys.exit(2)
+    adcsim.bench_main(main, "trim run")

@@ -13,14 +13,16 @@ integration starts, the capacitance at IPD jumps to SUM's level and its charge, 
 capacitance, lands on Cint. A tester with 30 pF trims that charge away; the product's 10 pF photodiode
 then brings only a third of it, and every code moves by about 2.4 LSB (limit 1.5). It held for the plan.
 
-Fix: the controller steers the photodiode to SUM for the last two reset clocks, while the reset switch
-is still closed, so the capacitance settles at SUM's level before integration and carries no offset
-charge (``rtl/adc_ctrl.sv``, ``PD_EARLY``). The photodiode current then flows through the reset switch
-for those clocks; the charge it leaves is the current times the switch's resistance times Cint, a gain
-term (at most 0.5 LSB at full scale at ss_cold) that the trim removes. The trim procedure states the
-tester's allowed capacitance at IPD: up to 50 pF, settled within the two clocks
-(``trim/procedure.py``). Shown by ``tests/test_trim.py::test_second_review_case1_tester_capacitance``
-and the RTL bench's ``photodiode_early`` case.
+Fix: the controller keeps the photodiode at SUM in every phase but de-integration, so its capacitance
+sits at SUM's level long before integration starts and carries no offset charge (``rtl/adc_ctrl.sv``).
+Steering it to SUM only for the last two reset clocks, as first tried, was not enough: the OTA follower
+needs microseconds to settle that capacitance through the reset switch. On the transistors a second
+effect showed: to ramp OUT the OTA needs a small error at SUM, whose charge on the capacitance at IPD
+never reaches Cint, a gain loss of 0.065 % per pF. The trim procedure therefore takes the tester's
+capacitance at IPD as an input (0 to 50 pF, default the photodiode's 10 pF) and corrects the slope to
+the product's (``trim/procedure.py``). Shown by the project row ``review_case1_tester_cpd`` (bench
+``tester_cpd``: trim with 30 pF and a -6 mV offset, then 10 pF, on transistors at tt) and by
+``tests/test_trim.py::test_second_review_case1_tester_capacitance``.
 
 Case 2: a 2-code error at typical with every term in budget
 ------------------------------------------------------------

@@ -26,7 +26,7 @@ The controller counts N = max(0, ceil(x) + L) (L = 1, rtl/adc_ctrl.sv), or times
 """
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, replace
 
 TCLK = 250e-9
 M_INT = 256

@@ -32,6 +32,19 @@ Cells (one block a file, `cells/`): `ota` (two-stage Miller, NMOS pair, Cc with 
 analog top with Cint = 21 pF). The controller is `rtl/adc_ctrl.sv`. Conversion:
 N = 256 Iin / Iref + pedestal + latency, CODE = clamp(N - OFFSET, 0, 255).
 
+| Phase | Clocks | Reset switch | Photodiode to | Reference to |
+|---|---|---|---|---|
+| IDLE | any | closed | SUM | VDUM |
+| RESET | 8; 64 after OVF, a time-out, RST_N or power-up | closed | SUM | VDUM |
+| INT | exactly 256 | open | SUM | VDUM |
+| DEINT | until the synchronised comparator trips; at most 320 | open | VDUM | SUM |
+| DONE | 1 | closed | SUM | VDUM |
+
+The photodiode leaves SUM only during de-integration (unlike the plan, which parked it on VDUM), so its
+capacitance sits at SUM's level before integration and carries no OTA-offset charge (second review,
+case 1; doc/design_review.rst). Outside de-integration its current flows through the closed reset
+switch into the OTA's output.
+
 ## Results
 
 All transistor figures are on the schematic (the core is not drawn yet), at the corners of
@@ -83,7 +96,8 @@ pytest):
 
 Also: `make corners` (the same at every corner, each after a trim at 27 C and 1.8 V on its process),
 `make trim CODE_IN=20n,180n` (the production trim on transistors at tt, either order; writes
-build/trim.txt; a malformed CODE_IN stops with a message and exit status 2), `make rtl-test`,
+build/trim.txt; `CPD_TESTER=10p` gives the tester's capacitance at IPD, 0 to 50 pF, which the trim
+corrects for; a malformed CODE_IN or CPD_TESTER stops with a message and exit status 2), `make rtl-test`,
 `make review` (R6, R7, R8 on transistors). `make model-check` and `make datasheet` are not built yet
 and say so.
 

@@ -103,3 +103,24 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Failed:** fixed_per_unit read 231.97 against 231.
 - **Cause:** a shared cascode moved its Vgs by 8 mV between GAIN 0 and 63.
 - **Fix:** a cascode per bit and for the fixed part, from cells matched to the cascode-bias diode.
+
+## Tester's capacitance at IPD moved the trim (second review case 1)
+- **Failed:** bench tester_cpd (trim read with 30 pF at IPD and a -6 mV OTA offset, then 10 pF):
+  62/127/192 with the photodiode steered to SUM for the last 2 reset clocks; 65/129/194 once the
+  photodiode stayed at SUM outside de-integration.
+- **Cause:** two effects. (1) The OTA follower needs microseconds to settle the capacitance at IPD
+  through the reset switch; 2 clocks (500 ns) removed only about a sixth of the offset charge
+  (comparator trip times: +1.76 clocks for +20 pF with 2 early clocks, -0.33 with 60). (2) To ramp OUT
+  at Iin/Cint the OTA needs (Iin/Cint)/wu at SUM; that charge on the capacitance at IPD never reaches
+  Cint: a gain loss of 0.065 % per pF (1.3 % between 30 pF and 10 pF).
+- **Fix:** the photodiode leaves SUM only during de-integration (rtl/adc_ctrl.sv), so it sits at SUM's
+  level long before integration; the trim corrects the slope from the tester's capacitance to the
+  product's (trim/procedure.py, make trim CPD_TESTER=...). tester_cpd: 64/128/192.
+
+## Count cross-check too tight (benches)
+- **Failed:** conversion at tt: "counted 207 clocks, but the comparator tripped 204.988 clocks into
+  de-integration".
+- **Cause:** the trip came 3 ns before a clock edge; the adc_bridge sees the comparator only at analog
+  time points and the Verilog runs in 1 ns ticks, so the sample fell after the edge. The check allowed
+  2 ns.
+- **Fix:** trips within 5 ns of an edge are not judged (either count is right there).

@@ -21,7 +21,7 @@ are on the schematic (the core is not drawn yet) with the SystemVerilog controll
 | L3 INL against the ideal line | INL to be taken against the end-point line of the transition levels | - | - | open: the model's INL bench is not built (signoff/pending) |
 | L4 reference area | two-step mirror: 1 uA into 16 strings, one 62.5 nA tap turned around into 77 + 218 + 63 unit cells | cells/iref.spice area count | 9,622 um2 of gate against about 10,500 um2 of Cint | fixed |
 | L5 GAIN rounding term | budget line 0.37 LSB (0.41 LSB with the 0.812 nA unit) | test_corner_budget_sweep | within 3 codes with every drift term at its bound | fixed |
-| Case 1 (second review) offset trim depends on the tester's capacitance at IPD | the photodiode is steered to SUM for the last 2 reset clocks, before the reset switch opens (rtl/adc_ctrl.sv PD_EARLY); the trim procedure states the tester's allowed capacitance (50 pF) | RTL bench photodiode_early; `make pytest`: test_second_review_case1_tester_capacitance | trimmed with 30 pF and OTA offset -6 mV, used with 10 pF: errors 0/0/0 (without the early steering: -2/-2/-2) | fixed in the model and RTL; a transistor run with a 30 pF tester is pending |
-| Case 2 (second review) 2-code error with every term in budget | OFFSET' computed after GAIN' is rounded, at code 128; array budget 0.3 unit | `make pytest`: test_second_review_case2, test_gain_array_within_budget | the case's part reads 64/128/192 exactly | fixed |
+| Case 1 (second review) offset trim depends on the tester's capacitance at IPD | the photodiode stays at SUM in every phase but de-integration (rtl/adc_ctrl.sv), so its capacitance sits at SUM's level before integration; the trim corrects its slope from the tester's capacitance to the product's, for the OTA-bandwidth gain term found on the way (trim/procedure.py); the tester's capacitance is allowed 0..50 pF, an input of `make trim` | RTL bench photodiode_at_sum_in_reset, photodiode_off_sum_in_deint; `make pytest`: test_second_review_case1_tester_capacitance; project row review_case1_tester_cpd: `signoff sim signoff/adc.toml tester_cpd --corner tt` | transistors, 30 pF tester and -6 mV offset, then 10 pF: 64/128/192 (before: 62/127/192 with 2 early clocks, 65/129/194 without the slope correction); model: within 1 code over 27 instances with the OTA's bandwidth +-15 % | fixed at tt |
+| Case 2 (second review) 2-code error with every term in budget | OFFSET' computed after GAIN' is rounded, at code 128; array budget 0.3 unit | `make pytest`: test_second_review_case2, test_gain_array_within_budget; project row review_case2_trim (bench review_case2, equation model) | the case's part reads 64/128/192 exactly | fixed |
 | Comparator delay budget (architecture) | - | `signoff sim signoff/adc.toml cmp_delay --corner C` | 207 / 215 / 195 ns (tt / ss_cold / ff_hot) against 100 ns; spread 20 ns within 40 ns | open (docs/failures.md) |
 | Comparator current budget (architecture) | - | cmp_delay idd_ua | 0.54 uA tt, 1.04 uA ff_hot against 0.9 uA | open at ff_hot |
