@@ -49,24 +49,27 @@ switch into the OTA's output.
 
 All transistor figures are on the schematic (the core is not drawn yet), at the corners of
 `signoff/adc.limits.toml` (tt: 1.8 V, 27 C; ss_cold: ss, 1.7 V, 0 C, R and C high; ff_hot: ff, 1.9 V,
-70 C, R and C low), with the SystemVerilog controller co-simulated in every conversion. Run
-`signoff run signoff/adc.toml` is the sign-off run of 2026-12-20 (its table is build/signoff/adc/spec/table.md).
+70 C, R and C low), with the SystemVerilog controller co-simulated in every conversion. "CI run" is
+`make test` (which ends with `signoff run signoff/adc.toml`) run by `.ci/run` on a clean clone on
+2026-12-20; its verdict was SIGNOFF OPEN (the rows inl and model_agreement have no bench yet).
 
 | Row | Limit | tt | ss_cold | ff_hot | Run |
 |---|---|---|---|---|---|
-| code_error_typ (trim at tt; 50/100/150 nA) | <= 1.5 LSB | 0 (codes 64, 128, 192) | | | signoff run |
-| code_error_corners (trim at 27 C, 1.8 V) | <= 3 LSB | 0 | 1 (63, 127, 191) | 1 (64, 127, 191) | signoff run |
-| swing_margin (220 nA) | >= 0.3 V | 0.390 | 0.460 | 0.308 | signoff run |
-| ota_dc_gain | >= 60 dB | 87.8 | 86.9 | 88.3 | signoff run |
-| ota_phase_margin | >= 55 deg | 78.6 | 82.2 | 75.7 | signoff run |
-| comparator_offset_sigma (50 samples) | <= 5 mV | 2.88 | | | signoff run |
-| power (200 nA conversion, 1.8 V, 27 C) | <= 15 uW (stretch 8) | 5.12 | | | signoff run |
+| code_error_typ (trim at tt; 50/100/150 nA) | <= 1.5 LSB | 0 (codes 64, 128, 192) | | | CI run |
+| code_error_corners (trim at 27 C, 1.8 V) | <= 3 LSB | 0 | 1 (63, 127, 191) | 1 (64, 127, 191) | CI run |
+| swing_margin (220 nA) | >= 0.3 V | 0.393 | 0.462 | 0.312 | CI run |
+| ota_dc_gain | >= 60 dB | 87.8 | 86.9 | 88.3 | CI run |
+| ota_phase_margin | >= 55 deg | 78.6 | 82.2 | 75.8 | CI run |
+| comparator_offset_sigma (50 samples) | <= 5 mV | 2.88 | | | CI run |
+| power (200 nA conversion, 1.8 V, 27 C) | <= 15 uW (stretch 8) | 5.09 | | | CI run |
 | inl (model) | <= 1 LSB | not built | | | signoff/pending |
 | model_agreement | <= 1 LSB | not built | | | signoff/pending |
 | noise (stretch, .noise) | <= 0.3 LSB | not built | | | signoff/pending |
+| review_case1_tester_cpd (project row: trim with 30 pF at IPD, -6 mV offset; then 10 pF) | <= 1.5 LSB | 0 | | | CI run |
+| review_case2_trim (project row, equation model) | <= 1.5 LSB | 0 | | | CI run |
 
-Trim codes found by the conversion bench: GAIN 29 and OFFSET 15 / 19 / 12 at tt / ss_cold / ff_hot
-(signoff run); `make trim CODE_IN=180n,20n` gave GAIN 29, OFFSET 15 at tt.
+Trim codes found by the conversion bench: GAIN 28 and OFFSET 15 / 19 / 12 at tt / ss_cold / ff_hot
+(CI run); `make trim CODE_IN=20n,180n` gives GAIN 28, OFFSET 15 at tt (reads 28 and 207).
 
 First-cut block figures (tt unless said):
 
@@ -74,14 +77,15 @@ First-cut block figures (tt unless said):
 |---|---|---|---|
 | ota | A0, phase margin in the integrator loop | 87.8 dB, 78.6 deg (crossover 124 kHz) | `signoff sim signoff/adc.toml ota_loop --corner tt` |
 | ota | quiescent current (transient) | 1.03 uA | `signoff sim signoff/adc.toml ota_op --corner tt` |
-| cmp | offset sigma, 50 mismatch samples | 2.88 mV (mean +4.9 mV) | signoff run (comparator_offset) |
+| cmp | offset sigma, 50 mismatch samples | 2.88 mV (mean +4.9 mV) | CI run (comparator_offset) |
 | cmp | delay on a 2.38 mV/clock ramp | 207 ns (195..215 ns over corners; budget 100 ns, open) | `signoff sim signoff/adc.toml cmp_delay --corner tt` |
 | cmp | threshold (pedestal) | 29.3 mV; within +0.82 mV over 0..70 C, 1.7..1.9 V | `signoff sim signoff/adc.toml cmp_threshold --corner tt --at temp=0,27,70` |
 | iref | Iref at GAIN 0 / 32 / 63 | 176.5 / 202.4 / 227.5 nA | `signoff sim signoff/adc.toml iref_gain --corner tt` |
 | iref | fixed part per unit (design 218), array INL | 217.99, 0.003 unit | `signoff sim signoff/adc.toml iref_gain --corner tt` |
 | rst_sw | on-resistance at 1.1 V | 3.4 kOhm tt, 5.9 kOhm ss_cold | `signoff sim signoff/adc.toml switch_ron --corner ss_cold` |
 | phase | make-before-break overlap | 6.4 ns rising, 7.6 ns falling | `signoff sim signoff/adc.toml phase_overlap --corner tt` |
-| adc | one transistor conversion | 27 to 45 s of one core alone; 55 to 78 s with the whole sign-off running on 8 cores | `make typ`, signoff run |
+| adc | one transistor conversion | 31 to 44 s of one core (`make typ`, two at a time); 38 to 59 s within the CI run, with three corners at once on 8 cores | `signoff sim signoff/adc.toml conversion --corner tt`, CI run |
+| adc | whole `signoff run signoff/adc.toml` | spec checks 265 s on 8 cores | CI run |
 
 The review findings and their tests are in docs/review.md; design failures in docs/failures.md.
 
@@ -105,8 +109,9 @@ and say so.
 
 The project needs the `signoff` command of this machine (`signoff help`); `make test` ends with
 `signoff run signoff/adc.toml`. Its last line is the verdict, and only **SIGNOFF PASS** is signed off.
-Today the run ends SIGNOFF FAIL: the rows inl and model_agreement have no bench yet (the real-value
-model is not built). Everything not met or not built is listed in `signoff/pending`, which CI prints.
+Today the run ends SIGNOFF OPEN: the rows inl and model_agreement have no bench yet (the real-value
+model is not built) and stand in `signoff/pending`, which lists everything not met or not built and
+which CI prints.
 
 ## Layout of the repository
 
