@@ -9,7 +9,7 @@ are on the schematic (the core is not drawn yet) with the SystemVerilog controll
 |---|---|---|---|---|
 | R1 trim reads clip at 255 | reads at GAIN 63, OFFSET +8 (trim/procedure.py) | `make pytest`: test_grid (7 reference errors -12..+12 % x pedestals 4/13/23 clocks x both orders), test_reads_never_clip; `make trim CODE_IN=20n,180n` on transistors | 42 of 42 grid cases within 1 code; reads 18..246 over +-12 % and pedestals 4..23 | fixed at tt; on transistors at tt by `make trim` |
 | R2 half LSB counted twice | OFFSET' = round(...) with no added half; the counting half is kept once (not scaled with the pedestal) | `make pytest`: test_dense_sweep_mean_error; `make typ` | 5,265 codes within 1, mean -0.026 LSB; codes 64/128/192 exactly at tt (bench conversion) | fixed |
-| R3 loop bench removed the load | ota_loop broken at the OTA's inverting gate, 21 pF MIM, 10 pF at SUM, reset open, DC through a 1e12 H path across Cint | `signoff sim signoff/adc.toml ota_loop --corner C`; `signoff sim signoff/adc.toml ota_step --corner tt` | PM 78.6 / 82.2 / 75.8 deg (tt / ss_cold / ff_hot; CI run, comparator in place), A0 87.8 / 86.9 / 88.3 dB. ota_step: a 1 mV VCM step gives 0 % overshoot (PM >= 76 deg), agreeing; the 10 nA step at SUM gives 12.5 % because the step also passes through Cint into the output impedance (docs/failures.md) | fixed on the schematic; on the extracted core when drawn (pending) |
+| R3 loop bench removed the load | ota_loop broken at the OTA's inverting gate, 21 pF MIM, 10 pF at SUM, reset open, DC through a 1e12 H path across Cint | `signoff sim signoff/adc.toml ota_loop --corner C`; `signoff sim signoff/adc.toml ota_step --corner tt` | PM 78.6 / 82.2 / 75.8 deg (tt / ss_cold / ff_hot; CI run, comparator in place), A0 87.8 / 86.9 / 88.3 dB. ota_step: a 1 mV VCM step gives 0 % overshoot (PM >= 76 deg), agreeing; the 10 nA step at SUM gives 12.5 % because the step also passes through Cint into the output impedance (docs/failures.md) | loop bench fixed on the schematic. The 10 nA step asked for does not agree with the loop's margin by the second-order rule (cause in docs/failures.md); the VCM step, whose response is the loop's, stands in. ota_step is not in `make test` (run by hand at tt). On the extracted core when drawn (pending) |
 | R4 gain array integral error unbudgeted | array budget 0.3 unit of integral error against codes 0 and 63 (tighter than the plan's 0.5, second review case 2); unit cells of 16 um2, each a separate instance | `make pytest`: test_gain_array_pattern_r4, test_gain_array_within_budget; `signoff sim signoff/adc.toml iref_gain --corner tt` | R4's pattern (1.52 units) gives 2 codes: beyond the budget; 900 instances at 0.3 unit all within 1 code; iref_gain inl_units 0.0025 (no mismatch); a 10-sample mismatch run gave 0.063..0.235 units | open: the 50-sample iref mismatch bench is not built (signoff/pending) |
 | R5 corner drift unbudgeted | pedestal = bias current x res_high_po inside cmp (no ratioed pair); reference ratio by unit counts | cmp_threshold `--at temp=0,27,70`, `--at vdd=1.7,1.8,1.9` (tt); iref_gain at ss/ff 27 C against ss_cold/ff_hot | pedestal within +0.82 mV of its 27 C, 1.8 V value (limit +-1 mV); reference ratio drift -0.22 % / +0.20 % (limit 0.3 %) on the nominal sample | partly: the iref per-sample drift bench is pending; `make corners` gives the codes |
 | R6 8 reset clocks after a fault | 64 reset clocks after OVF, time-out, RST_N and power-up (rtl/adc_ctrl.sv); reset switch 5.9 kOhm at ss_cold | `signoff sim signoff/adc.toml recovery --corner tt`; `signoff sim signoff/adc.toml switch_ron --corner ss_cold`; RTL bench cases long_reset_after_ovf / _timeout / _rst_n | 100 nA after a 300 nA time-out back to back: 140; after RST_N at clock 200 of 220 nA: 140; after a long idle: 140 (`make review` in the CI run). rst_sw 5.92 kOhm at ss_cold (limit 10) | fixed at tt; recovery at ss_cold is pending |
