@@ -14,10 +14,13 @@ import math
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+if str(ROOT) not in sys.path:
+    sys.path.insert(0, str(ROOT))      # model/ and trim/, for trim_from and bench_main
 TCLK = 250e-9
 LATENCY = 1                 # rtl/adc_ctrl.sv: N = ceil(x) + LATENCY
 T_START = 0.51e-6           # START rises between the clock edges at 0.5 us and 0.75 us
@@ -40,13 +43,22 @@ def bench_setup():
 
 
 def bench_main(main, name):
-    """Run a command bench's main(); a failed simulation exits non-zero with its reason."""
-    import sys
+    """Run a command bench's main(); a failed simulation or trim exits non-zero with its reason."""
+    from trim.procedure import TrimError
     try:
         sys.exit(main())
     except SimError as e:
         print(f"{name} bench failed: {e}", file=sys.stderr)
         sys.exit(2)
+    except TrimError as e:
+        print(f"{name} bench: the trim can't be computed: {e}", file=sys.stderr)
+        sys.exit(3)
+
+
+def trim_from(reads, **trim_args):
+    """GAIN' and OFFSET' (trim/procedure.py) from [(current, Result)] of two transistor reads."""
+    from trim.procedure import Read, compute
+    return compute(*[Read(i, r.code, True, bool(r.ovf), bool(r.unf)) for i, r in reads], **trim_args)
 
 
 def compile_controller(folder):
@@ -312,7 +324,6 @@ def power_deck():
 
 
 if __name__ == "__main__":
-    import sys
     if sys.argv[1:] == ["power"]:
         (ROOT / "benches/power.sp").write_text(power_deck())
     else:

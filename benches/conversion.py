@@ -23,7 +23,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import adcsim  # noqa: E402
 from model.adc_model import ideal_code  # noqa: E402
-from trim.procedure import GAIN_READ, OFFSET_READ, Read, TrimError, compute  # noqa: E402
+from trim.procedure import GAIN_READ, OFFSET_READ  # noqa: E402
 
 WORKERS = 2            # ngspice runs at once in this bench, one thread each
 TRIM_CURRENTS = (20e-9, 180e-9)
@@ -48,11 +48,7 @@ def main():
                                     for i in TRIM_CURRENTS]))
         for name, iin, res, _, secs in reads:
             print(f"trim read {iin * 1e9:g} nA at 27 C, 1.8 V: code {res.code} ovf {res.ovf} unf {res.unf} ({secs:.0f} s)")
-        try:
-            trim = compute(*[Read(iin, res.code, True, bool(res.ovf), bool(res.unf)) for _, iin, res, _, _ in reads])
-        except TrimError as e:
-            print(f"trim failed: {e}", file=sys.stderr)
-            return 3
+        trim = adcsim.trim_from([(iin, res) for _, iin, res, _, _ in reads])
         print(f"trim_gain = {trim.gain}")
         print(f"trim_offset = {trim.offset}")
         runs = list(pool.map(job, [(f"conv_{i * 1e9:g}n", i, trim.gain, trim.offset, header)

@@ -20,7 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import adcsim  # noqa: E402
 from model.adc_model import ideal_code  # noqa: E402
-from trim.procedure import GAIN_READ, OFFSET_READ, Read, TrimError, compute  # noqa: E402
+from trim.procedure import GAIN_READ, OFFSET_READ  # noqa: E402
 
 TESTER_CPD, PRODUCT_CPD = 30e-12, 10e-12
 VOS = -0.006
@@ -38,12 +38,7 @@ def main():
     with ThreadPoolExecutor(2) as pool:
         reads = list(pool.map(job, [(f"tester_{i * 1e9:g}n", i, GAIN_READ, OFFSET_READ, TESTER_CPD)
                                     for i in (20e-9, 180e-9)]))
-        try:
-            t = compute(*[Read(i, r.code, True, bool(r.ovf), bool(r.unf)) for i, r in reads],
-                        cpd_tester=TESTER_CPD, cpd_product=PRODUCT_CPD)
-        except TrimError as e:
-            print(f"trim failed: {e}", file=sys.stderr)
-            return 3
+        t = adcsim.trim_from(reads, cpd_tester=TESTER_CPD, cpd_product=PRODUCT_CPD)
         print(f"trim_gain = {t.gain}")
         print(f"trim_offset = {t.offset}")
         runs = list(pool.map(job, [(f"product_{i * 1e9:g}n", i, t.gain, t.offset, PRODUCT_CPD)
