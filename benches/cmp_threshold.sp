@@ -1,26 +1,56 @@
 cmp_threshold: static threshold (pedestal) of cmp, INN = 1.1 V, INP swept up slowly by .dc
 * The trip point is the INP level where COMP crosses VDDA/2 on a rising DC sweep; the threshold is
 * that level minus INN, in mV. Run at temp 0/27/70 C and vdd 1.7/1.8/1.9 V to check review R5.
+* PBIAS and NBIAS come from iref and bias as in adc_top: 1 uA into IBIAS, GAIN 32, the reference
+* steered to VDUM, and iref's SUM and VDUM on a 1.1 V source of their own.
 .param vdd=1.8
 VDD vdda 0 {vdd}
 VDUT vddc 0 {vdd}
-IBX pbias 0 100n
+VMID mid 0 1.1
+
+* BIAS CHAIN
+IIB vdda ibias 1u
+Xiref vdda 0 ibias pbias mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 iref
 Xb vdda 0 pbias nbias bias
+
+* COMPARATOR
 VINN inn 0 1.1
 VINP inp 0 1.1
 Xdut vddc 0 inp inn comp nbias pbias cmp
 * COMP as a fraction of the supply, so the crossing is at 0.5 whatever vdd
 BN compn 0 v=v(comp)/v(vddc)
+
 .control
 set num_threads=1
-* coarse sweep then a fine one around the crossing
-dc VINP 1.05 1.20 0.5m
-meas dc vtc when v(compn)=0.5 rise=1
-let lo = vtc - 2m
-let hi = vtc + 2m
-dc VINP $&lo $&hi 2u
-meas dc vtrip when v(compn)=0.5 rise=1
+
+* Both crossings are found with vector operations rather than measures, so that none can fail. Each
+* is the first point at or above 0.5, interpolated against the point before it.
+* coarse sweep, 1 mV steps
+* Below the trip the clamp loop of cmp defeats Newton at almost every sweep point, and each such point
+* costs a gmin stepping through the whole bias chain, so the sweeps start only about 35 mV under the
+* lowest threshold expected and use no more points than the 20 uV resolution needs.
+dc VINP 1.08 1.20 1m
+let y = v(compn)
+let x = v(inp)
+let n = length(y)
+let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
+let k1 = k1 + (k1 lt 1)
+let k0 = k1 - 1
+let lo = x[k0] - 0.2m
+let hi = x[k1] + 0.2m
+
+* fine sweep, 20 uV steps, over the coarse interval that holds the crossing
+dc VINP $&lo $&hi 20u
+let y = v(compn)
+let x = v(inp)
+let n = length(y)
+let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
+let k1 = k1 + (k1 lt 1)
+let k0 = k1 - 1
+let vtrip = x[k0] + (0.5 - y[k0])*(x[k1] - x[k0])/(y[k1] - y[k0] + 1e-12)
 let threshold_mv = (vtrip - 1.1)*1000
-print threshold_mv
+let pbias_v = v(pbias)[0]
+let nbias_v = v(nbias)[0]
+print threshold_mv pbias_v nbias_v
 .endc
 .end

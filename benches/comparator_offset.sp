@@ -1,41 +1,57 @@
-comparator_offset: input offset of cmp with its own pedestal removed (one mismatch sample a run)
-* The trip point is found by a rising .dc sweep of INP against INN = 1.1 V (COMP = VDDA/2). The
-* sample's own pedestal is measured across its resistors: with INP low (M1 off) the INP-side resistor
-* carries only Ip_p, so V(S1) - V(T) = Ip_p*R1; with INN low (M2 off) the INN-side resistor carries
-* only Ip_n, so V(T) - V(S2) = Ip_n*R2. offset_mv = trip - 1.1 V - (Ip_p*R1 + Ip_n*R2), signed.
-* Its mean carries the pair's body effect (the sources sit 25 mV apart, so the trip is about n = 1.2
-* times the I*R pedestal); its sigma over samples is the random offset of pair, load and gain stage.
+comparator_offset: threshold deviation of cmp from its nominal (one mismatch sample a run)
+* The trip point is found by a rising .dc sweep of INP against INN = 1.1 V (COMP = VDDA/2).
+* offset_mv is the whole threshold's deviation, trip - 1.1 V minus the nominal pedestal of 29.150 mV
+* (cmp_threshold at tt without mismatch). Pair, load, gain stage, the pedestal's own current copies and
+* resistors, and the bias chain all carry mismatch here, so the sigma over samples is the random part
+* of the threshold that the trim's OFFSET has to absorb.
+* PBIAS and NBIAS come from iref and bias as in adc_top: 1 uA into IBIAS, GAIN 32, the reference
+* steered to VDUM, and iref's SUM and VDUM on a 1.1 V source of their own.
 .param vdd=1.8
 VDD vdda 0 {vdd}
 VDUT vddc 0 {vdd}
-IBX pbias 0 100n
+VMID mid 0 1.1
+
+* BIAS CHAIN
+IIB vdda ibias 1u
+Xiref vdda 0 ibias pbias mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 iref
 Xb vdda 0 pbias nbias bias
+
+* COMPARATOR
 VINN inn 0 1.1
 VINP inp 0 1.1
 Xdut vddc 0 inp inn comp nbias pbias cmp
 BN compn 0 v=v(comp)/v(vddc)
+
 .control
 set num_threads=1
-dc VINP 0.95 1.25 0.5m
-meas dc vtc when v(compn)=0.5 rise=1
-let lo = vtc - 2m
-let hi = vtc + 2m
-dc VINP $&lo $&hi 2u
-meas dc vtrip when v(compn)=0.5 rise=1
-set vt = $&vtrip
-* Ip_p*R1 with the INP side off
-alter VINP = 0.5
-op
-let pedp = v(xdut.s1) - v(xdut.t)
-set pp = $&pedp
-* Ip_n*R2 with the INN side off
-alter VINP = 1.1
-alter VINN = 0.5
-op
-let pedn = v(xdut.t) - v(xdut.s2)
-set pn = $&pedn
-let pedestal_ir_mv = ($pp + $pn)*1000
-let offset_mv = ($vt - 1.1)*1000 - pedestal_ir_mv
-print pedestal_ir_mv offset_mv
+
+* Both crossings are found with vector operations rather than measures, so that none can fail. Each
+* is the first point at or above 0.5, interpolated against the point before it.
+* coarse sweep, 1 mV steps
+* Below the trip the clamp loop of cmp defeats Newton at almost every sweep point, and each such point
+* costs a gmin stepping through the whole bias chain, so the sweeps start only about 35 mV under the
+* lowest threshold expected and use no more points than the 20 uV resolution needs.
+dc VINP 1.08 1.20 1m
+let y = v(compn)
+let x = v(inp)
+let n = length(y)
+let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
+let k1 = k1 + (k1 lt 1)
+let k0 = k1 - 1
+let lo = x[k0] - 0.2m
+let hi = x[k1] + 0.2m
+
+* fine sweep, 20 uV steps, over the coarse interval that holds the crossing
+dc VINP $&lo $&hi 20u
+let y = v(compn)
+let x = v(inp)
+let n = length(y)
+let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
+let k1 = k1 + (k1 lt 1)
+let k0 = k1 - 1
+let vtrip = x[k0] + (0.5 - y[k0])*(x[k1] - x[k0])/(y[k1] - y[k0] + 1e-12)
+let threshold_mv = (vtrip - 1.1)*1000
+let offset_mv = threshold_mv - 29.150
+print threshold_mv offset_mv
 .endc
 .end

@@ -1,15 +1,7 @@
-"""conversion: the command bench of rows code_error_typ, code_error_corners and swing_margin.
-
-At each corner (run by signoff with $SIGNOFF_HEADER and $SIGNOFF_NETLIST):
-  1. the two trim reads (20 nA and 180 nA at GAIN 63, OFFSET +8) at 27 C and 1.8 V on the corner's
-     process, resistor and capacitor models (the header's .temp and vdd replaced for those runs);
-  2. the trim procedure (trim/procedure.py) gives GAIN' and OFFSET';
-  3. 50, 100 and 150 nA at the corner's own supply and temperature, and 220 nA (110 % of full scale)
-     for the swing.
-Every conversion is a transistor transient with the SystemVerilog controller in d_cosim.
-Prints code_error_lsb (largest |code - ideal| at 50/100/150 nA), swing_margin_v (the integrator
-output's least distance from either rail over the 220 nA conversion), the trim codes, and each code
-beside its ideal value. Any failed simulation or trim exits non-zero.
+"""conversion: trim reads at 20 nA and 180 nA (GAIN 63, OFFSET +8) at 27 C and 1.8 V on the corner's
+process, resistor and capacitor models; the trim; then 50, 100 and 150 nA and 220 nA (110 % of full
+scale, for the swing) at the corner's own supply and temperature. Every conversion is a transistor
+transient with the SystemVerilog controller in d_cosim.
 """
 
 import os
@@ -25,10 +17,16 @@ import adcsim  # noqa: E402
 from model.adc_model import ideal_code  # noqa: E402
 from trim.procedure import GAIN_READ, OFFSET_READ  # noqa: E402
 
-WORKERS = 2            # ngspice runs at once in this bench, one thread each
+WORKERS = 3            # ngspice runs at once in this bench, one thread each
 TRIM_CURRENTS = (20e-9, 180e-9)
 POINTS = (50e-9, 100e-9, 150e-9)
 SWING_POINT = 220e-9
+# Inputs whose ideal codes are not whole numbers (fractions 0.14 to 0.85), at the typical corner only:
+# at 50/100/150 nA the ideal codes are whole, so the half code of offset that the trim's reads leave
+# does not show there.
+# With --mismatch (one mismatch sample a run) only the trim and the three row points are converted.
+MISMATCH = "--mismatch" in sys.argv[1:]
+FRACTION_POINTS = (23.55e-9, 48.63e-9, 71.37e-9, 88.63e-9, 117.62e-9, 137.23e-9, 163.87e-9, 185.04e-9)
 
 
 def main():
@@ -51,16 +49,21 @@ def main():
         trim = adcsim.trim_from([(iin, res) for _, iin, res, _, _ in reads])
         print(f"trim_gain = {trim.gain}")
         print(f"trim_offset = {trim.offset}")
-        runs = list(pool.map(job, [(f"conv_{i * 1e9:g}n", i, trim.gain, trim.offset, header)
-                                   for i in (*POINTS, SWING_POINT)]))
-    errors = []
+        if MISMATCH:
+            points = POINTS
+        elif os.environ["SIGNOFF_CORNER"] == "tt":
+            points = (*POINTS, SWING_POINT, *FRACTION_POINTS)
+        else:
+            points = (*POINTS, SWING_POINT)
+        runs = list(pool.map(job, [(f"conv_{i * 1e9:g}n", i, trim.gain, trim.offset, header) for i in points]))
+    errors, fraction_errors = [], []
     for name, iin, res, values, secs in runs:
         ideal = ideal_code(iin)
         print(f"{iin * 1e9:g} nA: code {res.code} against ideal {ideal:g} (error {res.code - ideal:+g}), "
               f"ovf {res.ovf} unf {res.unf} ({secs:.0f} s)")
         print(f"code_{iin * 1e9:.0f}na = {res.code}")
-        if iin in POINTS:
-            errors.append(abs(res.code - ideal))
+        if iin in POINTS or iin in FRACTION_POINTS:
+            (errors if iin in POINTS else fraction_errors).append(res.code - ideal)
             if res.ovf or res.unf:
                 print(f"{iin * 1e9:g} nA raised a flag", file=sys.stderr)
                 return 4
@@ -70,7 +73,10 @@ def main():
             print(f"out_max_v = {values['out_max']:.4f}")
             print(f"swing_margin_v = {swing:.4f}")
             print(f"ovf_220na = {res.ovf}")
-    print(f"code_error_lsb = {max(errors):g}")
+    print(f"code_error_lsb = {max(abs(e) for e in errors):g}")
+    if fraction_errors:
+        print(f"code_error_fraction_lsb = {max(abs(e) for e in fraction_errors):.3f}")
+        print(f"code_error_fraction_mean_lsb = {sum(fraction_errors) / len(fraction_errors):+.3f}")
     print(f"conversions_s = {time.time() - t0:.0f}")
     return 0
 

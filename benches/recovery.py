@@ -1,12 +1,14 @@
-"""recovery: review R6 on transistors. A conversion after a fault must equal one after a long idle.
+"""recovery: conversions after faults and over-range bursts, each against a clean conversion.
 
-Three transients at the corner, GAIN 32 and OFFSET 0 (raw counts), controller in the loop:
-  idle        power-up, then 100 nA (the reference code)
-  back2back   START held high: 300 nA times out (OVF), and the next conversion, at 100 nA, follows at
-              once (the input changes while the photodiode is on VDUM, during the first de-integration)
-  rst_n       220 nA, RST_N pulled low at clock 200 of the integration, then START again at 100 nA
-Prints each code and r6_back2back_diff / r6_rst_n_diff (codes, against idle). Exit non-zero on any
-failed simulation or a missing DONE.
+Every transient runs at GAIN 32 and OFFSET 0 (raw counts) with the controller in the loop:
+  clean      power-up, 100 nA; after 20 us of idle 100 nA again (the clean 100 nA code) and 50 nA
+  back2back  START held high: 300 nA times out (OVF), then 100 nA twice
+  rst_n      220 nA with RST_N at clock 200 of INT, then 100 nA, then 100 nA after 2 us of idle
+  burst_idle 1 uA for 30 us in IDLE, ending 0.3 us before START, then 50 nA
+  burst_held START held high with 10 uA for two conversions, then 50 nA; SUM's rise above VDDA
+  burst_reset  10 uA ending inside RESET, while the photodiode is parked on VDUM, then 50 nA
+  burst_settle 10 uA ending inside the settling window, the photodiode on SUM, then 50 nA
+A later code that differs from the clean one by more than 1 must carry OVF or UNF.
 """
 
 import sys
@@ -15,49 +17,131 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import adcsim  # noqa: E402
-from adcsim import FIRST_EDGE, T_START, TCLK, Scenario  # noqa: E402
+from adcsim import RESET_LONG, RESET_SHORT, SETTLE, T_START, TCLK, Scenario  # noqa: E402
 
 GAIN, OFFSET = 32, 0
+WORKERS = 3
+SUM_PROBES = ["meas tran sum_max max v(xtop.sum)", "meas tran vdda_v find v(vdda) at=1u",
+              "let sum_rise_mv = (sum_max - vdda_v)*1000", "print sum_rise_mv"]
+
+
+def held(t_end):
+    return [(0, 0), (T_START, 1), (t_end, 1)]
+
+
+def pulses(*times):
+    points = [(0, 0)]
+    for t in times:
+        points += [(t, 1), (t + 2 * TCLK, 0)]
+    return points
+
+
+def scenarios():
+    n50, n100 = adcsim.expected_count(50e-9, GAIN), adcsim.expected_count(100e-9, GAIN)
+    idle = 20e-6
+    out = []
+
+    # clean
+    t1 = adcsim.int_start(T_START, RESET_LONG)
+    s2 = adcsim.conversion_end(t1, n100) + idle
+    t2 = adcsim.int_start(s2)
+    s3 = adcsim.conversion_end(t2, n100) + idle
+    t3 = adcsim.int_start(s3)
+    out.append(Scenario("clean", ipd=[(0, 100e-9), (s3 - idle / 2, 50e-9)], gain=GAIN, offset=OFFSET,
+                        start=pulses(T_START, s2, s3), conversions=3,
+                        t_end=adcsim.conversion_end(t3, n50) + 30 * TCLK))
+
+    # back2back: the first conversion times out at 320 clocks
+    t1 = adcsim.int_start(T_START, RESET_LONG)
+    t_deint1 = t1 + 256 * TCLK
+    t2 = t_deint1 + (321 + 2 + RESET_LONG + SETTLE) * TCLK
+    t3 = adcsim.conversion_end(t2, n100) + (1 + RESET_SHORT + SETTLE) * TCLK
+    t_end = adcsim.conversion_end(t3, n100) + 30 * TCLK
+    out.append(Scenario("back2back", ipd=[(0, 300e-9), (t_deint1 + 2 * TCLK, 100e-9)], gain=GAIN, offset=OFFSET,
+                        start=held(t_end), conversions=3, t_end=t_end))
+
+    # rst_n at clock 200 of a 220 nA integration
+    t1 = adcsim.int_start(T_START, RESET_LONG)
+    t_rst = t1 + 200.3 * TCLK
+    s2 = t_rst + 4 * TCLK + 0.1e-6
+    t2 = adcsim.int_start(s2, RESET_LONG)
+    s3 = adcsim.conversion_end(t2, n100) + 2e-6
+    t3 = adcsim.int_start(s3)
+    out.append(Scenario("rst_n", ipd=[(0, 220e-9), (t_rst, 100e-9)], gain=GAIN, offset=OFFSET,
+                        rst_n=[(0, 0), (0.4e-6, 1), (t_rst, 0), (t_rst + 2 * TCLK, 1)],
+                        start=pulses(T_START, s2, s3), conversions=2,
+                        t_end=adcsim.conversion_end(t3, n100) + 30 * TCLK))
+
+    # burst_idle: 1 uA for 30 us in IDLE, back to 50 nA 0.3 us before START
+    t1 = adcsim.int_start(T_START, RESET_LONG)
+    s2 = adcsim.conversion_end(t1, n50) + 32e-6
+    t2 = adcsim.int_start(s2)
+    out.append(Scenario("burst_idle", ipd=[(0, 50e-9), (s2 - 30.3e-6, 1e-6), (s2 - 0.3e-6, 50e-9)],
+                        gain=GAIN, offset=OFFSET, start=pulses(T_START, s2), conversions=2,
+                        t_end=adcsim.conversion_end(t2, 321) + 4 * TCLK))
+
+    # burst_held: two timed-out conversions at 10 uA, then 50 nA
+    t1 = adcsim.int_start(T_START, RESET_LONG)
+    t_deint2 = t1 + (256 + 321 + 2 + RESET_LONG + SETTLE + 256) * TCLK
+    t3 = t_deint2 + (321 + 2 + RESET_LONG + SETTLE) * TCLK
+    t_end = adcsim.conversion_end(t3, n50) + 30 * TCLK
+    out.append(Scenario("burst_held", ipd=[(0, 10e-6), (t_deint2 + 2 * TCLK, 50e-9)], gain=GAIN, offset=OFFSET,
+                        start=held(t_end), conversions=3, t_end=t_end, probes=SUM_PROBES))
+
+    # burst_reset and burst_settle: 10 uA from the first DONE into the next RESET
+    t1 = adcsim.int_start(T_START, RESET_LONG)
+    done1 = adcsim.conversion_end(t1, n50)
+    s2 = done1 + 10e-6
+    t2 = adcsim.int_start(s2)
+    t_reset2 = t2 - (RESET_SHORT + SETTLE) * TCLK
+    for name, t_stop in (("burst_reset", t_reset2 + 4.3 * TCLK), ("burst_settle", t_reset2 + (RESET_SHORT + 4.3) * TCLK)):
+        out.append(Scenario(name, ipd=[(0, 50e-9), (done1 + 2e-6, 10e-6), (t_stop, 50e-9)], gain=GAIN,
+                            offset=OFFSET, start=pulses(T_START, s2), conversions=2,
+                            t_end=adcsim.conversion_end(t2, 321) + 4 * TCLK, probes=SUM_PROBES))
+    return out
+
+
+def error(result, clean):
+    """Codes off the clean conversion; 0 where the conversion carries a flag."""
+    return 0 if result.ovf or result.unf else abs(result.code - clean.code)
 
 
 def main():
     folder, header, netlist, vvp = adcsim.bench_setup()
-    edge0 = T_START + TCLK - (T_START - FIRST_EDGE) % TCLK      # the edge that takes START
-    t_int = edge0 + 64 * TCLK                                     # first INT after the power-up reset
-    t_deint = t_int + 256 * TCLK
-    n100 = adcsim.expected_count(100e-9, GAIN)
-    idle = adcsim.single("idle", 100e-9, GAIN, OFFSET)
-    # back to back: the first conversion times out at 320 clocks; START stays high until the second runs
-    t_second_deint = t_deint + (321 + 2 + 64 + 256) * TCLK
-    b2b = Scenario("back2back", ipd=[(0, 300e-9), (t_deint + 2 * TCLK, 100e-9)], gain=GAIN, offset=OFFSET,
-                   start=[(0, 0), (T_START, 1), (t_deint + 330 * TCLK, 0)], conversions=2,
-                   t_end=t_second_deint + (n100 + 30) * TCLK)
-    # RST_N at clock 200 of a 220 nA integration, then a fresh START at 100 nA
-    t_rst = t_int + 200 * TCLK + 0.3 * TCLK
-    t_start2 = t_rst + 4 * TCLK + 0.1e-6
-    rst = Scenario("rst_n", ipd=[(0, 220e-9), (t_rst, 100e-9)], gain=GAIN, offset=OFFSET,
-                   rst_n=[(0, 0), (0.4e-6, 1), (t_rst, 0), (t_rst + 2 * TCLK, 1)],
-                   start=[(0, 0), (T_START, 1), (T_START + 2 * TCLK, 0), (t_start2, 1), (t_start2 + 2 * TCLK, 0)],
-                   t_end=t_start2 + (2 + 64 + 256 + n100 + 30) * TCLK)
 
     def job(s):
         values = adcsim.run(s, header, netlist, folder, vvp)
-        return s, adcsim.results(values, s)
+        return s.name, (adcsim.results(values, s), values)
 
-    with ThreadPoolExecutor(2) as pool:
-        out = {s.name: res for s, res in pool.map(job, [idle, b2b, rst])}
-    ref = out["idle"][0]
-    first, second = out["back2back"]
-    after = out["rst_n"][0]
-    print(f"idle: 100 nA code {ref.code} ovf {ref.ovf} unf {ref.unf}")
-    print(f"back2back: 300 nA code {first.code} ovf {first.ovf}; then 100 nA code {second.code}")
-    print(f"rst_n: 100 nA after RST_N mid-integration code {after.code}")
-    print(f"code_idle = {ref.code}")
-    print(f"code_back2back = {second.code}")
-    print(f"code_after_rst_n = {after.code}")
-    print(f"ovf_300na = {first.ovf}")
-    print(f"r6_back2back_diff = {abs(second.code - ref.code)}")
-    print(f"r6_rst_n_diff = {abs(after.code - ref.code)}")
+    with ThreadPoolExecutor(WORKERS) as pool:
+        out = dict(pool.map(job, scenarios()))
+    for name, (results, values) in out.items():
+        codes = ", ".join(f"{r.code} (ovf {r.ovf} unf {r.unf})" for r in results)
+        print(f"{name}: {codes}")
+
+    clean100, clean50 = out["clean"][0][1], out["clean"][0][2]
+    b2b = out["back2back"][0]
+    rst = out["rst_n"][0]
+    rows = {
+        "r6_back2back_diff": error(b2b[1], clean100),
+        "r6_rst_n_diff": error(rst[0], clean100),
+        "l8_back2back_diff": error(b2b[2], clean100),
+        "l8_idle_2us_diff": error(rst[1], clean100),
+        "r10_idle_burst_diff": error(out["burst_idle"][0][1], clean50),
+        "r10_held_burst_diff": error(out["burst_held"][0][2], clean50),
+        "r10_reset_burst_diff": error(out["burst_reset"][0][1], clean50),
+        "r10_settle_burst_diff": error(out["burst_settle"][0][1], clean50),
+    }
+    print(f"code_clean_100na = {clean100.code}")
+    print(f"code_clean_50na = {clean50.code}")
+    print(f"code_power_up_100na = {out['clean'][0][0].code}")
+    print(f"ovf_300na = {b2b[0].ovf}")
+    for name, value in rows.items():
+        print(f"{name} = {value}")
+    print(f"recovery_worst_diff = {max(rows.values())}")
+    rise = out["burst_held"][1]["sum_rise_mv"]
+    print(f"sum_above_vdda_mv = {max(0.0, rise):.1f}")
+    print(f"sum_rise_settle_burst_mv = {out['burst_settle'][1]['sum_rise_mv']:.1f}")
     return 0
 
 

@@ -1,15 +1,13 @@
-"""tester_cpd: second review, case 1, on transistors. The trim is read with a tester's 30 pF at IPD; the
-product then converts with its 10 pF photodiode. An OTA offset of -6 mV (about 2 sigma) is stood in for
-by VCM 6 mV below VDUM (SUM sits at VCM plus the offset, the photodiode node at VDUM during reset).
-Before the fix, the capacitance at IPD carried offset x capacitance onto Cint when integration began,
-so the 30 pF trim mis-corrected the 10 pF part by about 2.4 LSB. Fixed by keeping the photodiode at SUM
-in every phase but de-integration (rtl/adc_ctrl.sv) and by the trim's slope correction from the tester's
-capacitance to the product's (trim/procedure.py: the OTA's finite bandwidth leaves Iin/(Cint wu) at SUM,
-whose charge on the capacitance at IPD never reaches Cint). The codes must stay within the typical
-row's 1.5 LSB.
-Prints code_error_lsb at 50/100/150 nA, the trim codes and each code against its ideal value.
+"""tester_cpd: the trim read with a tester's capacitance at IPD, then the product with its 10 pF
+photodiode, on transistors. An OTA offset of -6 mV (about 2 sigma) is stood in for by VCM 6 mV below
+VDUM. The trim reads run at 27 C and 1.8 V on the corner's process, with 30 pF and with 50 pF at IPD;
+the trim corrects the slope for the OTA's bandwidth, taken at those conditions from the ota_loop deck.
+The product's codes at 50/100/150 nA, at the corner's own supply and temperature, must stay within the
+typical row's 1.5 LSB.
 """
 
+import math
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -19,34 +17,60 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import adcsim  # noqa: E402
-from model.adc_model import ideal_code  # noqa: E402
+from model.adc_model import CINT, CPD, ideal_code  # noqa: E402
 from trim.procedure import GAIN_READ, OFFSET_READ  # noqa: E402
 
-TESTER_CPD, PRODUCT_CPD = 30e-12, 10e-12
+TESTER_CPDS = (30e-12, 50e-12)
+PRODUCT_CPD = 10e-12
 VOS = -0.006
+WORKERS = 3
+
+
+def ota_wu(header, netlist, folder):
+    """The OTA's unity-gain angular frequency from the ota_loop deck: its loop crossover over the
+    feedback factor Cint / (Cint + Cpd)."""
+    sub = Path(folder) / "ota_loop"
+    sub.mkdir(parents=True, exist_ok=True)
+    body = (ROOT / "benches/ota_loop.sp").read_text().split("\n", 1)[1]
+    text = f"ota_loop for the trim's bandwidth\n{header}\n.include \"{netlist}\"\n{body}"
+    (sub / "deck.sp").write_text(text)
+    done, text = adcsim.ngspice(sub)
+    values = adcsim.parse(text)
+    if done.returncode != 0 or "ugf_khz" not in values:
+        raise adcsim.SimError(f"ota_loop for the trim's bandwidth failed in {sub}")
+    return 2 * math.pi * values["ugf_khz"] * 1e3 * (CINT + CPD) / CINT
 
 
 def main():
     folder, header, netlist, vvp = adcsim.bench_setup()
+    trim_header = adcsim.header_at(header, temp=27, vdd=1.8)
+    wu = ota_wu(trim_header, netlist, folder)
+    print(f"ota_wu_mrad_s = {wu / 1e6:.4f}")
     bench = dict(vcm=adcsim.VCM + VOS, vdum=adcsim.VCM)
 
     def job(args):
-        name, iin, gain, offset, cpd = args
-        res, _ = adcsim.convert(name, iin, gain, offset, header, netlist, folder, vvp, cpd=cpd, **bench)
+        name, iin, gain, offset, cpd, hdr = args
+        res, _ = adcsim.convert(name, iin, gain, offset, hdr, netlist, folder, vvp, cpd=cpd, **bench)
         return iin, res
 
-    with ThreadPoolExecutor(2) as pool:
-        reads = list(pool.map(job, [(f"tester_{i * 1e9:g}n", i, GAIN_READ, OFFSET_READ, TESTER_CPD)
-                                    for i in (20e-9, 180e-9)]))
-        t = adcsim.trim_from(reads, cpd_tester=TESTER_CPD, cpd_product=PRODUCT_CPD)
-        print(f"trim_gain = {t.gain}")
-        print(f"trim_offset = {t.offset}")
-        runs = list(pool.map(job, [(f"product_{i * 1e9:g}n", i, t.gain, t.offset, PRODUCT_CPD)
-                                   for i in (50e-9, 100e-9, 150e-9)]))
     errors = []
-    for iin, r in runs:
-        print(f"{iin * 1e9:g} nA with 10 pF: code {r.code} against ideal {ideal_code(iin):g}")
-        errors.append(abs(r.code - ideal_code(iin)))
+    with ThreadPoolExecutor(WORKERS) as pool:
+        reads = list(pool.map(job, [(f"tester{c * 1e12:.0f}p_{i * 1e9:g}n", i, GAIN_READ, OFFSET_READ, c, trim_header)
+                                    for c in TESTER_CPDS for i in (20e-9, 180e-9)]))
+        trims = {}
+        for k, c in enumerate(TESTER_CPDS):
+            t = adcsim.trim_from(reads[2 * k:2 * k + 2], cpd_tester=c, cpd_product=PRODUCT_CPD, wu=wu)
+            trims[c] = t
+            print(f"trim with {c * 1e12:.0f} pF: GAIN {t.gain} OFFSET {t.offset}")
+            print(f"trim_gain_{c * 1e12:.0f}p = {t.gain}")
+            print(f"trim_offset_{c * 1e12:.0f}p = {t.offset}")
+        runs = list(pool.map(job, [(f"product{c * 1e12:.0f}p_{i * 1e9:g}n", i, trims[c].gain, trims[c].offset,
+                                    PRODUCT_CPD, header) for c in TESTER_CPDS for i in (50e-9, 100e-9, 150e-9)]))
+    for k, (iin, r) in enumerate(runs):
+        c = TESTER_CPDS[k // 3]
+        print(f"{iin * 1e9:g} nA with 10 pF after a {c * 1e12:.0f} pF trim: code {r.code} against ideal "
+              f"{ideal_code(iin):g} (ovf {r.ovf} unf {r.unf})")
+        errors.append(abs(r.code - ideal_code(iin)) if not (r.ovf or r.unf) else math.inf)
     print(f"code_error_lsb = {max(errors):g}")
     return 0
 

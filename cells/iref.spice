@@ -2,14 +2,15 @@
 *
 * Iref = (218 + GAIN) units of 0.812 nA = 177 nA + GAIN x 0.812 nA, sunk from SUM (RS=1) or VDUM (RD=1).
 * The span 177..228 nA lets GAIN reach 200 nA for reference errors of -12.3 %..+13.0 %, the
-* specification's +-12 % (the plan's 231:1 at 0.762 nA spanned only -10.7 %..+13.6 %; docs/failures.md).
+* specification's +-12 % (doc/failures.md).
 *
 * Two-step mirror (review L4): a unit of 0.812 nA must sit in weak inversion with about 16 um2 of gate
 * for the GAIN array's integral error (R4), and the 1 uA input at that density would be 1312 units.
 *   step 1 (domain 1): IBIAS (1 uA) -> diode string of 16 strings; one string is the tap (62.5 nA), and
 *          a 1.6-string copy sinks 100 nA from PBIAS for the bias block. Devices are series strings of
 *          6 x L=20 (effective L=120): moderate inversion, gm/Id about 7.5/V, so Vth mismatch costs little
-*          current, and the long channel makes the tap insensitive to its Vds.
+*          current. The input and the tap each sit under a low-voltage cascode whose gate is IBIAS, so both
+*          strings have the same Vds (0.27..0.34 V), whatever VDDA does to the tap's drain.
 *   turnaround: PMOS string diode and copy, 62.5 nA each (the only current iref draws from VDDA: 125 nA).
 *   step 2 (domain 2): the copy feeds diode D = 77 units; the fixed part F = 218 units and the GAIN units
 *          (1,2,4,8,16,32) are all the SAME unit cell (nfet W=2 L=8) on the same gate VG2. So the ratio
@@ -37,9 +38,11 @@
 *   a dummy and the other two centre cells are D. D's other 80 cells are 20 per quadrant, interleaved with
 *   F along each row; F fills the rest. Gate VG2 runs along rows, each bit's drain strap along columns.
 * Domain 1 and the PMOS pair are drawn as interdigitated strings (ABBA across the 6 series positions).
+*   The 17 step-1 cascode cells form one row above the strings with the tap's cell in the middle.
 *
 * Areas (sum of W x L x m): unit array 63 x 16 = 1008 um2; D 1232, F 3488 (domain 2: 5728 um2);
-*   domain 1 2215 um2; PMOS pair 960 um2; cascode cells 716 um2; switches 3 um2: 9622 um2 in all
+*   domain 1 2759 um2 (strings 2215, their cascodes 544); PMOS pair 960 um2; cascode cells 716 um2;
+*   switches 3 um2: 10166 um2 in all
 *   (Cint: about 10,500 um2). The 1 pF VG2 decoupling MIM sits over the array.
 * Current from VDDA: 125 nA (tap and turnaround copy). The 100 nA PBIAS copy flows in the bias block's
 *   diode. The 177..228 nA output comes from SUM or VDUM.
@@ -52,17 +55,26 @@
 * current and mult=16 gives the mismatch of 16 independent cells. A single W=16 device would not do: the
 * kit scales each corner's Vth shift by 0.035*7/w of the instance's whole w, which makes W=16 and W=1
 * differ by 3 mV at ss and ff (2.6% of ratio); every matched device here is built of equal cells so.
-XMI1 IBIAS IBIAS NI1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
+* Input cascode: 16 cells of nfet W=8 L=4, one a string, gate and drain on IBIAS. At 62.5 nA a cell it is
+* in weak inversion (Vgs 0.53 V at tt against the string's 0.82 V), which leaves each string 0.27 V (0 C)
+* to 0.34 V (70 C) of Vds over corners. That is at the knee, where a string carries about 1% less than at
+* 0.8 V, but the tap sees the same Vds, so only the cascodes' own mismatch (0.6 mV, about 0.01% of ratio) is
+* left. W/L=2 leaves the tap's cascode 0.11 V at ss_cold. A wider cell would take that margin, and a
+* narrower one would push the strings further down the knee.
+XMIC IBIAS IBIAS NI0 VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 mult=16 m=16
+XMI1 NI0 IBIAS NI1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XMI2 NI1 IBIAS NI2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XMI3 NI2 IBIAS NI3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XMI4 NI3 IBIAS NI4 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XMI5 NI4 IBIAS NI5 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 XMI6 NI5 IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 mult=16 m=16
 * tap: one string (1/16 of 1 uA = 62.5 nA) into the PMOS diode. Its sigma against the input:
-* 0.91 mV/sqrt(6) x 7.5/V = 0.28%. Its Vds (VDDA - Vsg of the PMOS string, 0.39..0.70 V over corners)
-* differs from the input's 0.8 V; with the 120 um channel the whole ratio moves -0.22% (ss, 27 C 1.8 V to
-* ss_cold) and +0.20% (ff to ff_hot) in iref_gain, inside the 0.3% drift budget; this Vds is the main term.
-XMT1 PD IBIAS NT1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.91 mV/sqrt(6) x 7.5/V = 0.28%.
+* Tap cascode: one input cascode cell. PD (VDDA - Vsg of the PMOS string) moves 0.39..0.70 V over corners,
+* and a bare tap would move the ratio 1.1% per volt of it. The cell holds the tap's drain at the input's
+* level. It needs about 0.1 V of Vds in weak inversion and has 0.11 V at ss_cold, where PD is lowest.
+XMTC PD IBIAS NT0 VSSA sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT1 NT0 IBIAS NT1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT2 NT1 IBIAS NT2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT3 NT2 IBIAS NT3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMT4 NT3 IBIAS NT4 VSSA sky130_fd_pr__nfet_01v8 w=1 l=20 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -80,7 +92,8 @@ XMB6 NB5 IBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1.46 l=20 nf=1 ad=0.423 as=0.
 *
 * ---- turnaround: PMOS diode string and copy string, pfet W=4 L=20 x6 (effective L=120), 62.5 nA.
 * Long and narrow for matching (strong inversion, gm/Id about 8/V: 5.856/sqrt(480) mV -> 0.21% a string,
-* 0.30% the pair); W=4 rather than 2 keeps Vsg at 1.31 V at ss_cold (iref_gain) so the tap keeps 0.39 V of Vds.
+* 0.30% the pair); W=4 rather than 2 keeps Vsg at 1.31 V at ss_cold (iref_gain), so PD stays 0.11 V
+* above the tap's cascode source.
 XMPD1 PD PD NPD1 VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD2 NPD1 PD NPD2 VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMPD3 NPD2 PD NPD3 VDDA sky130_fd_pr__pfet_01v8 w=4 l=20 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

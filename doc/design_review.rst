@@ -1,37 +1,187 @@
-Design review: cases of the second review
-=========================================
+Design review
+=============
 
-The second review of the plan (issue 4) read the plan and the specification; it simulated nothing.
-Each case that held for the plan is entered here in brief. The project's full review table, with the
-test or run for every finding, is ``docs/review.md``.
+The plan was reviewed before any design work, and the first built design was reviewed again; a
+review of the trim procedure added the cases C1 and C2. Every finding is kept in the table below with
+its failing case, its severity, the fix (or the reason there is none) and the test or run that shows
+it. "CI run" is ``make test`` run by ``.ci/run`` on a clean clone; transistor figures are on the
+schematic unless the README's results table says otherwise, and every transistor conversion
+co-simulates the SystemVerilog controller.
 
-Case 1: the offset trim depends on the capacitance at IPD
----------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 8 30 30
 
-During reset the photodiode node sits at VDUM while SUM sits at VCM plus the OTA's offset. When
-integration starts, the capacitance at IPD jumps to SUM's level and its charge, offset times
-capacitance, lands on Cint. A tester with 30 pF trims that charge away; the product's 10 pF photodiode
-then brings only a third of it, and every code moves by about 2.4 LSB (limit 1.5). It held for the plan.
-
-Fix: the controller keeps the photodiode at SUM in every phase but de-integration, so its capacitance
-sits at SUM's level long before integration starts and carries no offset charge (``rtl/adc_ctrl.sv``).
-Steering it to SUM only for the last two reset clocks, as first tried, was not enough: the OTA follower
-needs microseconds to settle that capacitance through the reset switch. On the transistors a second
-effect showed: to ramp OUT the OTA needs a small error at SUM, whose charge on the capacitance at IPD
-never reaches Cint, a gain loss of 0.065 % per pF. The trim procedure therefore takes the tester's
-capacitance at IPD as an input (0 to 50 pF, default the photodiode's 10 pF) and corrects the slope to
-the product's (``trim/procedure.py``). Shown by the project row ``review_case1_tester_cpd`` (bench
-``tester_cpd``: trim with 30 pF and a -6 mV offset, then 10 pF, on transistors at tt) and by
-``tests/test_trim.py::test_second_review_case1_tester_capacitance``.
-
-Case 2: a 2-code error at typical with every term in budget
-------------------------------------------------------------
-
-With the reference 2.2 % low, a 22.5 mV threshold and a gain-array error of -0.49 unit at code 37, the
-plan's trim fitted the offset at zero input before rounding GAIN, so the rounding error piled up at the
-top of the range: 194 instead of 192. It held for the plan.
-
-Fix: OFFSET' is computed after GAIN' is rounded and makes the predicted count exact at code 128, so the
-rounding error is split over the range; the gain array's integral-error budget is 0.3 unit instead of
-0.5 (at 0.5, 8 of 900 model instances still read 2 codes off). Shown by
-``tests/test_trim.py::test_second_review_case2`` and ``test_gain_array_within_budget``.
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The trim reads clip at 255 at GAIN 32, so the -12 % half of the gain range was unusable.
+     - serious
+     - Both reads at GAIN 63 with OFFSET +8, added back in the procedure.
+     - ``make pytest``: test_grid (reference -12..+12 %, pedestals 4/13/23 clocks, both orders),
+       test_reads_never_clip; ``make trim CODE_IN=20n,180n`` on transistors.
+   * - R2
+     - The offset code counted the half LSB twice: 63/127/190 against 64/128/192.
+     - serious
+     - OFFSET' = round(predicted count) with no added half; the counting half is kept out of the
+       pedestal's scaling.
+     - ``make pytest``: test_dense_sweep_mean_error (mean within 0.1 LSB); row code_error_typ.
+   * - R3
+     - The OTA loop bench broken at OUT removed the load that the row names.
+     - serious
+     - ota_loop is broken at the OTA's inverting gate with Cint, the photodiode through its steering
+       gate and the comparator in place.
+     - Rows ota_dc_gain and ota_phase_margin at every corner; ``signoff sim signoff/adc.toml
+       ota_step --corner tt`` (a VCM step, whose response is the loop's).
+   * - R4
+     - The gain array's integral error after the trim was in no budget: 2 codes at 150 nA.
+     - serious
+     - Array budget 0.3 unit of integral error against codes 0 and 63; every unit is a separate
+       16 um2 instance.
+     - Project row iref_array_inl (bench iref_mismatch, 50 samples at tt, every sample at most
+       0.3 unit); ``make pytest``: test_gain_array_pattern_r4_sweep, test_gain_array_within_budget.
+   * - R5
+     - Reference and pedestal drift had nothing behind them: 4 codes off at ss_cold.
+     - serious
+     - Pedestal made as a bias current times res_high_po inside the comparator; the reference's two
+       step-1 strings share a low-voltage cascode so that the tap's Vds does not follow VDDA.
+     - Project row iref_ratio_drift (iref_mismatch, 50 samples, every sample at most 0.3 %);
+       ``signoff sim signoff/adc.toml cmp_threshold --corner tt --at temp=0,27,70``; row
+       code_error_corners.
+   * - R6
+     - Eight reset clocks did not empty Cint after a time-out or RST_N: the next code 2 to 10 LSB
+       high.
+     - serious
+     - 64 reset clocks after OVF, UNF, a time-out, RST_N and power-up; reset switch at most
+       10 kOhm at ss_cold.
+     - Project rows recovery_timeout_back_to_back and recovery_rst_n (bench recovery, every corner);
+       RTL bench cases long_reset_after_*; ``signoff sim signoff/adc.toml switch_ron --corner
+       ss_cold``.
+   * - R7
+     - A comparator referred to VCM could trip at the start of de-integration: a small input read 0.
+     - serious
+     - The comparator compares OUT with SUM, the voltage across Cint.
+     - Project rows zero_input_low_threshold and range_ends_flags (bench range_ends at tt: 0 and
+       0.5 nA on the mismatch sample, of 50, with the lowest threshold).
+   * - R8
+     - The range ends gave wrong codes without a flag.
+     - serious
+     - UNF within the first 3 DEINT clocks, OVF only when N - OFFSET > 256 or at the time-out; the
+       trim rejects an intercept under 4 clocks.
+     - RTL bench cases unf_*, full_scale_no_ovf, ovf_over_range, timeout_ovf; row range_ends_flags.
+   * - R9
+     - The planned 10-bit run-up cannot use the blocks unchanged.
+     - serious
+     - Not built: the 10-bit mode is later work.
+     - Open (signoff/pending: mode_10bit).
+   * - R10
+     - A photodiode current above the OTA's sink outside a conversion lifted SUM to 1.66 V, and the
+       next 50 nA code read 156 instead of 77 with no flag.
+     - serious
+     - The photodiode is parked on VDUM outside a 32-clock settling window at the end of RESET and
+       INT; a PMOS clamp gated by PBIAS holds SUM within 80 mV of VDDA under 10 uA. A burst that ends
+       inside the settling window is still not caught.
+     - Project rows recovery_burst_idle, recovery_burst_held, recovery_burst_reset, sum_above_vdda
+       and clamp_leakage; recovery_burst_settle stands open (signoff/pending).
+   * - R11
+     - The row benches fed the OTA and the comparator from an ideal 100 nA, and the offset row left out
+       the pedestal's own mismatch.
+     - serious
+     - Every row bench takes PBIAS and NBIAS from iref and bias with 1 uA into IBIAS; the offset row
+       measures the whole threshold about its nominal; cmp_delay ramps at each corner's Iref/Cint.
+     - Rows comparator_offset_sigma and ota_*; offset sigma 2.88 mV before, 3.19 mV after (50 samples
+       at tt); the other figures before and after are in doc/failures.md.
+   * - L1
+     - The trim scaled the synchroniser latency with GAIN (up to 1.3 LSB).
+     - lesser
+     - The latency is subtracted before the intercept is scaled.
+     - ``make pytest``: test_latency_subtracted_before_scaling.
+   * - L2
+     - Input-pair headroom at ss_cold.
+     - lesser
+     - OTA load W=20 L=1 and comparator load W=16 L=1 keep Vsg under 0.95 V at ss_cold.
+     - ``signoff sim signoff/adc.toml ota_op --corner ss_cold``.
+   * - L3
+     - INL against the ideal line counts the trim's extrapolation.
+     - lesser
+     - INL is to be taken against the end-point line of the transition levels.
+     - Open: the model's INL bench is not built (signoff/pending).
+   * - L4
+     - A reference built of 0.76 nA units would need 1,312 diode units.
+     - lesser
+     - Two-step mirror: 1 uA into 16 strings, one 62.5 nA tap turned into 77 + 218 + 63 unit cells.
+     - Cell area in cells/iref.spice (about 10,200 um2 of gate against 10,500 um2 of Cint).
+   * - L5
+     - The GAIN rounding line of the budget was 0.32 LSB, not 0.37.
+     - lesser
+     - Budget line corrected.
+     - ``make pytest``: test_corner_budget_sweep.
+   * - L6
+     - The trim leaves up to half a code of offset, which inputs with whole ideal codes cannot show.
+     - lesser
+     - None in this mode: finer reads (the 10-bit mode) are the cure.
+     - Project row code_error_fraction (bench conversion at tt, eight inputs with fractional ideals,
+       largest error and mean printed).
+   * - L7
+     - GAIN and OFFSET unregistered, phase lines decoded, UNF without the long reset, START not
+       synchronised.
+     - lesser
+     - GAIN and OFFSET latched at START, phase lines from flops, UNF sets the long reset, START
+       through two flops.
+     - RTL bench cases gain_latched, offset_latched, new_values_at_next_start,
+       long_reset_after_unf, start_synchronised, phase_lines_from_flops; ``make rtl-lint`` checks
+       that every phase line is driven by a flop.
+   * - L8
+     - Back-to-back conversions and short idles were never measured on transistors.
+     - lesser
+     - None needed.
+     - Project rows recovery_back_to_back and recovery_idle_2us (bench recovery, every corner).
+   * - L9
+     - 53 of 90 conversion transients printed the co-simulation's "time reversal".
+     - lesser
+     - An analog time point 0.1 ns before every clock edge and a 2 ns d_cosim output delay; any such
+       message now fails the run, and only trips in the last 0.1 ns before an edge go unchecked.
+     - Every transistor conversion (benches/adcsim.py run and check_count).
+   * - L10
+     - The supply current rang point to point (trapezoidal integration).
+     - lesser
+     - ``.option method=gear`` in every conversion deck.
+     - Row power: 5.091 uW before, 5.086 uW after, on the same design.
+   * - L11
+     - The tester-capacitance factor used tt's OTA bandwidth, OFFSET' scaled the comparator delay, and
+       the model lacked the Ron*Cint and temperature terms.
+     - lesser
+     - The trim takes the OTA's bandwidth and the comparator delay as inputs (each corner's bandwidth
+       from the ota_loop deck); the model carries Ron*Cint and temperature coefficients.
+     - Project rows tester_capacitance_typ and tester_capacitance_corners (bench tester_cpd, every
+       corner, trims read with 30 pF and 50 pF).
+   * - L12
+     - The swing margin was only 12 to 13 mV above the row at the capacitor-low crossings.
+     - lesser
+     - None needed while the row holds.
+     - Row swing_margin at every corner; doc/crossings.md (``make crossings``) at the crossings.
+   * - L13
+     - Documents named issues, reviews and files outside the project; some comments described an
+       older design.
+     - lesser
+     - Documents and comments rewritten in the project's own terms; one documents folder.
+     - Read through the repository.
+   * - C1
+     - A 30 pF tester with a -6 mV OTA offset trimmed 2.4 LSB of offset charge that the 10 pF product
+       does not carry.
+     - serious
+     - The photodiode settles to SUM's level in the settling window before INT; the trim corrects its
+       slope from the tester's capacitance to the product's; a 30 kOhm resistor in series with the
+       photodiode keeps the OTA's reset loop at 62 deg or more for 10 to 50 pF.
+     - Rows tester_capacitance_typ and tester_capacitance_corners; ``signoff sim signoff/adc.toml
+       ota_reset_loop --corner C``; ``make pytest``: test_c1_tester_capacitance.
+   * - C2
+     - A part within every budget read 194 instead of 192: the offset was fitted before GAIN' was
+       rounded.
+     - serious
+     - OFFSET' is computed after GAIN' is rounded, at code 128; the array budget is 0.3 unit.
+     - Project row trim_case_code_error (bench trim_case, equation model); ``make pytest``:
+       test_c2_offset_after_rounding.

@@ -1,17 +1,15 @@
-// adc_cosim: the controller as ngspice's d_cosim sees it, one input vector and one output vector
-// (signoff-notes: Icarus through d_cosim wants a single vector each way).
-//   din  = {offset[6:0], comp, start, rst_n, clk}             (11 bits, din[0] = clk)
-//   dout = {ph_rst_n, ph_int, ph_deint, busy, unf, ovf, done, code[7:0]}  (15 bits, dout[0] = code[0])
-// ph_rst leaves inverted (ph_rst_n) and the bench inverts it back with an XSPICE inverter: before the
-// Verilog has run (the operating point), d_cosim's outputs are all 0, and the inverter then holds the
-// reset switch closed, as the controller does from power-up.
-// Time unit and precision 1 ns (adc_ctrl.sv too): the shim lets ngspice step back by up to one
-// Verilog tick without complaint, and with 1 ps ticks every sub-ns step-back of the analog solver
-// was reported as a "time reversal" (docs/failures.md). The controller has no delays of its own.
-`timescale 1ns / 1ns
+// The controller as ngspice's d_cosim sees it, one input vector and one output vector.
+//   din  = {gain[5:0], offset[6:0], comp, start, rst_n, clk}                (17 bits, din[0] = clk)
+//   dout = {gain_q[5:0], ph_rst_n, ph_int, ph_deint, busy, unf, ovf, done, code[7:0]}
+//                                                                           (21 bits, dout[0] = code[0])
+// ph_rst leaves inverted and the bench inverts it back: before the Verilog has run (the operating
+// point) d_cosim's outputs are all 0, and the reset switch is then closed, as after power-up.
+// Precision 1 ps: the shim runs the Verilog in ticks of the finest precision, so an input that comes
+// after a clock edge is never taken by it; the controller has no delays of its own.
+`timescale 1ns / 1ps
 module adc_cosim (
-    input  logic [10:0] din,
-    output logic [14:0] dout
+    input  logic [16:0] din,
+    output logic [20:0] dout
 );
     logic ph_rst;
     assign dout[14] = ~ph_rst;
@@ -21,6 +19,7 @@ module adc_cosim (
         .start   (din[2]),
         .comp    (din[3]),
         .offset  (din[10:4]),
+        .gain    (din[16:11]),
         .ph_rst  (ph_rst),
         .ph_int  (dout[13]),
         .ph_deint(dout[12]),
@@ -28,6 +27,7 @@ module adc_cosim (
         .unf     (dout[10]),
         .ovf     (dout[9]),
         .done    (dout[8]),
-        .code    (dout[7:0])
+        .code    (dout[7:0]),
+        .gain_q  (dout[20:15])
     );
 endmodule

@@ -1,5 +1,4 @@
-"""Trim procedure tests on instances of the equation model (specification: "The trim procedure needs
-tests of its own"; design review R1, R2, R4, L1; second review cases 1 and 2).
+"""Trim procedure tests on instances of the equation model (review findings R1, R2, R4, L1, C1, C2).
 
 Every case prints its result. A case listed in tests/cases/known_misses.txt that misses is reported
 as a listed miss (xfail) and does not fail CI; any other miss fails.
@@ -112,10 +111,24 @@ def test_gain_array_pattern_r4():
     judge("gain_array_pattern_r4", ie > ARRAY_BUDGET and worst > 1, f"integral error {ie:.2f} units, beyond the budget, gives {worst:.0f} codes")
 
 
+def test_gain_array_pattern_r4_sweep():
+    """The same pattern over reference errors of -5 % to +5 % in 0.25 % steps and three pedestals: some
+    instances read 2 codes off."""
+    w = list(nominal_weights())
+    w = [wk - 0.5 * I_UNIT for wk in w[:5]] + [w[5] + 0.5 * I_UNIT]
+    beyond = 0
+    for e in np.linspace(-0.05, 0.05, 41):
+        for ped in (5.0, 11.0, 21.0):
+            _, errors = trimmed_errors(Params(scale=1 + e, weights=tuple(w)).with_pedestal_clocks(ped))
+            beyond += max(abs(x) for x in errors) > 1
+    print(f"gain_array_pattern_r4_sweep: {beyond} of 123 instances beyond 1 code")
+    judge("gain_array_pattern_r4_sweep", beyond > 0, f"{beyond} of 123 instances beyond 1 code")
+
+
 def test_gain_array_within_budget():
     """Random GAIN-array errors scaled to the budget, over reference error and pedestal: every code
-    within 1 at 64/128/192 (R4; second review case 2). At the plan's 0.5 unit, 8 of 900 instances
-    read 2 codes off; the array's budget is 0.3 unit (ARRAY_BUDGET), as the second review suggests."""
+    within 1 at 64/128/192 (R4, C2). At 0.5 unit, 8 of 900 instances read 2 codes off; the array's
+    budget is 0.3 unit (ARRAY_BUDGET)."""
     rng = np.random.default_rng(20261220)
     worst, misses, count = 0, 0, 0
     for _ in range(60):
@@ -133,7 +146,7 @@ def test_gain_array_within_budget():
     judge("gain_array_within_budget", misses == 0, f"{count} instances, {misses} beyond 1 code, worst {worst:.0f}")
 
 
-def test_second_review_case2():
+def test_c2_offset_after_rounding():
     """Case 2: Iref(63) 2.2 % low, 22.5 mV threshold, GAIN-array error -0.49 unit at code 37."""
     w = list(nominal_weights())
     # code 37 = 32 + 4 + 1: put the -0.49 unit on bit 2 (weight 4)
@@ -141,10 +154,10 @@ def test_second_review_case2():
     p = Params(weights=tuple(w), pedestal=0.0225)
     p = replace(p, scale=219.04e-9 / Params(weights=tuple(w)).iref(63))
     t, errors = trimmed_errors(p)
-    judge("second_review_case2", max(abs(x) for x in errors) <= 1, f"GAIN' {t.gain} OFFSET' {t.offset} errors {errors}")
+    judge("c2_offset_after_rounding", max(abs(x) for x in errors) <= 1, f"GAIN' {t.gain} OFFSET' {t.offset} errors {errors}")
 
 
-def test_second_review_case1_tester_capacitance():
+def test_c1_tester_capacitance():
     """Case 1: trimmed with 30 pF at IPD, used with the 10 pF photodiode, OTA offset -6 mV, the OTA's
     finite bandwidth included. With the photodiode at SUM outside de-integration (no offset charge)
     and the trim's slope corrected from the tester's capacitance to the product's, the codes stay
@@ -166,7 +179,7 @@ def test_second_review_case1_tester_capacitance():
     _, before = trimmed_errors(replace(product, pd_early=False), trim_params=replace(product, pd_early=False, cpd=30e-12))
     print(f"case1: without the photodiode at SUM before integration: errors {before}; "
           f"without the slope correction: worst {worst_uncorrected:.0f} codes")
-    judge("second_review_case1", worst <= 1, f"worst error {worst:.0f} codes over 27 instances")
+    judge("c1_tester_capacitance", worst <= 1, f"worst error {worst:.0f} codes over 27 instances")
 
 
 def test_reject_tester_capacitance():

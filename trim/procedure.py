@@ -1,5 +1,4 @@
-"""Production trim of the unattended-rssi-adc (architecture, "Trim"; design review R1, R2, R8, L1;
-second review case 2).
+"""Production trim of the unattended-rssi-adc.
 
 The tester sets GAIN = 63 and OFFSET = +8 (R1: neither read can clip over +-12 % of reference error
 and +-4 sigma of pedestal), forces two currents I1 and I2 (in either order) and reads two codes. From
@@ -11,29 +10,26 @@ the reads:
     GAIN' = round(((I_fixed + 63 * I_unit) * s / s_ideal - I_fixed) / I_unit),  s_ideal = 256 / 200 nA
             with Iref(GAIN) = I_fixed + GAIN * I_unit = 177 nA + GAIN * 0.812 nA (model/adc_model.py)
 
-The offset is computed after GAIN' is rounded (second review, case 2): at GAIN' the slope and the
-pedestal scale by r = Iref(63) / Iref(GAIN') (nominal weights), and OFFSET' puts the predicted count
-right at mid-scale (100 nA, code 128), so that GAIN's rounding error splits evenly over the range
-instead of piling up at the top:
+The offset is computed after GAIN' is rounded (C2): at GAIN' the slope and the pedestal scale by
+r = Iref(63) / Iref(GAIN') (nominal weights), and OFFSET' puts the predicted count right at mid-scale
+(100 nA, code 128), so that GAIN's rounding error splits evenly over the range:
 
-    OFFSET' = round(s * r * I_mid + (P - 1/2) * r + 1/2 + L - 128)
+    OFFSET' = round(s * r * I_mid + (P - 1/2 - d) * r + d + 1/2 + L - 128),   d = td / Tclk
 
-with no added half LSB (R2): the counted reads already carry the half of the counting (a count is
-ceil(x), x + 1/2 on average), so it is kept once; it is taken out of P before the scaling by r and put
-back after, since it comes from the counting and not from the pedestal's voltage.
+with no added half LSB (R2): a count is ceil(x), x + 1/2 on average, so the half is kept once. The half
+and the comparator delay d are taken out of P before the scaling by r and put back after, since they
+are a count and a time, not part of the pedestal's voltage (L11).
 
-The tester's capacitance at IPD (second review, case 1). Two effects make the reads depend on it:
-  - the OTA's offset: the controller keeps the photodiode at SUM in every phase but de-integration, so
-    the capacitance at IPD sits at SUM's level before integration and carries no offset charge onto
-    Cint; the OTA follower settles it in microseconds, so each read's START must follow at least 10 us
-    of IDLE (a tester's single conversions do);
-  - the OTA's bandwidth: to ramp OUT at Iin/Cint the OTA needs (Iin/Cint)/wu at SUM, and that charge on
-    the capacitance at IPD never reaches Cint: a gain loss of Cpd * k_cpd, k_cpd = 1/(Cint wu T_int)
-    (0.065 % per pF; 1.3 % between a 30 pF tester and the 10 pF photodiode, up to 2.5 codes).
-    The slope is corrected from the tester's capacitance to the product's:
-        s_product = s * (1 - k_cpd * C_product) / (1 - k_cpd * C_tester)
-The tester's capacitance at IPD is allowed from 0 to 50 pF and is an input of the trim (CPD_TESTER,
-default the photodiode's 10 pF); a value outside that range is refused.
+The tester's capacitance at IPD (C1). To ramp OUT at Iin/Cint the OTA needs (Iin/Cint)/wu at SUM, and
+that charge on the capacitance at IPD never reaches Cint: a gain loss of Cpd * k_cpd, with
+k_cpd = 1/(Cint wu T_int) (0.065 % per pF at tt). The slope is corrected from the tester's capacitance
+to the product's:
+
+    s_product = s * (1 - k_cpd * C_product) / (1 - k_cpd * C_tester)
+
+wu is the OTA's unity-gain frequency at the trim's conditions (L11). The tester's capacitance is
+allowed from 0 to 50 pF. The photodiode's offset charge needs no term: the controller settles the
+capacitance at IPD to SUM's level in the last clocks of RESET.
 
 Rejections (each says why): a read without DONE, with OVF or UNF, or pinned at 0 or 255; equal
 currents; a non-monotonic pair (the larger current must give the larger code); an intercept under
@@ -44,7 +40,7 @@ there); OFFSET' outside -64..63.
 
 from dataclasses import dataclass
 
-from model.adc_model import CINT, CPD, I_FIXED, I_UNIT, LATENCY, M_INT, TCLK, WU_OTA
+from model.adc_model import CINT, CPD, I_FIXED, I_UNIT, LATENCY, M_INT, TCLK, TD_CMP, WU_OTA
 
 GAIN_READ = 63
 OFFSET_READ = 8
@@ -53,7 +49,12 @@ I_MID = 100e-9
 CODE_MID = 128
 MIN_INTERCEPT = 4.0
 MAX_TESTER_CPD = 50e-12
-K_CPD = 1 / (CINT * WU_OTA * M_INT * TCLK)      # gain lost per farad at IPD, 1/F
+
+
+def gain_loss_per_farad(wu):
+    """The gain lost per farad at IPD for an OTA of unity-gain angular frequency wu, 1/F."""
+    return 1 / (CINT * wu * M_INT * TCLK)
+
 
 
 class TrimError(ValueError):
@@ -93,9 +94,11 @@ def _check_read(r, which):
         raise TrimError(f"read {which} ({r.current * 1e9:g} nA) is pinned at code {r.code}")
 
 
-def compute(read_a, read_b, latency=LATENCY, offset_read=OFFSET_READ, cpd_tester=CPD, cpd_product=CPD):
+def compute(read_a, read_b, latency=LATENCY, offset_read=OFFSET_READ, cpd_tester=CPD, cpd_product=CPD,
+            wu=WU_OTA, td=TD_CMP):
     """GAIN' and OFFSET' from two reads taken at GAIN 63 and OFFSET +8, in either order, with the
-    tester's capacitance cpd_tester at IPD, for a product whose photodiode has cpd_product."""
+    tester's capacitance cpd_tester at IPD, for a product whose photodiode has cpd_product. wu is the
+    OTA's unity-gain angular frequency and td the comparator's delay, both at the trim conditions."""
     for name, c in (("tester", cpd_tester), ("photodiode", cpd_product)):
         if not 0 <= c <= MAX_TESTER_CPD:
             raise TrimError(f"the {name}'s capacitance at IPD, {c * 1e12:g} pF, is outside 0..{MAX_TESTER_CPD * 1e12:g} pF")
@@ -111,7 +114,8 @@ def compute(read_a, read_b, latency=LATENCY, offset_read=OFFSET_READ, cpd_tester
     n_hi = hi.code + offset_read - latency
     slope_read = (n_hi - n_lo) / (hi.current - lo.current)
     intercept = n_lo - slope_read * lo.current
-    slope = slope_read * (1 - K_CPD * cpd_product) / (1 - K_CPD * cpd_tester)
+    k_cpd = gain_loss_per_farad(wu)
+    slope = slope_read * (1 - k_cpd * cpd_product) / (1 - k_cpd * cpd_tester)
     if intercept < MIN_INTERCEPT:
         raise TrimError(f"intercept {intercept:.2f} clocks is under {MIN_INTERCEPT:g}: the comparator's pedestal "
                         "is missing, so small inputs would read UNF")
@@ -122,7 +126,8 @@ def compute(read_a, read_b, latency=LATENCY, offset_read=OFFSET_READ, cpd_tester
         raise TrimError(f"GAIN' {gain_exact:.2f} is outside 0..63: the reference is beyond the trim range")
     gain = min(63, max(0, round(gain_exact)))
     ratio = iref_nominal(GAIN_READ) / iref_nominal(gain)
-    offset = round(slope * ratio * I_MID + (intercept - 0.5) * ratio + 0.5 + latency - CODE_MID)
+    delay = td / TCLK
+    offset = round(slope * ratio * I_MID + (intercept - 0.5 - delay) * ratio + delay + 0.5 + latency - CODE_MID)
     if not -64 <= offset <= 63:
         raise TrimError(f"OFFSET' {offset} is outside -64..63")
     return Trim(gain, offset, slope, intercept, gain_exact)

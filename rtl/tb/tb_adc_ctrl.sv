@@ -1,28 +1,28 @@
-// tb_adc_ctrl: RTL bench of the conversion controller (Icarus, `make rtl-test`).
-// A behavioural integrator stands in for the analog part: the comparator trips x clocks after DEINT
-// starts, x given by each case. Each case prints PASS or FAIL; the last line counts them.
+// RTL testbench of the conversion controller, with a behavioural comparator.
 `timescale 1ns / 1ps
 module tb_adc_ctrl;
     localparam real TCLK = 250.0;
     localparam int LATENCY = 1;
+    localparam int SETTLE = 32;
 
     logic clk = 0, rst_n = 0, start = 0, comp = 0;
+    logic [5:0] gain = 6'd32;
     logic signed [6:0] offset = 7'sd0;
     logic ph_rst, ph_int, ph_deint, done, ovf, unf, busy;
+    logic [5:0] gain_q;
     logic [7:0] code;
 
-    adc_ctrl dut (.*);
+    adc_ctrl #(.SETTLE_CLOCKS(SETTLE)) dut (.*);
 
     always #(TCLK / 2) clk = ~clk;
 
     int passed = 0, failed = 0;
-    int early_at;               // RESET edge at which the photodiode left SUM (-1: never)
+    int settle_at;              // RESET clock at which the photodiode went to SUM (-1: never)
+    bit pd_in_reset_empty;      // photodiode on SUM before the settling window
     real trip_clocks = 1.0e9;   // comparator trips this many clocks after DEINT starts
     bit  trip_at_start = 0;     // comparator already high when DEINT starts
-    realtime deint_t0;
 
-    // Behavioural comparator.
-    always @(posedge ph_deint) deint_t0 = $realtime;
+    // BEHAVIOURAL COMPARATOR
     always @* begin
         if (trip_at_start) comp = 1'b1;
         else if (!ph_deint) comp = 1'b0;
@@ -34,22 +34,44 @@ module tb_adc_ctrl;
         end
     end
 
+    // PHASE LINE MONITOR
+    // Every phase line must change only just after a rising clock edge or at RST_N.
+    realtime last_edge = -1000.0;
+    int phase_glitches = 0;
+    always @(posedge clk) last_edge = $realtime;
+    always @(ph_rst or ph_int or ph_deint)
+        if (rst_n && $realtime > 0 && $realtime - last_edge > 2.0) phase_glitches++;
+
+    // Photodiode steering against the phases
+    int pd_wrong = 0;
+    always @(posedge clk) begin
+        #1;
+        if (ph_deint && ph_int) pd_wrong++;
+        if (!busy && ph_int) pd_wrong++;
+        if (!ph_rst && !ph_deint && !ph_int) pd_wrong++;
+    end
+
     task automatic check(input string name, input bit ok, input string detail);
         if (ok) begin passed++; $display("PASS %s: %s", name, detail); end
         else    begin failed++; $display("FAIL %s: %s", name, detail); end
     endtask
 
-    // Count the clocks in RESET before INT, and return the result of one conversion.
+    // One conversion: the clocks of RESET, the clock the settling window began, and the result.
     task automatic convert(input real x, output int reset_clocks, output logic [7:0] c,
                            output logic o, output logic u);
         int n;
-        early_at = -1;
+        settle_at = -1;
+        pd_in_reset_empty = 0;
         trip_clocks = x;
         @(negedge clk) start = 1;
         @(negedge clk) start = 0;
+        wait (busy);
         n = 0;
-        while (ph_rst) begin @(posedge clk); #1; n++; if (!ph_int && early_at < 0) early_at = n; end
-        reset_clocks = n;         // edges in RESET; START's own edge took IDLE to RESET
+        while (ph_rst) begin
+            @(posedge clk); #1; n++;
+            if (ph_int && settle_at < 0) settle_at = n;
+        end
+        reset_clocks = n;
         wait (done);
         c = code; o = ovf; u = unf;
         @(negedge clk);
@@ -62,28 +84,31 @@ module tb_adc_ctrl;
     endfunction
 
     int rc; logic [7:0] c; logic o, u;
-    int t_busy; logic [7:0] c_first;
+    logic [7:0] c_first;
+    int edges_to_busy;
 
     initial begin
         #(3 * TCLK) rst_n = 1;
 
-        // 1. Power-up: the first conversion gets the long reset.
+        // 1. Power-up: the first conversion gets the long reset, then the settling window.
         offset = 7'sd11;
         convert(128.0 + 10.3, rc, c, o, u);
-        check("power_up_long_reset", rc == 64, $sformatf("reset clocks %0d (64 expected)", rc));
-        check("photodiode_at_sum_in_reset", early_at < 0 && ph_int,
-              $sformatf("photodiode left SUM at RESET edge %0d (never expected); at INT ph_int %0b", early_at, ph_int));
+        check("power_up_long_reset", rc == 64 + SETTLE, $sformatf("reset clocks %0d (%0d expected)", rc, 64 + SETTLE));
+        check("settle_window", settle_at == 64, $sformatf("photodiode to SUM at RESET clock %0d (64 expected)", settle_at));
         check("normal_128", c == expect_code(138.3, 11) && !o && !u,
               $sformatf("code %0d (expected %0d) ovf %0b unf %0b", c, expect_code(138.3, 11), o, u));
 
-        // 1b. The photodiode leaves SUM only during DEINT.
+        // 1b. Photodiode on VDUM in IDLE, DEINT and DONE; on SUM in INT.
         trip_clocks = 40.5;
+        check("photodiode_off_sum_in_idle", !ph_int && ph_rst && !busy, $sformatf("ph_int %0b in IDLE", ph_int));
         @(negedge clk) start = 1;
         @(negedge clk) start = 0;
+        wait (!ph_rst);
+        #1 check("photodiode_at_sum_in_int", ph_int && !ph_deint, $sformatf("ph_int %0b ph_deint %0b in INT", ph_int, ph_deint));
         wait (ph_deint);
         #1 check("photodiode_off_sum_in_deint", !ph_int && !ph_rst, $sformatf("ph_int %0b ph_rst %0b in DEINT", ph_int, ph_rst));
         wait (done);
-        #1 check("photodiode_back_at_done", ph_int && ph_rst, $sformatf("ph_int %0b ph_rst %0b after DONE", ph_int, ph_rst));
+        #1 check("photodiode_off_sum_at_done", !ph_int && ph_rst, $sformatf("ph_int %0b ph_rst %0b after DONE", ph_int, ph_rst));
         @(negedge clk);
 
         // 2. Normal codes, short reset.
@@ -92,8 +117,8 @@ module tb_adc_ctrl;
             x = (k * 51) + 10.6 + 0.13 * k;
             e = expect_code(x, 11);
             convert(x, rc, c, o, u);
-            check($sformatf("normal_%0d", k), c == e && !o && rc == 8,
-                  $sformatf("x %.2f code %0d expected %0d ovf %0b reset %0d", x, c, e, o, rc));
+            check($sformatf("normal_%0d", k), c == e && !o && rc == 8 + SETTLE && settle_at == 8,
+                  $sformatf("x %.2f code %0d expected %0d ovf %0b reset %0d settle at %0d", x, c, e, o, rc, settle_at));
         end
 
         // 3. Full scale: N - OFFSET = 256 is the ideal value of 200 nA; it reads 255 without OVF.
@@ -104,24 +129,27 @@ module tb_adc_ctrl;
         convert(262.0 + 11.0, rc, c, o, u);
         check("ovf_over_range", c == 255 && o, $sformatf("code %0d ovf %0b", c, o));
         convert(100.2, rc, c, o, u);
-        check("long_reset_after_ovf", rc == 64 && !o, $sformatf("reset clocks %0d ovf %0b", rc, o));
+        check("long_reset_after_ovf", rc == 64 + SETTLE && !o, $sformatf("reset clocks %0d ovf %0b", rc, o));
 
         // 5. Time-out: no trip within 320 clocks.
         convert(1.0e9, rc, c, o, u);
         check("timeout_ovf", c == 255 && o && !u, $sformatf("code %0d ovf %0b unf %0b", c, o, u));
         convert(50.5, rc, c, o, u);
-        check("long_reset_after_timeout", rc == 64 && c == expect_code(50.5, 11),
+        check("long_reset_after_timeout", rc == 64 + SETTLE && c == expect_code(50.5, 11),
               $sformatf("reset clocks %0d code %0d", rc, c));
 
-        // 6. Under range: the comparator is already tripped, or trips within 3 clocks.
+        // 6. Under range: the comparator is already tripped, or trips within 3 clocks; UNF also
+        //    sets the long reset.
         trip_at_start = 1;
         convert(0.0, rc, c, o, u);
         trip_at_start = 0;
         check("unf_at_start", u && c == 0 && !o, $sformatf("code %0d unf %0b", c, u));
         convert(2.7, rc, c, o, u);
-        check("unf_within_3", u, $sformatf("x 2.7 unf %0b code %0d", u, c));
+        check("unf_within_3", u && rc == 64 + SETTLE, $sformatf("x 2.7 unf %0b code %0d reset clocks %0d", u, c, rc));
         convert(3.2, rc, c, o, u);
-        check("no_unf_after_3", !u, $sformatf("x 3.2 unf %0b code %0d", u, c));
+        check("long_reset_after_unf", !u && rc == 64 + SETTLE, $sformatf("x 3.2 unf %0b code %0d reset clocks %0d", u, c, rc));
+        convert(3.2, rc, c, o, u);
+        check("short_reset_after_clean", rc == 8 + SETTLE, $sformatf("reset clocks %0d", rc));
 
         // 7. Negative offset and the clamp at 0.
         offset = -7'sd5;
@@ -136,32 +164,58 @@ module tb_adc_ctrl;
         trip_clocks = 80.4;
         @(negedge clk) start = 1;
         @(negedge clk) start = 0;
-        wait (ph_int);
+        wait (!ph_rst);
         repeat (20) @(negedge clk);
         start = 1; @(negedge clk) start = 0;
-        t_busy = 0;
         wait (done);
         c_first = code;
         repeat (3) @(negedge clk);
         check("start_while_busy", c_first == expect_code(80.4, 11) && !busy,
               $sformatf("code %0d, busy after done %0b", c_first, busy));
 
-        // 9. RST_N in the middle of integration: the outputs go to IDLE at once, and the next
-        //    conversion has the long reset and a right code.
+        // 9. GAIN and OFFSET written during BUSY: the conversion keeps the values latched at START.
+        gain = 6'd17;
+        trip_clocks = 70.2;
+        @(negedge clk) start = 1;
+        @(negedge clk) start = 0;
+        wait (!ph_rst);
+        repeat (30) @(negedge clk);
+        offset = -7'sd20;
+        gain = 6'd50;
+        #1 check("gain_latched", gain_q == 6'd17, $sformatf("gain_q %0d during INT after a write of 50", gain_q));
+        wait (done);
+        #1 check("offset_latched", code == expect_code(70.2, 11), $sformatf("code %0d expected %0d", code, expect_code(70.2, 11)));
+        @(negedge clk);
+        convert(70.2, rc, c, o, u);
+        check("new_values_at_next_start", gain_q == 6'd50 && c == expect_code(70.2, -20),
+              $sformatf("gain_q %0d code %0d expected %0d", gain_q, c, expect_code(70.2, -20)));
+        offset = 7'sd11;
+        gain = 6'd32;
+
+        // 10. START is synchronised: taken two clocks after it is first sampled.
+        @(negedge clk) start = 1;
+        edges_to_busy = 0;
+        while (!busy) begin @(posedge clk); #1; edges_to_busy++; end
+        @(negedge clk) start = 0;
+        check("start_synchronised", edges_to_busy == 3, $sformatf("busy after %0d edges (3 expected)", edges_to_busy));
+        wait (done); @(negedge clk);
+
+        // 11. RST_N in the middle of integration: the outputs go to IDLE at once, and the next
+        //     conversion has the long reset and a right code.
         trip_clocks = 60.3;
         @(negedge clk) start = 1;
         @(negedge clk) start = 0;
-        wait (ph_int);
+        wait (!ph_rst);
         repeat (200) @(negedge clk);
         #30 rst_n = 0;
-        #1 check("rst_n_async", ph_rst && ph_int && !ph_deint && !busy,
+        #1 check("rst_n_async", ph_rst && !ph_int && !ph_deint && !busy,
                  $sformatf("ph_rst %0b ph_int %0b busy %0b", ph_rst, ph_int, busy));
         #(2 * TCLK) rst_n = 1;
         convert(60.3, rc, c, o, u);
-        check("long_reset_after_rst_n", rc == 64 && c == expect_code(60.3, 11),
+        check("long_reset_after_rst_n", rc == 64 + SETTLE && c == expect_code(60.3, 11),
               $sformatf("reset clocks %0d code %0d", rc, c));
 
-        // 10. START held high converts back to back with short resets.
+        // 12. START held high converts back to back with short resets.
         trip_clocks = 30.5;
         @(negedge clk) start = 1;
         wait (done); @(negedge clk);
@@ -169,8 +223,12 @@ module tb_adc_ctrl;
         while (ph_rst) begin @(posedge clk); #1; rc++; end
         start = 0;
         wait (done);
-        check("back_to_back", rc == 1 + 8 && code == expect_code(30.5, 11),
+        check("back_to_back", rc == 1 + 8 + SETTLE && code == expect_code(30.5, 11),
               $sformatf("clocks from done to INT %0d, code %0d", rc, code));
+        @(negedge clk);
+
+        check("phase_lines_from_flops", phase_glitches == 0, $sformatf("%0d phase-line changes away from a clock edge", phase_glitches));
+        check("photodiode_steering", pd_wrong == 0, $sformatf("%0d clocks with the photodiode steered against the phase", pd_wrong));
 
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

@@ -1,7 +1,5 @@
-"""review_case2: second review, case 2, on the equation model (model/adc_model.py): a part with
-Iref(63) = 219.04 nA (2.2 % low), a 22.5 mV threshold and a GAIN-array error of -0.49 unit at code 37,
-trimmed by trim/procedure.py from reads at 20 nA and 180 nA, then converting 50/100/150 nA.
-Prints code_error_lsb and each code. No corner bears on it: it is the trim procedure's arithmetic.
+"""trim_case: a part with Iref(63) = 219.04 nA (2.2 % low), a 22.5 mV threshold and a GAIN-array error of
+-0.49 unit at code 37, on the equation model, trimmed from reads at 20 nA and 180 nA.
 """
 
 import sys

@@ -5,7 +5,7 @@ Each failure met while building the design: what failed, its cause, its fix. New
 ## Reference trim range short of +-12 % (trim, iref)
 - **Failed:** the trim tests' grid point at -12 % reference error (tests/test_trim.py::test_grid) was
   rejected: GAIN' 66.2, outside 0..63.
-- **Cause:** the plan's array, 176 nA + GAIN x 0.762 nA, spans 176..224 nA, which reaches 200 nA only
+- **Cause:** the first array, 176 nA + GAIN x 0.762 nA, spans 176..224 nA, which reaches 200 nA only
   for reference errors from -10.7 % to +13.6 %; the specification asks for +-12 %. The reads' own
   quantization moves GAIN' by up to about 1.5 steps on top.
 - **Fix:** 218 fixed units and a unit of 62.5 nA / 77 = 0.812 nA (177..228 nA, -12.3 %..+13.0 %), set
@@ -14,11 +14,11 @@ Each failure met while building the design: what failed, its cause, its fix. New
   model/adc_model.py.
 
 ## Offset computed before GAIN' was rounded (trim)
-- **Failed:** second review case 2: a part within every budget read 194 instead of 192.
+- **Failed:** review case C2: a part within every budget read 194 instead of 192.
 - **Cause:** the offset was fitted at zero input, so GAIN's rounding error piled up at the top of the
   range.
 - **Fix:** OFFSET' is computed after GAIN' is rounded and puts the predicted count right at code 128
-  (trim/procedure.py); tests/test_trim.py::test_second_review_case2.
+  (trim/procedure.py); tests/test_trim.py::test_c2_offset_after_rounding.
 
 ## Half of the count scaled with the pedestal (trim)
 - **Failed:** tests/test_trim.py::test_dense_sweep_mean_error: mean error -0.107 LSB against +-0.1.
@@ -31,8 +31,8 @@ Each failure met while building the design: what failed, its cause, its fix. New
   integral error: 8 of 900 instances read 2 codes off.
 - **Cause:** 0.5 unit is 0.25 % of Iref at mid-code; with GAIN's rounding and the reads' quantization it
   leaves too little of the one code.
-- **Fix:** the array's budget is 0.3 unit (as the second review suggests); 0 of 900 miss. The iref
-  design's estimate is 0.28 unit at 3 sigma (cells/iref.spice); its 50-sample bench is pending (R4).
+- **Fix:** the array's budget is 0.3 unit; 0 of 900 miss. The 50-sample mismatch row iref_array_inl
+  holds it on the schematic (worst sample 0.219 unit).
 
 ## Reset switch at 45 kOhm (rst_sw)
 - **Failed:** bench switch_ron at ss_cold: 45 kOhm against the 10 kOhm of review R6.
@@ -57,14 +57,18 @@ Each failure met while building the design: what failed, its cause, its fix. New
 
 ## "time reversal" from the Icarus shim (benches)
 - **Failed:** the power deck was voided by signoff: the log held 'Error: time reversal ... in Icarus
-  Shim VPI', near DONE.
-- **Cause:** d_cosim cannot step back; when ngspice rejects a time point at which the Verilog has
-  already run, the Verilog keeps its later time. With a 1 ps Verilog precision every sub-nanosecond
-  step-back was reported.
-- **Fix:** the controller and its wrapper use a 1 ns precision (the controller has no delays); a single
-  conversion's run stops as soon as DONE is high (`stop when`), so the settling after the result is not
-  simulated; every conversion's count is checked against the analog comparator's trip time
-  (benches/adcsim.py check_count), so a run that went out of step fails instead of giving a code.
+  Shim VPI', near DONE. Later, with 1 ns Verilog ticks, 5 of 8 conversions at tt still printed it, all
+  at the edge that ends de-integration.
+- **Cause:** d_cosim runs the Verilog only up to accepted analog points, but a step could cross a
+  clock edge by up to the 20 ns maxstep. When the Verilog changed an output at that edge, d_cosim cut
+  the step back to the edge, so ngspice restarted from the last point before it. If that retry was
+  rejected (truncation error), the next point fell several ns before the time the Verilog had reached,
+  and the shim reported it. An input at such a point reached the Verilog after the edge it belonged to.
+- **Fix:** the deck puts an accepted analog point 0.1 ns before every edge the controller sees (a 0 V
+  PWL source), and d_cosim's output delay is maxstep/10 (2 ns), longer than the first step after such
+  a point, so it posts the outputs at once and never cuts a step back. The wrapper's precision is 1 ps
+  again. A shim message is now a failed run (benches/adcsim.py run). Over the tt and ff_hot conversion
+  benches and 8 conversions at tt the messages went from 15 to 0.
 
 ## Comparator delay twice its budget (cmp) - open
 - **Failed:** cmp_delay: 207 ns at tt (195 to 215 ns over corners) against the architecture's 100 ns.
@@ -73,7 +77,7 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Fix so far:** first cut 347 ns; a clamp follower holds the preamp output near the switching level,
   the gain stage's sink is doubled and the first inverter skewed: 207 ns. The delay is inside OFFSET and
   its spread over corners (20 ns) is inside the 40 ns budget, so the codes are not hurt; the budget stays
-  open in docs/review.md.
+  open in doc/design_review.rst.
 
 ## Comparator current at ff_hot (cmp) - open
 - **Failed:** cmp_delay at ff_hot: 1.04 uA against the 0.9 uA budget (0.54 uA at tt).
@@ -104,7 +108,7 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Cause:** a shared cascode moved its Vgs by 8 mV between GAIN 0 and 63.
 - **Fix:** a cascode per bit and for the fixed part, from cells matched to the cascode-bias diode.
 
-## Tester's capacitance at IPD moved the trim (second review case 1)
+## Tester's capacitance at IPD moved the trim (review case C1)
 - **Failed:** bench tester_cpd (trim read with 30 pF at IPD and a -6 mV OTA offset, then 10 pF):
   62/127/192 with the photodiode steered to SUM for the last 2 reset clocks; 65/129/194 once the
   photodiode stayed at SUM outside de-integration.
@@ -113,9 +117,10 @@ Each failure met while building the design: what failed, its cause, its fix. New
   (comparator trip times: +1.76 clocks for +20 pF with 2 early clocks, -0.33 with 60). (2) To ramp OUT
   at Iin/Cint the OTA needs (Iin/Cint)/wu at SUM; that charge on the capacitance at IPD never reaches
   Cint: a gain loss of 0.065 % per pF (1.3 % between 30 pF and 10 pF).
-- **Fix:** the photodiode leaves SUM only during de-integration (rtl/adc_ctrl.sv), so it sits at SUM's
-  level long before integration; the trim corrects the slope from the tester's capacitance to the
-  product's (trim/procedure.py, make trim CPD_TESTER=...). tester_cpd: 64/128/192.
+- **Fix:** the photodiode was kept on SUM outside de-integration, and the trim corrects the slope from
+  the tester's capacitance to the product's (trim/procedure.py, make trim CPD_TESTER=...). tester_cpd:
+  64/128/192. The photodiode now sits on SUM only in a 32-clock settling window at the end of RESET and
+  in INT (next failure), which settles the offset charge the same way.
 
 ## Count cross-check too tight (benches)
 - **Failed:** conversion at tt: "counted 207 clocks, but the comparator tripped 204.988 clocks into
@@ -123,4 +128,58 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Cause:** the trip came 3 ns before a clock edge; the adc_bridge sees the comparator only at analog
   time points and the Verilog runs in 1 ns ticks, so the sample fell after the edge. The check allowed
   2 ns.
-- **Fix:** trips within 5 ns of an edge are not judged (either count is right there).
+- **Fix:** trips within 5 ns of an edge were not judged. With the analog point 0.1 ns before each
+  edge ("time reversal" above), only trips in that last 0.1 ns are left unjudged.
+
+## Timestep too small at the edge points (benches)
+- **Failed:** with an analog point before every clock edge, 2 of 8 conversions at tt stopped at one of
+  them near 130 us with 'Timestep too small ... trouble with node "vg5#branch"'. Gear or trapezoidal
+  integration made no difference, and neither did itl4=40.
+- **Cause:** the GAIN levels and VCM came from voltage sources whose only load is gate capacitance.
+  On the short first-order step after a breakpoint their branch currents did not settle within abstol.
+- **Fix:** VCM is a Norton source with 1 kOhm, which has no branch current to converge, and the GAIN
+  levels now come from the controller through a dac_bridge, as the phase lines do.
+
+## Supply current rang point to point (benches)
+- **Failed:** the VDDA current of the conversion transient alternated between time points, from -1.9
+  to 7.3 uA during integration and from -17.8 to 23.9 uA during de-integration (power deck, tt).
+- **Cause:** trapezoidal integration rings on stiff nodes.
+- **Fix:** `.option method=gear`. The current now stays within 2.62 to 3.06 uA. The power figure moved
+  from 5.091 to 5.086 uW, and the codes at 100 and 200 nA (GAIN 32, OFFSET 0) did not move.
+
+## Over-range photodiode current lifted SUM above VDDA (controller, R10)
+- **Failed:** at tt, GAIN 32, OFFSET 0, a 50 nA conversion read 156 (no flag) instead of 77 after 1 uA
+  for 30 us in IDLE; SUM peaked at 1.66 V.
+- **Cause:** the photodiode sat on SUM in IDLE, where its current flows through the closed reset switch
+  into OUT, and the OTA can sink only its 800 nA class-A current.
+- **Fix:** the photodiode is parked on VDUM in IDLE, in the empty part of RESET, in DEINT and in DONE,
+  and moves to SUM for a settling window of 32 clocks at the end of RESET and for INT (rtl/adc_ctrl.sv).
+  A PMOS clamp on SUM, gated by PBIAS (cells/clamp.spice), holds SUM within 80 mV of VDDA when 10 uA
+  flows in INT. The recovery rows read 77 after the burst in IDLE, after two 10 uA conversions and after
+  a burst that ends in the empty part of RESET.
+
+## Burst ending inside the settling window (controller) - open
+- **Failed:** recovery at tt: 10 uA ending 4 clocks into the settling window, then 50 nA: code 122 against
+  77, no flag.
+- **Cause:** in the settling window the photodiode is on SUM through the closed reset switch, so an
+  over-range current drives SUM to the clamp. After the burst the OTA pulls SUM back at 800 nA, about
+  10 us for 10 pF, longer than what is left of the 8 us window, and the rest lands on Cint.
+- **Fix:** open. A detector that flags a conversion in whose settling window or integration SUM left
+  the OTA's range is the candidate; the row recovery_burst_settle stands in signoff/pending.
+
+## Reference ratio drift in two mismatch samples (iref)
+- **Failed:** iref_ratio_drift, 50 samples at tt: 0.317 % and 0.312 % against 0.3 % (mean 0.205 %).
+- **Cause:** the tap string's drain (VDDA less the PMOS string's Vsg) moved about 0.1 V with the supply,
+  at about 1.1 % of ratio per volt, while the input string's did not; that left 0.2 % of systematic
+  drift and little room for the sample's own.
+- **Fix:** a low-voltage cascode over the input string and over the tap, both gated by IBIAS (nfet W=8
+  L=4, weak inversion), so both strings see the same Vds. A first cut at W=4 L=2 left 2 to 3 mV between
+  the two strings' tops. Worst sample now 0.166 %, mean 0.061 %.
+
+## A trim test lost its failing instance (trim tests)
+- **Failed:** test_gain_array_pattern_r4 no longer showed R4's pattern reading 2 codes off at its five
+  reference errors once the comparator delay was taken out of the offset's scaling (L11).
+- **Cause:** the pattern's 2-code instances fall between the case's five points; the case samples too
+  sparsely.
+- **Fix:** the case stays in as a listed miss (tests/cases/known_misses.txt); the pattern's harm is shown
+  over 123 instances by test_gain_array_pattern_r4_sweep.
