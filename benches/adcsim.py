@@ -145,7 +145,7 @@ def deck(scenario, header_text, netlist_path, vvp, save_waves=False):
              "IBIAS vdda ibias 1u",
              "* photodiode: current into IPD, 10 pF",
              f"IPD 0 ipd {s.pwl(s.ipd)}", f"CPD ipd 0 {s.cpd:g}"]
-    lines += ["Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp adc_top",
+    lines += ["Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp ovl adc_top",
               "* controller inputs. The 4 MHz clock is digital (XSPICE d_osc): it reaches only the controller,",
               "* and an analog clock's edges would cost the transient 3 times the time steps (doc/failures.md)",
               "VCNTL cntl 0 0", "aclk cntl dclk clk4m",
@@ -156,14 +156,14 @@ def deck(scenario, header_text, netlist_path, vvp, save_waves=False):
               "* the Verilog had reached ('time reversal', doc/failures.md)",
               *edge_points(s.t_end),
               f"VRST rstn 0 {s.pwl(rst_n, 1.8)}", f"VSTART start 0 {s.pwl(start, 1.8)}",
-              "aadc [rstn start comp] [drstn dstart dcomp] bridge_in",
+              "aadc [rstn start comp ovl] [drstn dstart dcomp dovl] bridge_in",
               ".model bridge_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p"]
     for k, b in enumerate(off_bits):
         lines.append(f"aoff{k} doff{k} {'hi' if b else 'lo'}")
     for k, b in enumerate(gain_bits):
         lines.append(f"again{k} dgain{k} {'hi' if b else 'lo'}")
     lines += [".model hi d_pullup", ".model lo d_pulldown",
-              "acos [dgain5 dgain4 dgain3 dgain2 dgain1 dgain0 doff6 doff5 doff4 doff3 doff2 doff1 doff0 "
+              "acos [dovl dgain5 dgain4 dgain3 dgain2 dgain1 dgain0 doff6 doff5 doff4 doff3 doff2 doff1 doff0 "
               "dcomp dstart drstn dclk] "
               "[dg5 dg4 dg3 dg2 dg1 dg0 dphrn dphi dphd dbusy dunf dovf ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl",
               "* the compiled controller by a path without capitals: ngspice lowercases d_cosim's sim_args",
@@ -315,7 +315,7 @@ def trip_time(values, n):
 def check_count(scenario, values, n, code, ovf):
     """Cross-check of the co-simulation: the controller's count must be the one that the analog
     comparator's trip time gives, N = ceil(x) + L with x in clocks from the edge that started the
-    de-integration (rtl/adc_ctrl.sv), and with no trip the conversion must time out. The adc_bridge
+    de-integration (rtl/adc_ctrl.sv), and with no trip the conversion must carry OVF. The adc_bridge
     sees the comparator only at analog points, and the last one before each edge is EDGE_LEAD ahead of
     it. A trip in those 0.1 ns may be taken by either edge and is not judged, which is about a flop's
     setup-and-hold window. A mismatch anywhere else is an error, never a result."""
@@ -335,7 +335,8 @@ def check_count(scenario, values, n, code, ovf):
         return
     expect = max(0, math.ceil(x) + LATENCY)
     offset = scenario.offset
-    if expect <= 320 and 0 <= expect - offset <= 255 and code != expect - offset:
+    # an OVF conversion reads 255 whatever its count (the time-out, or the SUM clamp seen in INT)
+    if not ovf and expect <= 320 and 0 <= expect - offset <= 255 and code != expect - offset:
         raise SimError(f"{scenario.name}: conversion {n} counted {code + offset} clocks, but the comparator "
                        f"tripped {x:.3f} clocks into de-integration (count {expect}): co-simulation out of step")
 

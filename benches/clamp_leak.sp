@@ -1,4 +1,4 @@
-clamp_leak: SUM clamp leakage near VCM and its level at 10 uA; prints clamp_leak_pa and clamp_v10u_over_vdda_mv
+clamp_leak: SUM clamp leakage near VCM, its level at 10 uA and its overload flag; prints clamp_leak_pa
 .param vdd=1.8
 VDD vdda 0 {vdd}
 IIB vdda ibias 1u
@@ -18,7 +18,7 @@ VG5 g5 0 {vdd}
 XI vdda 0 ibias pbias x vdum g0 g1 g2 g3 g4 g5 rs rsb rd rdb iref
 * the clamp on its own supply source, so that only its own current is read at SUM
 VSUM sum 0 1.1
-Xdut vdda 0 sum pbias clamp
+Xdut vdda 0 sum pbias nbias ovl clamp
 .control
 set num_threads=1
 * leakage from VCM - 50 mV to VCM + 50 mV
@@ -33,5 +33,9 @@ meas dc v10u when ic=10u
 meas dc vdda_v find v(vdda) at=2
 let clamp_v10u_over_vdda_mv = (v10u - vdda_v)*1000
 print clamp_v10u_over_vdda_mv
+* overload flag: SUM where OVL rises, against VDDA
+meas dc vovl when v(ovl)=0.9 rise=1
+let ovl_over_vdda_mv = (vovl - vdda_v)*1000
+print ovl_over_vdda_mv
 .endc
 .end

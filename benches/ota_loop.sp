@@ -111,6 +111,8 @@ let c0 = c1 - 1
 let fr = tdb[c0]/(tdb[c0] - tdb[c1] + 1e-12)
 let ugf_hz = f[c0]*(f[c1]/f[c0])^fr
 let phase_margin_deg = 180 + tph[c0] + fr*(tph[c1] - tph[c0])
+* the unwrapped phase can sit a turn high; a margin over 180 deg is a negative one
+let phase_margin_deg = phase_margin_deg - 360*(phase_margin_deg gt 180)
 let ugf_khz = ugf_hz/1000
 print phase_margin_deg ugf_khz
 
@@ -131,6 +133,7 @@ let e0 = e1 - 1
 let fre = tedb[e0]/(tedb[e0] - tedb[e1] + 1e-12)
 let ugf_lo_hz = f[e0]*(f[e1]/f[e0])^fre
 let pm_lo_deg = 180 + teph[e0] + fre*(teph[e1] - teph[e0])
+let pm_lo_deg = pm_lo_deg - 360*(pm_lo_deg gt 180)
 
 let tf = -v(sumf)/v(ingf)
 let tfdb = db(tf)
@@ -141,6 +144,7 @@ let h0 = h1 - 1
 let frf = tfdb[h0]/(tfdb[h0] - tfdb[h1] + 1e-12)
 let ugf_hi_hz = f[h0]*(f[h1]/f[h0])^frf
 let pm_hi_deg = 180 + tfph[h0] + frf*(tfph[h1] - tfph[h0])
+let pm_hi_deg = pm_hi_deg - 360*(pm_hi_deg gt 180)
 print ugf_lo_hz ugf_hi_hz pm_lo_deg pm_hi_deg
 .endc
 .end

@@ -25,7 +25,7 @@ Xpd vdda 0 ipd sum vdum vdda 0 0 vdda pdsw
 CPD ipd 0 10p
 IPD 0 ipd 220n
 Xcmp vdda 0 out sum comp nbias pbias cmp
-Xclamp vdda 0 sum pbias clamp
+Xclamp vdda 0 sum pbias nbias ovl clamp
 Cw_sum sum 0 60f
 Cw_out out 0 60f
 Cw_ipd ipd 0 30f
@@ -63,6 +63,7 @@ foreach cpd 10p 20p 30p 40p 50p 1p
   let fr = tdb[c0]/(tdb[c0] - tdb[c1] + 1e-12)
   let ugf = f[c0]*(f[c1]/f[c0])^fr
   let pm = 180 + tph[c0] + fr*(tph[c1] - tph[c0])
+  let pm = pm - 360*(pm gt 180)
   set pms = ( $pms $&pm )
   set ugfs = ( $ugfs $&ugf )
 end
@@ -102,6 +103,7 @@ let c1 = c1 + (c1 lt 1)
 let c0 = c1 - 1
 let fr = tdb[c0]/(tdb[c0] - tdb[c1] + 1e-12)
 let reset_pm_10p_0na_deg = 180 + tph[c0] + fr*(tph[c1] - tph[c0])
+let reset_pm_10p_0na_deg = reset_pm_10p_0na_deg - 360*(reset_pm_10p_0na_deg gt 180)
 print reset_pm_10p_0na_deg
 .endc
 .end

@@ -1,13 +1,13 @@
 * adc_top: the analog top; the benches include it after the leaf cells, and the controller
-* (rtl/adc_ctrl.sv) drives PH_RST, PH_INT, PH_DEINT and G0..G5 and reads COMP.
-.subckt adc_top VDDA VSSA VCM VDUM IBIAS IPD PH_RST PH_INT PH_DEINT G0 G1 G2 G3 G4 G5 COMP
+* (rtl/adc_ctrl.sv) drives PH_RST, PH_INT, PH_DEINT and G0..G5 and reads COMP and OVL.
+.subckt adc_top VDDA VSSA VCM VDUM IBIAS IPD PH_RST PH_INT PH_DEINT G0 G1 G2 G3 G4 G5 COMP OVL
 Xbias VDDA VSSA PBIAS NBIAS bias
 Xota VDDA VSSA VCM SUM OUT NBIAS PBIAS ota
 Xcmp VDDA VSSA OUT SUM COMP NBIAS PBIAS cmp
 Xiref VDDA VSSA IBIAS PBIAS SUM VDUM G0 G1 G2 G3 G4 G5 RS RSB RD RDB iref
 Xpd VDDA VSSA IPD SUM VDUM PS PSB PD PDB pdsw
 Xrst VDDA VSSA SUM OUT R RB rst_sw
-Xclamp VDDA VSSA SUM PBIAS clamp
+Xclamp VDDA VSSA SUM PBIAS NBIAS OVL clamp
 Xph VDDA VSSA PH_RST PH_INT PH_DEINT R RB PS PSB PD PDB RS RSB RD RDB phase
 * Cint: 21 pF MIM, 102.5 x 102.5 um. Bottom plate on OUT, the driven node, so that the bottom plate's
 * capacitance to substrate loads the OTA's output and not SUM.

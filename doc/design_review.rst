@@ -82,10 +82,12 @@ co-simulates the SystemVerilog controller.
        next 50 nA code read 156 instead of 77 with no flag.
      - serious
      - The photodiode is parked on VDUM outside a 32-clock settling window at the end of RESET and
-       INT; a PMOS clamp gated by PBIAS holds SUM within 80 mV of VDDA under 10 uA. A burst that ends
-       inside the settling window is still not caught.
-     - Project rows recovery_burst_idle, recovery_burst_held, recovery_burst_reset, sum_above_vdda
-       and clamp_leakage; recovery_burst_settle stands open (signoff/pending).
+       INT; a PMOS clamp gated by PBIAS holds SUM within 80 mV of VDDA under 10 uA, and its sense
+       output OVL makes the controller flag a conversion in whose settling window or INT SUM was
+       clamped (a burst that ends inside the window).
+     - Project rows recovery_burst_idle, recovery_burst_held, recovery_burst_reset,
+       recovery_burst_settle, sum_above_vdda and clamp_leakage (benches recovery and clamp_leak);
+       RTL bench cases clamp_in_idle_ignored, clamp_in_settling_flagged, long_reset_after_clamp.
    * - R11
      - The row benches fed the OTA and the comparator from an ideal 100 nA, and the offset row left out
        the pedestal's own mismatch.
@@ -93,7 +95,8 @@ co-simulates the SystemVerilog controller.
      - Every row bench takes PBIAS and NBIAS from iref and bias with 1 uA into IBIAS; the offset row
        measures the whole threshold about its nominal; cmp_delay ramps at each corner's Iref/Cint.
      - Rows comparator_offset_sigma and ota_*; offset sigma 2.88 mV before, 3.19 mV after (50 samples
-       at tt); the other figures before and after are in doc/failures.md.
+       at tt); the other figures before and after are in doc/failures.md ("Row benches fed from an
+       ideal bias").
    * - L1
      - The trim scaled the synchroniser latency with GAIN (up to 1.3 LSB).
      - lesser

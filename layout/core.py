@@ -446,7 +446,412 @@ def draw_ota(layout):
     return cell
 
 
-DRAWN = {"rst_sw": draw_rst_sw, "ota": draw_ota}
+def pad(cell, x, y, lower, upper, w=400, h=400):
+    return via(cell, db.Box(x - w // 2, y - h // 2, x + w // 2, y + h // 2), lower, upper)
+
+
+def hline(cell, metal, x1, x2, y, width):
+    return rect(cell, METAL[metal], db.Box(min(x1, x2), y - width // 2, max(x1, x2), y + width // 2))
+
+
+def vline(cell, metal, x, y1, y2, width):
+    return rect(cell, METAL[metal], db.Box(x - width // 2, min(y1, y2), x + width // 2, max(y1, y2)))
+
+
+# STEP 2 ARRAY
+# The top left quadrant of the 18 x 20 grid, its outer corner first, mirrored into the other three so
+# that every group of 4 or more cells has its centroid at the grid's centre: 5..2 bit units, D diode,
+# F fixed part, * one of the centre cells below. A ring of dummies surrounds the grid.
+QUADRANT = [
+    "F5DFFFFDFF",
+    "DFF4FD5FFF",
+    "F5DF3FFDFF",
+    "DFF4FD5FFF",
+    "F5DF2FFDFF",
+    "DFF4FD5FFF",
+    "F5DF3FFDFF",
+    "DFF4FD5FF*",
+    "FFDFFFFD**",
+]
+# centre cells by (row, column): bit 0 and its point-mirror dummy, bit 1 across the centre, the rest paired
+CENTRE = {(8, 9): "0", (9, 10): "x", (8, 10): "D", (9, 9): "D", (7, 9): "1", (10, 10): "1",
+          (8, 8): "D", (9, 11): "D", (7, 10): "F", (10, 9): "F", (8, 11): "D", (9, 8): "x"}
+ROWS, COLUMNS = 18, 20
+PITCH_X, PITCH_Y = 9000, 5000
+SLOTS = [1000, 2300, 3600, 4900, 6200, 7500]    # m3 track offsets in a column
+BUSES = ["NF", "B5", "B4", "B3", "B2", "B1", "B0", "X", "Y5", "Y4", "Y3", "Y2", "Y1", "Y0"]
+
+
+def placement():
+    grid = {}
+    for r in range(ROWS // 2):
+        for c in range(COLUMNS // 2):
+            kind = QUADRANT[r][c]
+            if kind != "*":
+                for row, column in ((r, c), (r, COLUMNS - 1 - c), (ROWS - 1 - r, c), (ROWS - 1 - r, COLUMNS - 1 - c)):
+                    grid[row, column] = kind
+    grid.update(CENTRE)
+    for r in range(-1, ROWS + 1):
+        for c in range(-1, COLUMNS + 1):
+            grid.setdefault((r, c), "x")
+    return grid
+
+
+def nets(kind):
+    """The inner node (unit drain, cascode source) and the output (cascode drain) of an F or bit tile."""
+    if kind == "F":
+        return "NF", "X"
+    return f"B{kind}", f"Y{kind}"
+
+
+def tile(cell, kind, x, y):
+    """A unit cell (W=2 L=8) over its cascode cell (W=0.5 L=4), which sits under the unit's drain."""
+    unit = mosfet(cell, "n", x, y + 2150, 2, 8, gate="top")
+    cascode = mosfet(cell, "n", x + 4000, y + 1100, 0.5, 4, gate="bottom")
+    source, inner = unit["sd"]
+    output, below = cascode["sd"]
+    rect(cell, METAL["m1"], db.Box(source.left, y + 200, source.right, source.top))
+    rect(cell, METAL["m1"], db.Box(inner.left, below.bottom, inner.right, inner.top))
+    if kind == "x":
+        rect(cell, METAL["m1"], db.Box(x + 15, y + 200, inner.right, unit["gate"].top))
+        return None
+    if kind == "D":
+        rect(cell, METAL["m1"], db.Box(x + 8100, inner.top - 300, inner.right, unit["gate"].top))
+        rect(cell, METAL["m1"], db.Box(output.left, cascode["gate"].bottom, x + 4500, output.top))
+    return {"inner": inner, "output": output}
+
+
+def draw_array(cell, x0, y0):
+    grid = placement()
+    tiles = {}
+    for (r, c), kind in grid.items():
+        x, y = x0 + (c + 1) * PITCH_X, y0 + (ROWS - r) * PITCH_Y
+        tiles[r, c] = (kind, x, y, tile(cell, kind, x, y))
+    left, right = x0, x0 + (COLUMNS + 2) * PITCH_X
+    bottom, top = y0, y0 + (ROWS + 2) * PITCH_Y
+    guard = ring(cell, "p", db.Box(left - 200, bottom - 500, right - 200, top + 150))
+    ring_left, ring_right = guard["m1"][0], guard["m1"][1]
+
+    # Every row's ground rail lies on a substrate tap. The cells in the middle would otherwise be
+    # 90 um from the ring, and Magic wants a tap within 15 um (LU.2).
+    for r in range(-1, ROWS + 1):
+        ry = y0 + (ROWS - r) * PITCH_Y
+        tap(cell, "p", db.Box(ring_left.right + 700, ry - 50, ring_right.left - 700, ry + 350))
+        rect(cell, METAL["m1"], db.Box(ring_left.left, ry, ring_right.right, ry + 400))
+        rect(cell, NSDM, db.Box(left - 200, ry + 600, right - 200, ry + 4800))
+
+    # VG2 and VCASC rows, out to a spine on each side
+    vcasc_x = guard["outer"].left - 1500
+    vg2_x = guard["outer"].right + 1500
+    rows_y = [y0 + (ROWS - r) * PITCH_Y for r in range(ROWS)]
+    for ry in rows_y:
+        hline(cell, "m2", left + PITCH_X, vg2_x + 300, ry + 4565, 260)
+        hline(cell, "m2", vcasc_x - 300, right - 600, ry + 685, 260)
+        pad(cell, vg2_x, ry + 4565, "m2", "m3", 600, 400)
+        pad(cell, vcasc_x, ry + 685, "m2", "m3", 600, 400)
+    spine_bottom = rows_y[-1] + 300
+    for (kind, x, y, t) in tiles.values():
+        if t:
+            pad(cell, x + 4290, y + 4565, "m1", "m2", 600, 260)
+            pad(cell, x + 6290, y + 685, "m1", "m2", 600, 260)
+
+    # column tracks, one for each net of the column
+    slots = {}
+    for c in range(COLUMNS):
+        used = sorted({n for r in range(ROWS) if tiles[r, c][3] and tiles[r, c][0] != "D" for n in nets(tiles[r, c][0])}, key=BUSES.index)
+        for i, net in enumerate(used):
+            slots[c, net] = x0 + (c + 1) * PITCH_X + SLOTS[i]
+    lowest = {}
+    for (r, c), (kind, x, y, t) in tiles.items():
+        if not t or kind == "D":
+            continue
+        inner_net, output_net = nets(kind)
+        sx = slots[c, inner_net]
+        via(cell, db.Box(t["inner"].left, y + 2600, t["inner"].right, y + 2970), "m1", "m2")
+        rect(cell, METAL["m2"], db.Box(sx - 165, y + 2600, t["inner"].right, y + 2970))
+        pad(cell, sx, y + 2785, "m2", "m3", 330, 370)
+        ox = slots[c, output_net]
+        via(cell, t["output"], "m1", "m2")
+        rect(cell, METAL["m2"], db.Box(min(ox - 165, t["output"].left), y + 1160, max(ox + 165, t["output"].right), y + 1530))
+        pad(cell, ox, y + 1345, "m2", "m3", 330, 370)
+        for net, bottom in ((inner_net, y + 2600), (output_net, y + 1160)):
+            lowest[c, net] = min(lowest.get((c, net), bottom), bottom)
+
+    # buses above the ring
+    bus_y = {net: guard["outer"].top + 1200 + i * 900 for i, net in enumerate(BUSES)}
+    span = {}
+    for (c, net), sx in slots.items():
+        vline(cell, "m3", sx, lowest[c, net], bus_y[net] + 200, 400)
+        pad(cell, sx, bus_y[net], "m2", "m3", 400, 400)
+        lo, hi = span.get(net, (sx, sx))
+        span[net] = (min(lo, sx), max(hi, sx))
+    return {"ring": guard, "vg2_x": vg2_x, "vcasc_x": vcasc_x, "spine_bottom": spine_bottom, "bus_y": bus_y,
+            "span": span, "top": bus_y[BUSES[-1]] + 200}
+
+
+# STEP 1 AND TURNAROUND
+STRINGS = 17        # 16 input strings and the tap
+TAP_STRING = 8
+TAP_ROWS = (3, 12)  # substrate taps above these strings, symmetric about the tap
+TAP_CASCODE = 8
+
+
+def draw_step1(cell, x, y):
+    """The step-1 strings (W=1 L=20 x6) with the PBIAS copy below them and the 17 cascode cells above."""
+    copy = mosfet(cell, "n", x, y, 1.46, 20, fingers=6)
+    strings = [mosfet(cell, "n", x, y + 2400 + i * 2000 + 1400 * sum(i > j for j in TAP_ROWS), 1, 20, fingers=6)
+               for i in range(STRINGS)]
+    inputs = [s for i, s in enumerate(strings) if i != TAP_STRING]
+    tap_string = strings[TAP_STRING]
+
+    # NI0..NI5 over the input strings only
+    for k in range(6):
+        for s in inputs:
+            via(cell, s["sd"][k], "m1", "m2")
+        first = inputs[0]["sd"][k]
+        rect(cell, METAL["m2"], db.Box(first.left, first.bottom, first.right, inputs[-1]["sd"][k].top))
+
+    # gates
+    for s in [copy] + strings:
+        pad(cell, x + 10000, s["gate"].center().y, "m1", "m2", 400, 260)
+    vline(cell, "m2", x + 10000, copy["gate"].bottom, strings[-1]["gate"].top, 400)
+
+    # cascode row
+    row_y = strings[-1]["gate"].top + 1100
+    cascodes = [mosfet(cell, "n", x + i * 5400, row_y, 8, 4) for i in range(STRINGS)]
+    tap_cascode = cascodes[TAP_CASCODE]
+    others = [c for i, c in enumerate(cascodes) if i != TAP_CASCODE]
+    ni0 = hline(cell, "m2", x, others[-1]["sd"][0].right, row_y + 700, 400)
+    for c in others:
+        pad(cell, c["sd"][0].center().x, ni0.center().y, "m1", "m2", 260, 400)
+        drain = c["sd"][1]
+        rect(cell, METAL["m1"], db.Box(drain.left - 300, drain.top - 300, drain.right, c["gate"].top))
+    drains = inputs[-1]["sd"][0]
+    rect(cell, METAL["m2"], db.Box(drains.left, drains.top - 100, drains.right, ni0.top))
+    gate_y = cascodes[0]["gate"].center().y
+    for c in cascodes:
+        pad(cell, c["gate"].center().x, gate_y, "m1", "m2", 400, 260)
+    ibias = hline(cell, "m2", cascodes[0]["gate"].center().x - 200, cascodes[-1]["gate"].center().x + 200, gate_y, 260)
+
+    # IBIAS over the NI0 bar
+    pad(cell, x + 10000, strings[-1]["gate"].top - 200, "m2", "m3", 400, 400)
+    pad(cell, x + 10000, gate_y, "m2", "m3", 400, 400)
+    vline(cell, "m3", x + 10000, strings[-1]["gate"].top - 400, gate_y + 200, 400)
+
+    # NT0 round the left end
+    source = tap_cascode["sd"][0]
+    route_y = row_y - 500
+    rect(cell, METAL["m1"], db.Box(source.left, route_y - 130, source.right, source.top))
+    hline(cell, "m1", x - 1300, source.right, route_y, 260)
+    vline(cell, "m1", x - 1150, route_y + 130, tap_string["sd"][0].bottom, 300)
+    hline(cell, "m1", x - 1300, tap_string["sd"][0].right, tap_string["sd"][0].center().y, 300)
+
+    hline(cell, "m1", x - 1300, copy["sd"][0].right, copy["sd"][0].center().y, 300)
+
+    # ring, taps and sources
+    box = db.Box(x - 1300, copy["box"].bottom, cascodes[-1]["box"].right, cascodes[-1]["box"].top)
+    for c in cascodes + strings + [copy]:
+        box += c["box"]
+    guard = ring(cell, "p", box)
+    for j in TAP_ROWS:
+        bar = strings[j]["gate"].top + 385
+        contact = tap(cell, "p", db.Box(x + 400, bar, x + 121630, bar + 400))
+        rect(cell, METAL["m1"], db.Box(contact.left, contact.bottom, guard["m1"][1].right, contact.top))
+    for s in [copy] + strings:
+        right = s["sd"][-1]
+        rect(cell, METAL["m1"], db.Box(right.left, right.center().y - 150, guard["m1"][1].right, right.center().y + 150))
+    pd = tap_cascode["sd"][1]
+    pd_pad = pad(cell, pd.center().x, pd.top - 600, "m1", "m3", 400, 400)
+    label(cell, "m2", ibias, "IBIAS")
+    label(cell, "m1", copy["sd"][0], "PBIAS")
+    return {"ring": guard, "pd": pd_pad}
+
+
+def draw_turnaround(cell, x, y):
+    """The PMOS diode string (PD) and its copy (VCASC), W=4 L=20 x6, drains at the right end."""
+    diode = mosfet(cell, "p", x, y, 4, 20, fingers=6)
+    copy = mosfet(cell, "p", x, y + 5000, 4, 20, fingers=6)
+    drain = diode["sd"][-1]
+    rect(cell, METAL["m1"], db.Box(drain.left - 300, drain.top - 300, drain.right, diode["gate"].top))
+    for s in (diode, copy):
+        pad(cell, x + 60000, s["gate"].center().y, "m1", "m2", 400, 260)
+    vline(cell, "m2", x + 60000, diode["gate"].bottom, copy["gate"].top, 400)
+    guard = ring(cell, "n", diode["box"] + copy["box"])
+    for s in (diode, copy):
+        left = s["sd"][0]
+        rect(cell, METAL["m1"], db.Box(guard["m1"][0].left, left.center().y - 150, left.right, left.center().y + 150))
+    vcasc = copy["sd"][-1]
+    return {"ring": guard, "gate": diode["gate"], "vcasc": pad(cell, vcasc.center().x, vcasc.center().y, "m1", "m3", 400, 400)}
+
+
+# STEERING
+def cmos(cell, x, yn, yp, w, join):
+    """An nfet under a pfet (L=0.15), gate bars facing each other, joined on m1 when they share a gate."""
+    n = mosfet(cell, "n", x, yn, w, 0.15, gate="top")
+    p = mosfet(cell, "p", x, yp, w, 0.15, gate="bottom")
+    if join:
+        rect(cell, METAL["m1"], db.Box(n["gate"].left, n["gate"].bottom, n["gate"].right, p["gate"].top))
+    return n, p
+
+
+def down(cell, strip, bus, hop=True):
+    rect(cell, METAL["m1"], db.Box(strip.left, bus.bottom, strip.right, strip.top))
+    if hop:
+        via(cell, db.Box(strip.left, bus.bottom, strip.right, bus.top), "m1", "m2")
+
+
+def up(cell, strip, bus, hop=True):
+    rect(cell, METAL["m1"], db.Box(strip.left, strip.bottom, strip.right, bus.top))
+    if hop:
+        via(cell, db.Box(strip.left, bus.bottom, strip.right, bus.top), "m1", "m2")
+
+
+def draw_steering(cell, left, right, y, bits, output_x):
+    """Bit slices (gates from Yk to X and to VDUM, and an inverter) and the output gates to SUM and VDUM.
+
+    bits maps k to the x of its Y line, which comes up on m3 from the array's bus.
+    """
+    yn = y + 3400
+    yp = yn + 420 + 3000
+    low = {name: db.Box(left, y + i * 900 - 200, right, y + i * 900 + 200) for i, name in enumerate(("VSSA", "VDUM", "X"))}
+    high = {name: db.Box(left, yp + 1320 + i * 900 - 200, right, yp + 1320 + i * 900 + 200) for i, name in enumerate(("VDUM", "X", "VDDA"))}
+    substrate = tap(cell, "p", low["VSSA"])
+    supply = tap(cell, "n", high["VDDA"])
+    low["VSSA"], high["VDDA"] = substrate, supply
+    for name in ("VDUM", "X"):
+        rect(cell, METAL["m2"], low[name])
+        rect(cell, METAL["m2"], high[name])
+    well(cell, db.Box(left - 400, yn + 420 + 1500, right + 400, high["VDDA"].top + 400))
+    middle = (yn + 420 + yp) // 2
+
+    ends = {}
+    for k, yx in bits.items():
+        xa, xb, xc = yx + 900, yx + 2300, yx + 3700
+        a = cmos(cell, xa, yn, yp, 0.42, True)      # TDN / TXP on GB
+        b = cmos(cell, xb, yn, yp, 0.42, True)      # TXN / TDP on G
+        c = cmos(cell, xc, yn, yp, 0.42, True)      # inverter
+
+        # Y
+        ylow = hline(cell, "m2", yx - 200, b[0]["sd"][0].right, y + 2700, 400)
+        yhigh = hline(cell, "m2", yx - 200, b[1]["sd"][0].right, yp + 720, 400)
+        for n, p in (a, b):
+            down(cell, n["sd"][0], ylow)
+            up(cell, p["sd"][0], yhigh)
+        pad(cell, yx, ylow.center().y, "m2", "m3")
+        pad(cell, yx, yhigh.center().y, "m2", "m3")
+        ends[k] = yhigh.top
+
+        down(cell, a[0]["sd"][1], low["VDUM"])
+        up(cell, a[1]["sd"][1], high["X"])
+        down(cell, b[0]["sd"][1], low["X"])
+        up(cell, b[1]["sd"][1], high["VDUM"])
+        down(cell, c[0]["sd"][0], low["VSSA"], hop=False)
+        up(cell, c[1]["sd"][0], high["VDDA"], hop=False)
+
+        # G and GB
+        g = hline(cell, "m1", b[0]["gate"].left, c[0]["gate"].right, middle, 300)
+        label(cell, "m1", g, f"G{k}")
+        drain_n, drain_p = c[0]["sd"][1], c[1]["sd"][1]
+        via(cell, drain_n, "m1", "m2")
+        via(cell, drain_p, "m1", "m2")
+        rect(cell, METAL["m2"], db.Box(drain_n.left, drain_n.bottom, drain_n.right, drain_p.top))
+        pad(cell, a[0]["gate"].center().x, middle, "m1", "m2", 370, 320)
+        hline(cell, "m2", a[0]["gate"].center().x - 185, drain_n.right, middle, 320)
+
+    # output gates
+    d = cmos(cell, output_x, yn, yp, 0.5, False)
+    e = cmos(cell, output_x + 1600, yn, yp, 0.5, False)
+    for n, p in (d, e):
+        down(cell, n["sd"][0], low["X"])
+        up(cell, p["sd"][0], high["X"])
+    down(cell, e[0]["sd"][1], low["VDUM"])
+    up(cell, e[1]["sd"][1], high["VDUM"])
+    sum_n, sum_p = d[0]["sd"][1], d[1]["sd"][1]
+    via(cell, sum_n, "m1", "m2")
+    via(cell, sum_p, "m1", "m2")
+    total = rect(cell, METAL["m2"], db.Box(sum_n.left, sum_n.bottom, sum_n.right, sum_p.top))
+    label(cell, "m2", total, "SUM")
+    for device, name in ((d[0], "RS"), (d[1], "RSB"), (e[0], "RD"), (e[1], "RDB")):
+        label(cell, "m1", device["gate"], name)
+    label(cell, "m2", low["VDUM"], "VDUM")
+    return {"low": low, "high": high, "ends": ends}
+
+
+def draw_iref(layout):
+    cell = layout.create_cell("iref")
+    array = draw_array(cell, 0, 0)
+    bus_y = array["bus_y"]
+    step1 = draw_step1(cell, 3000, array["top"] + 3000)
+    y = step1["ring"]["outer"].top + 300 + WELL + RING + RING_GAP + ENDCAP
+    turnaround = draw_turnaround(cell, 3000, y)
+
+    # Steering sits over the buses at the right. Each bit's Y line rises in the gap between two columns
+    # of tracks, which sets the slices' pitch.
+    def gap(c):
+        return (c + 1) * PITCH_X + 8750
+
+    bits = {k: gap(19 - k) for k in range(6)}
+    x_join = gap(13)
+    steering = draw_steering(cell, x_join - 600, gap(20) + 7300, array["top"] + 1500, bits, gap(20) + 5000)
+    span = dict(array["span"])
+    span["X"] = (min(x_join, span["X"][0]), span["X"][1])
+    for k, yx in bits.items():
+        lo, hi = span[f"Y{k}"]
+        span[f"Y{k}"] = (min(lo, yx), max(hi, yx))
+        vline(cell, "m3", yx, bus_y[f"Y{k}"] - 200, steering["ends"][k], 400)
+        pad(cell, yx, bus_y[f"Y{k}"], "m2", "m3")
+    for net, (lo, hi) in span.items():
+        hline(cell, "m2", lo - 200, hi + 200, bus_y[net], 400)
+
+    # X and VDUM rails
+    low, high = steering["low"], steering["high"]
+    pad(cell, x_join, bus_y["X"], "m2", "m3")
+    for net, x, bottom in (("X", x_join, bus_y["X"] - 200), ("VDUM", x_join + 1000, low["VDUM"].bottom)):
+        vline(cell, "m3", x, bottom, high[net].top, 400)
+        pad(cell, x, low[net].center().y, "m2", "m3")
+        pad(cell, x, high[net].center().y, "m2", "m3")
+
+    # VCASC and PD
+    vcasc = turnaround["vcasc"]
+    vline(cell, "m3", array["vcasc_x"], array["spine_bottom"], vcasc.top, 600)
+    hline(cell, "m3", array["vcasc_x"] - 300, vcasc.right, vcasc.center().y, 400)
+    pd = step1["pd"]
+    vline(cell, "m3", pd.center().x, pd.bottom, turnaround["gate"].center().y + 200, 400)
+    pad(cell, pd.center().x, turnaround["gate"].center().y, "m1", "m3")
+
+    # VG2 decoupling
+    top = high["VDDA"].top + 4000
+    cap = mim_cap(cell, array["vg2_x"] - 24500, top, 22, 22)
+    vline(cell, "m3", array["vg2_x"], array["spine_bottom"], top - 1500, 600)
+    pad(cell, array["vg2_x"], top - 1700, "m3", "m4", 600, 400)
+    vline(cell, "m4", array["vg2_x"], top - 1900, top + 11000, 600)
+    hline(cell, "m4", cap["top"].right - 1000, array["vg2_x"] + 300, top + 11000, 1000)
+
+    # ground
+    ground = array["ring"]["m1"][3]
+    step1_ring = step1["ring"]["m1"]
+    for x in (20000, 100000):
+        rect(cell, METAL["m1"], db.Box(x - 1000, ground.bottom, x + 1000, step1_ring[2].top))
+    x = x_join + 3000
+    rect(cell, METAL["m1"], db.Box(x - 1000, ground.bottom, x + 1000, low["VSSA"].top))
+    plate = cap["bottom"]
+    rect(cell, METAL["m3"], db.Box(step1_ring[1].left - 200, plate.bottom, plate.left, plate.bottom + 2000))
+    pad(cell, step1_ring[1].center().x, plate.bottom + 1000, "m1", "m3", 400, 1000)
+
+    # supply
+    supply = turnaround["ring"]["m1"][1]
+    x = x_join + 5000
+    pad(cell, x, high["VDDA"].center().y, "m1", "m4", 500, 500)
+    vline(cell, "m4", x, high["VDDA"].center().y - 200, supply.center().y + 1000, 600)
+    hline(cell, "m4", supply.center().x - 200, x + 300, supply.center().y, 2000)
+    pad(cell, supply.center().x, supply.center().y, "m1", "m4", 400, 2000)
+
+    label(cell, "m1", ground, "VSSA")
+    label(cell, "m1", supply, "VDDA")
+    return cell
+
+
+DRAWN = {"rst_sw": draw_rst_sw, "ota": draw_ota, "iref": draw_iref}
 
 
 def main(names):

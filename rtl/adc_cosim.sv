@@ -1,18 +1,16 @@
 // The controller as ngspice's d_cosim sees it, one input vector and one output vector.
-//   din  = {gain[5:0], offset[6:0], comp, start, rst_n, clk}                (17 bits, din[0] = clk)
-//   dout = {gain_q[5:0], ph_rst_n, ph_int, ph_deint, busy, unf, ovf, done, code[7:0]}
-//                                                                           (21 bits, dout[0] = code[0])
-// ph_rst leaves inverted and the bench inverts it back: before the Verilog has run (the operating
-// point) d_cosim's outputs are all 0, and the reset switch is then closed, as after power-up.
-// Precision 1 ps: the shim runs the Verilog in ticks of the finest precision, so an input that comes
-// after a clock edge is never taken by it; the controller has no delays of its own.
 `timescale 1ns / 1ps
 module adc_cosim (
-    input  logic [16:0] din,
-    output logic [20:0] dout
+    input  logic [17:0] din,   // {ovl, gain[5:0], offset[6:0], comp, start, rst_n, clk}
+    output logic [20:0] dout   // {gain_q[5:0], ph_rst_n, ph_int, ph_deint, busy, unf, ovf, done, code[7:0]}
 );
+    // PH_RST leaves inverted and the bench inverts it back: before the Verilog has run (the operating
+    // point) d_cosim's outputs are all 0, and the reset switch is then closed, as after power-up.
     logic ph_rst;
     assign dout[14] = ~ph_rst;
+
+    // The precision is 1 ps: the shim runs the Verilog in ticks of the finest precision, so an input
+    // that comes after a clock edge is never taken by it.
     adc_ctrl u_ctrl (
         .clk     (din[0]),
         .rst_n   (din[1]),
@@ -20,6 +18,7 @@ module adc_cosim (
         .comp    (din[3]),
         .offset  (din[10:4]),
         .gain    (din[16:11]),
+        .ovl     (din[17]),
         .ph_rst  (ph_rst),
         .ph_int  (dout[13]),
         .ph_deint(dout[12]),

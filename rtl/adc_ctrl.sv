@@ -11,6 +11,7 @@ module adc_ctrl #(
     input  logic              rst_n,
     input  logic              start,
     input  logic              comp,      // OUT above SUM plus the pedestal, asynchronous
+    input  logic              ovl,       // SUM clamp conducting, asynchronous
     input  logic [5:0]        gain,
     input  logic signed [6:0] offset,    // two's complement
     output logic              ph_rst,    // reset switch closed
@@ -33,6 +34,8 @@ module adc_ctrl #(
     logic       timed_out;
     logic       comp_s1, comp_s2;
     logic       start_s1, start_s2;
+    logic       ovl_s1, ovl_s2;
+    logic       overload;   // SUM was clamped while the photodiode was on it
     logic signed [6:0] offset_q;
     logic [8:0] empty_last;
     logic [8:0] reset_last;
@@ -47,11 +50,15 @@ module adc_ctrl #(
             comp_s2  <= 1'b0;
             start_s1 <= 1'b0;
             start_s2 <= 1'b0;
+            ovl_s1   <= 1'b0;
+            ovl_s2   <= 1'b0;
         end else begin
             comp_s1  <= comp;
             comp_s2  <= comp_s1;
             start_s1 <= start;
             start_s2 <= start_s1;
+            ovl_s1   <= ovl;
+            ovl_s2   <= ovl_s1;
         end
     end
 
@@ -101,6 +108,7 @@ module adc_ctrl #(
             cnt       <= '0;
             long_rst  <= 1'b1;
             timed_out <= 1'b0;
+            overload  <= 1'b0;
             gain_q    <= 6'd32;
             offset_q  <= '0;
             code      <= '0;
@@ -114,12 +122,16 @@ module adc_ctrl #(
             if (state == S_IDLE && start_s2) begin
                 gain_q   <= gain;
                 offset_q <= offset;
+                overload <= 1'b0;
             end
+            // An over-range current that ends in the settling window leaves charge the OTA cannot
+            // remove before INT, so a clamp seen there or in INT flags the conversion.
+            if (ph_int && ovl_s2) overload <= 1'b1;
             if (state == S_RESET && state_next == S_INT) long_rst <= 1'b0;
             if (state == S_DEINT) timed_out <= !comp_s2 && cnt == 9'(DEINT_MAX);
             if (state == S_DONE) begin
                 done <= 1'b1;
-                if (timed_out || diff > 11'sd256) begin
+                if (timed_out || overload || diff > 11'sd256) begin
                     code <= 8'd255;
                     ovf  <= 1'b1;
                 end else begin
@@ -127,7 +139,7 @@ module adc_ctrl #(
                     ovf  <= 1'b0;
                 end
                 unf <= !timed_out && (cnt <= 9'(LATENCY + 3));
-                if (timed_out || diff > 11'sd256 || cnt <= 9'(LATENCY + 3)) long_rst <= 1'b1;
+                if (timed_out || overload || diff > 11'sd256 || cnt <= 9'(LATENCY + 3)) long_rst <= 1'b1;
             end
         end
     end

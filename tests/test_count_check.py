@@ -52,3 +52,9 @@ def test_kick_alone_must_time_out():
     check_count(s, events([kick], [kick + 0.2 * TCLK]), 1, 255, 1)
     with pytest.raises(SimError):
         check_count(s, events([kick], [kick + 0.2 * TCLK]), 1, 3, 0)
+
+
+def test_flagged_conversion_is_not_counted():
+    s = Scenario("case", ipd=[(0, 0)], offset=0)
+    trip = 100 * TCLK + 40.3 * TCLK
+    check_count(s, events([trip], []), 1, 255, 1)

@@ -5,7 +5,7 @@ module tb_adc_ctrl;
     localparam int LATENCY = 1;
     localparam int SETTLE = 32;
 
-    logic clk = 0, rst_n = 0, start = 0, comp = 0;
+    logic clk = 0, rst_n = 0, start = 0, comp = 0, ovl = 0;
     logic [5:0] gain = 6'd32;
     logic signed [6:0] offset = 7'sd0;
     logic ph_rst, ph_int, ph_deint, done, ovf, unf, busy;
@@ -226,6 +226,29 @@ module tb_adc_ctrl;
         check("back_to_back", rc == 1 + 8 + SETTLE && code == expect_code(30.5, 11),
               $sformatf("clocks from done to INT %0d, code %0d", rc, code));
         @(negedge clk);
+
+        // 13. The SUM clamp: seen in IDLE it changes nothing; seen in the settling window it flags the
+        //     conversion (OVF, code 255) and the next reset is long.
+        trip_clocks = 50.4;
+        @(negedge clk) ovl = 1;
+        repeat (4) @(negedge clk);
+        ovl = 0;
+        convert(50.4, rc, c, o, u);
+        check("clamp_in_idle_ignored", c == expect_code(50.4, 11) && !o, $sformatf("code %0d ovf %0b", c, o));
+        trip_clocks = 50.4;
+        @(negedge clk) start = 1;
+        @(negedge clk) start = 0;
+        wait (ph_int);
+        repeat (3) @(negedge clk);
+        ovl = 1;
+        repeat (4) @(negedge clk);
+        ovl = 0;
+        wait (done);
+        #1 check("clamp_in_settling_flagged", code == 255 && ovf, $sformatf("code %0d ovf %0b", code, ovf));
+        @(negedge clk);
+        convert(50.4, rc, c, o, u);
+        check("long_reset_after_clamp", rc == 64 + SETTLE && c == expect_code(50.4, 11) && !o,
+              $sformatf("reset clocks %0d code %0d ovf %0b", rc, c, o));
 
         check("phase_lines_from_flops", phase_glitches == 0, $sformatf("%0d phase-line changes away from a clock edge", phase_glitches));
         check("photodiode_steering", pd_wrong == 0, $sformatf("%0d clocks with the photodiode steered against the phase", pd_wrong));

@@ -158,14 +158,16 @@ Each failure met while building the design: what failed, its cause, its fix. New
   flows in INT. The recovery rows read 77 after the burst in IDLE, after two 10 uA conversions and after
   a burst that ends in the empty part of RESET.
 
-## Burst ending inside the settling window (controller) - open
+## Burst ending inside the settling window (controller, clamp)
 - **Failed:** recovery at tt: 10 uA ending 4 clocks into the settling window, then 50 nA: code 122 against
-  77, no flag.
+  77, no flag (21 and 51 codes off at ss_cold and ff_hot).
 - **Cause:** in the settling window the photodiode is on SUM through the closed reset switch, so an
-  over-range current drives SUM to the clamp. After the burst the OTA pulls SUM back at 800 nA, about
+  over-range current drives SUM to the clamp. After the burst the OTA pulls SUM back at 1 uA, about
   10 us for 10 pF, longer than what is left of the 8 us window, and the rest lands on Cint.
-- **Fix:** open. A detector that flags a conversion in whose settling window or integration SUM left
-  the OTA's range is the candidate; the row recovery_burst_settle stands in signoff/pending.
+- **Fix:** the clamp has a sense device, a quarter of it against one NBIAS unit, whose inverter gives OVL
+  once SUM is within about 150 mV of VDDA. The controller synchronises OVL and flags the conversion
+  (OVF, code 255, long reset next) when it sees it while the photodiode is on SUM. The co-simulation's
+  count check no longer judges the count of an OVF conversion, which reads 255 whatever it counted.
 
 ## Reference ratio drift in two mismatch samples (iref)
 - **Failed:** iref_ratio_drift, 50 samples at tt: 0.317 % and 0.312 % against 0.3 % (mean 0.205 %).
@@ -183,3 +185,64 @@ Each failure met while building the design: what failed, its cause, its fix. New
   sparsely.
 - **Fix:** the case stays in as a listed miss (tests/cases/known_misses.txt); the pattern's harm is shown
   over 123 instances by test_gain_array_pattern_r4_sweep.
+
+## Row benches fed from an ideal bias (benches, R11)
+- **Failed:** ota_loop, comparator_offset, cmp_threshold and cmp_delay drove PBIAS from an ideal 100 nA;
+  the offset row subtracted each sample's own pedestal; cmp_delay ramped at a fixed 9.52 mV/us.
+- **Cause:** the benches were written before the bias chain was settled.
+- **Fix:** each deck feeds 1 uA into iref's IBIAS and takes PBIAS and NBIAS from iref and bias; the
+  offset is the whole threshold less a fixed nominal (29.15 mV, tt); cmp_delay reads Iref and Cint in
+  the deck and ramps at their ratio. Figures before and after (`signoff sim signoff/adc.toml BENCH
+  --corner C`, the OTA of the time):
+
+  | Figure | tt | ss_cold | ff_hot |
+  |---|---|---|---|
+  | comparator offset sigma, 50 samples (mV) | 2.88 -> 3.19 | 2.86 -> 3.40 | 2.96 -> 3.06 |
+  | comparator threshold (mV) | 29.33 -> 29.15 | 31.73 -> 32.57 | 26.66 -> 25.67 |
+  | de-integration ramp (mV/us) | 9.52 -> 9.63 | 9.52 -> 8.62 | 9.52 -> 10.85 |
+  | comparator delay (ns) | 206.9 -> 206.7 | 214.8 -> 217.3 | 195.3 -> 193.1 |
+  | comparator current (uA) | 0.538 -> 0.527 | 0.487 -> 0.491 | 1.038 -> 1.002 |
+  | OTA loop phase margin (deg) | 78.64 -> 78.55 | 82.24 -> 82.74 | 75.80 -> 75.38 |
+
+## OTA's reset loop short of 55 deg (ota, pdsw)
+- **Failed:** ota_reset_loop, the OTA as a follower through the reset switch with the photodiode's
+  capacitance on it and 220 nA sunk: 52.1 deg at ff_hot with 10 pF, about 30 deg with a 50 pF tester.
+- **Cause:** the capacitance at IPD sits straight on the OTA's output in RESET, and sinking 220 nA
+  lowers gm6; the output pole falls to the crossover.
+- **Fix:** the second stage carries 1.0 uA (ten units instead of eight, still balanced against the load)
+  and Rz is 320 kOhm; and a 30 kOhm res_high_po in series with the photodiode (pdsw) isolates its
+  capacitance above about 100 kHz for 50 pF. The loop now has 62.4 deg or more from 1 to 50 pF at
+  every corner and crossing. The 30 kOhm settles 50 pF in 2 us, well inside the 8 us window.
+
+## Comparator decks slow with the bias chain in place (benches)
+- **Failed:** cmp_threshold and comparator_offset became about ten times slower once iref fed them.
+- **Cause:** below its trip the comparator's clamp follower defeats Newton at almost every sweep point,
+  and each such point then runs gmin stepping through the whole of iref.
+- **Fix:** a coarse sweep from 1.08 V in 1 mV steps, then 20 uV steps only over the interval that holds
+  the crossing: 50 samples in about 100 s.
+
+## Unstable loop read as a large phase margin (ota benches)
+- **Failed:** with the Miller capacitor ten times too small, ota_loop printed 186 deg and the row passed.
+- **Cause:** the unwrapped phase sat a turn high, so 180 + phase came out over 180 deg.
+- **Fix:** a margin over 180 deg is taken as the negative one it is (ota_loop, ota_reset_loop): the same
+  case now reads -174 deg.
+
+## A conversion on Magic's extraction took four minutes (benches, layout)
+- **Failed:** `signoff sim signoff/adc.toml power --corner tt` took 236 s of one core on the extracted
+  core, against 90 s asked and about 25 s on the schematic.
+- **Cause:** Magic extracts every unit cell of iref as its own device: 1,058 devices where the
+  schematic has about 150 instances with m and mult.
+- **Fix:** layout/merge_parallel.py merges devices with the same nets, model, W and L into one instance
+  with m=N mult=N (the schematic's form) and drops tied dummies, keeping every wiring capacitor; the
+  adc configuration simulates that netlist. The power deck gives 5.50105 uW and the same DONE time on
+  both netlists, in 26 s instead of 236 s.
+
+## Layout rules met while drawing the core (layout)
+- nsdm.1 and psdm.1: implants 0.13 um past devices 0.27 um apart left gaps under 0.38 um; one implant
+  band is drawn over each whole row.
+- m1.3ab: dummies tied with full m1 plates merged into metal over 3 um wide, which needs 0.28 um of
+  space; each dummy is tied with two m1 columns and a bar.
+- Magic LU.2: the middles of the 122 um strings and the inner array tiles were more than 15 um from a
+  substrate tap; a p-tap runs under every array rail and two tap rows cross the string stack.
+- LVS: six columns of the fixed part floated where the X bus started at the steering's join; the bus now
+  spans from the leftmost track.
