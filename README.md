@@ -50,7 +50,67 @@ full-scale conversion takes 2 + 8 + 32 + 256 + about 266 + 1 clocks, 141 us. In 
 the OTA, as a follower through the reset switch, settles the photodiode's capacitance to SUM's level,
 so that the capacitance carries no OTA-offset charge onto Cint when INT starts.
 
-@RESULTS@
+## Results
+
+Figures are from `signoff run signoff/adc.toml` in the CI run (`.ci/run` on a clean clone, 2026-12-20)
+with the drawn core (ota, iref, rst_sw) simulated from its extraction and the other blocks from their
+schematics ("extracted" below), and from `signoff sim signoff/adc.toml BENCH --corner C --schematic`
+with every block a schematic ("schematic"). Corners are those of `signoff/adc.limits.toml` (tt: 1.8 V,
+27 C; ss_cold: ss, 1.7 V, 0 C, R and C high; ff_hot: ff, 1.9 V, 70 C, R and C low), and every
+conversion co-simulates the SystemVerilog controller.
+
+| Row | Limit | Netlist | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| code_error_typ (trim at tt; 50/100/150 nA) | <= 1.5 LSB | extracted | 1 (63, 128, 192) | | |
+| | | schematic | @S_TYP@ | | |
+| code_error_corners (trim at 27 C, 1.8 V) | <= 3 LSB | extracted | 1 | 0 (64, 128, 192) | 1 (64, 129, 193) |
+| | | schematic | @S_CE@ |
+| swing_margin (220 nA) | >= 0.3 V | extracted | 0.407 | 0.476 | 0.324 |
+| | | schematic | @S_SW@ |
+| ota_dc_gain | >= 60 dB | extracted | 87.5 | 86.7 | 88.0 |
+| | | schematic | @S_A0@ |
+| ota_phase_margin | >= 55 deg | extracted | 96.6 | 103.9 | 90.5 |
+| | | schematic | @S_PM@ |
+| comparator_offset_sigma (50 samples) | <= 5 mV | schematic | 3.18 | | |
+| power (200 nA conversion) | <= 15 uW (stretch 8) | extracted | 5.50 | | |
+| | | schematic | @S_PW@ | | |
+| inl (model) | <= 1 LSB | | not built | | |
+| model_agreement | <= 1 LSB | | not built | | |
+| noise (stretch, .noise) | <= 0.3 LSB | | not built | | |
+
+The project's own rows, all met in the same CI run (extracted core):
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| code_error_fraction (eight inputs with fractional ideals; mean -0.375 LSB) | <= 1.5 LSB | 1.144 | | |
+| code_error_mismatch (trim and 50/100/150 nA, 8 samples of the whole converter) | <= 1.5 LSB | 0 to 1 | | |
+| tester_capacitance_typ / _corners (trims read with 30 and 50 pF, -6 mV offset) | <= 1.5 / 3 LSB | 1 | 1 | 1 |
+| ota_reset_phase_margin (RESET loop, 1 to 50 pF at IPD, 220 nA) | >= 55 deg | 71.1 | 80.4 | 62.4 |
+| recovery rows: after a time-out, after RST_N, back to back, after 2 us idle, after bursts of 1 uA in IDLE and of 10 uA held, ending in RESET and in the settling window | <= 1 code or flagged | 0 | 0 | 0 |
+| sum_above_vdda (10 uA for two conversions) | <= 200 mV | 75.1 | 77.8 | 72.5 |
+| clamp_leakage (VCM +- 50 mV) | <= 10 pA | | | 2.11 |
+| zero_input_low_threshold (0 nA, lowest of 50 thresholds) | >= 4 clocks | 9 | | |
+| range_ends_flags (0, 0.5 nA unflagged; 220 nA OVF) | 1 | 1 | | |
+| iref_array_inl (50 samples) | <= 0.3 unit | 0.248 | | |
+| iref_ratio_drift (50 samples, to 0 C 1.7 V and 70 C 1.9 V) | <= 0.3 % | 0.161 | | |
+| trim_case_code_error (equation model) | <= 1.5 LSB | 1 | | |
+
+The drawn core (`signoff run signoff/core.toml` in the CI run) passes DRC in KLayout and Magic, LVS
+and extraction; its rows on the extraction are the reset switch's on-resistance (@C_RON@ kOhm), the
+reference at GAIN 32 (@C_IREF@ nA) and the OTA's loop phase margin (@C_PM@ deg) at tt / ss_cold /
+ff_hot. Areas: ota @A_OTA@ um2, iref @A_IREF@ um2, rst_sw @A_RST@ um2. One conversion on the extracted
+core takes 23 to 59 s of one core within the CI run; the whole CI run took @CI_TIME@ on 8 cores.
+
+Trim codes found by the conversion bench: GAIN 26 and OFFSET 16 / 19 / 12 at tt / ss_cold / ff_hot
+(CI run). The crossings of the supply, temperature and passive ranges are in doc/crossings.md
+(`make crossings`): every block works there, the swing margin is 0.310 V at worst (ff, 1.9 V, 0 C,
+capacitors low) and the conversion is within 1 code.
+
+| ota | iref | rst_sw |
+|---|---|---|
+| ![ota](doc/layout_ota.png) | ![iref](doc/layout_iref.png) | ![rst_sw](doc/layout_rst_sw.png) |
+
+Layout pictures from `python3 layout/png.py CELL` on `make layout`.
 
 ## Commands
 
