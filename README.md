@@ -62,18 +62,18 @@ conversion co-simulates the SystemVerilog controller.
 | Row | Limit | Netlist | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
 | code_error_typ (trim at tt; 50/100/150 nA) | <= 1.5 LSB | extracted | 1 (63, 128, 192) | | |
-| | | schematic | @S_TYP@ | | |
+| | | schematic | 1 (63, 127, 192) | | |
 | code_error_corners (trim at 27 C, 1.8 V) | <= 3 LSB | extracted | 1 | 0 (64, 128, 192) | 1 (64, 129, 193) |
-| | | schematic | @S_CE@ |
+| | | schematic | 1 | 1 (65, 129, 193) | 1 (64, 128, 193) |
 | swing_margin (220 nA) | >= 0.3 V | extracted | 0.407 | 0.476 | 0.324 |
-| | | schematic | @S_SW@ |
+| | | schematic | 0.392 | 0.461 | 0.310 |
 | ota_dc_gain | >= 60 dB | extracted | 87.5 | 86.7 | 88.0 |
-| | | schematic | @S_A0@ |
+| | | schematic | 87.8 | 87.0 | 88.3 |
 | ota_phase_margin | >= 55 deg | extracted | 96.6 | 103.9 | 90.5 |
-| | | schematic | @S_PM@ |
+| | | schematic | 96.0 | 103.3 | 89.8 |
 | comparator_offset_sigma (50 samples) | <= 5 mV | schematic | 3.18 | | |
 | power (200 nA conversion) | <= 15 uW (stretch 8) | extracted | 5.50 | | |
-| | | schematic | @S_PW@ | | |
+| | | schematic | 5.50 | | |
 | inl (model) | <= 1 LSB | | not built | | |
 | model_agreement | <= 1 LSB | | not built | | |
 | noise (stretch, .noise) | <= 0.3 LSB | | not built | | |
@@ -82,7 +82,7 @@ The project's own rows, all met in the same CI run (extracted core):
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| code_error_fraction (eight inputs with fractional ideals; mean -0.375 LSB) | <= 1.5 LSB | 1.144 | | |
+| code_error_fraction (eight inputs with fractional ideals; mean -0.375 LSB, schematic 1.246 and -0.5) | <= 1.5 LSB | 1.144 | | |
 | code_error_mismatch (trim and 50/100/150 nA, 8 samples of the whole converter) | <= 1.5 LSB | 0 to 1 | | |
 | tester_capacitance_typ / _corners (trims read with 30 and 50 pF, -6 mV offset) | <= 1.5 / 3 LSB | 1 | 1 | 1 |
 | ota_reset_phase_margin (RESET loop, 1 to 50 pF at IPD, 220 nA) | >= 55 deg | 71.1 | 80.4 | 62.4 |
@@ -95,11 +95,14 @@ The project's own rows, all met in the same CI run (extracted core):
 | iref_ratio_drift (50 samples, to 0 C 1.7 V and 70 C 1.9 V) | <= 0.3 % | 0.161 | | |
 | trim_case_code_error (equation model) | <= 1.5 LSB | 1 | | |
 
-The drawn core (`signoff run signoff/core.toml` in the CI run) passes DRC in KLayout and Magic, LVS
-and extraction; its rows on the extraction are the reset switch's on-resistance (@C_RON@ kOhm), the
-reference at GAIN 32 (@C_IREF@ nA) and the OTA's loop phase margin (@C_PM@ deg) at tt / ss_cold /
-ff_hot. Areas: ota @A_OTA@ um2, iref @A_IREF@ um2, rst_sw @A_RST@ um2. One conversion on the extracted
-core takes 23 to 59 s of one core within the CI run; the whole CI run took @CI_TIME@ on 8 cores.
+The drawn core (`signoff run signoff/core.toml` in the CI run, SIGNOFF PASS) passes DRC in KLayout and
+Magic, LVS and extraction. Its rows on the extraction, at tt / ss_cold / ff_hot, are the reset switch's
+on-resistance (3.45 / 5.92 / 2.02 kOhm, at most 10), the reference at GAIN 32 (202.96 / 202.85 /
+203.07 nA) and the OTA's loop phase margin (96.6 / 103.9 / 90.5 deg). Areas: ota 3,380 um2, iref
+37,214 um2, rst_sw 25.5 um2; extracted wiring 289, 4,605 and 7.8 fF. One conversion on the extracted core takes 41 s on its own, set-up included (`signoff sim
+signoff/adc.toml power --corner tt`), and 25 to 90 s of wall time inside the CI run, where many runs
+share the 8 cores. The
+whole CI run took 1,032 s (the adc configuration's spec checks 838 s, the core's 133 s).
 
 Trim codes found by the conversion bench: GAIN 26 and OFFSET 16 / 19 / 12 at tt / ss_cold / ff_hot
 (CI run). The crossings of the supply, temperature and passive ranges are in doc/crossings.md
@@ -139,8 +142,9 @@ The project needs the `signoff` command of this machine (`signoff help`). `make 
 `signoff run signoff/adc.toml` (the specification's rows and the project's own, kind models) and
 `signoff run signoff/core.toml` (the drawn core, kind analog: DRC in KLayout and Magic, LVS,
 extraction, one row on each block). The last line of each run is its verdict, and only
-**SIGNOFF PASS** is signed off. Today both end SIGNOFF OPEN: what is not met or not built stands in
-`signoff/pending`, which CI prints.
+**SIGNOFF PASS** is signed off. Today the core's run ends SIGNOFF PASS and the adc run SIGNOFF OPEN:
+the rows inl and model_agreement have no bench yet (the real-value model is not built). What is not
+met or not built stands in `signoff/pending`, which CI prints.
 
 ## Layout of the repository
 

@@ -20,11 +20,11 @@ did not finish.
 | cmp_threshold.threshold_mv | 32.77 | 25.55 | 33.57 | 24.85 | 24.25 | 34.45 |
 | cmp_delay.delay_ns | 228 | 176.8 | 239.4 | 182.3 | 198.2 | 209.7 |
 | cmp_delay.idd_ua | 0.5125 | 0.8445 | 0.5101 | 0.6322 | 0.4818 | 1.026 |
-| clamp_leak.clamp_leak_pa | 0.8501 | 1.87 | 1.699 | 0.8501 | 0.6482 | 1.152 |
-| clamp_leak.clamp_v10u_over_vdda_mv | 77.43 | 70.28 | 79.43 | 68.59 | 78.5 | 69.01 |
+| clamp_leak.clamp_leak_pa | 1.7 | 5.407 | 4.345 | 1.7 | 1.294 | 2.105 |
+| clamp_leak.clamp_v10u_over_vdda_mv | 76.52 | 69.37 | 78.45 | 67.75 | 77.61 | 68.09 |
 | phase_overlap.overlap_rise_ns | 6.051 | 6.722 | 9.189 | 4.681 | 8.193 | 5.339 |
 | phase_overlap.overlap_fall_ns | 7.234 | 7.957 | 10.9 | 5.633 | 9.892 | 6.292 |
 | conversion.code_error_lsb | 1 | 1 | 1 | 1 | 1 | 0 |
-| conversion.swing_margin_v | 0.4602 | 0.3107 | 0.461 | 0.3095 | 0.3118 | 0.4576 |
+| conversion.swing_margin_v | 0.4602 | 0.3107 | 0.461 | 0.3095 | 0.3119 | 0.4576 |
 | conversion.trim_gain | 28 | 26 | 28 | 26 | 26 | 26 |
 | conversion.trim_offset | 17 | 12 | 17 | 12 | 12 | 19 |
