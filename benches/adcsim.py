@@ -273,6 +273,19 @@ def run(scenario, header_text, netlist_path, folder, vvp, save_waves=False):
     return parse(text)
 
 
+def simulate(sub, text, needs):
+    """Write a deck into its own folder and run it; its printed figures, which must hold needs."""
+    sub = Path(sub)
+    sub.mkdir(parents=True, exist_ok=True)
+    (sub / "deck.sp").write_text(text)
+    done, log = ngspice(sub)
+    values = parse(log)
+    missing = [name for name in needs if name not in values]
+    if done.returncode != 0 or missing:
+        raise SimError(f"ngspice failed in {sub}: {', '.join(missing) or 'exit ' + str(done.returncode)}")
+    return values
+
+
 @dataclass
 class Result:
     code: int

@@ -54,15 +54,9 @@ print threshold_mv
 
 
 def threshold(header, netlist, folder, seed):
-    sub = Path(folder) / f"threshold_{seed}"
-    sub.mkdir(parents=True, exist_ok=True)
-    (sub / "deck.sp").write_text(THRESHOLD_DECK.format(header=adcsim.header_sample(header, seed), netlist=netlist,
-                                                       top=ROOT / "cells/adc_top.spice"))
-    done, text = adcsim.ngspice(sub)
-    values = adcsim.parse(text)
-    if done.returncode != 0 or "threshold_mv" not in values:
-        raise adcsim.SimError(f"threshold of sample {seed} failed in {sub}")
-    return values["threshold_mv"]
+    text = THRESHOLD_DECK.format(header=adcsim.header_sample(header, seed), netlist=netlist,
+                                 top=ROOT / "cells/adc_top.spice")
+    return adcsim.simulate(Path(folder) / f"threshold_{seed}", text, ["threshold_mv"])["threshold_mv"]
 
 
 def main():

@@ -7,7 +7,6 @@ typical row's 1.5 LSB.
 """
 
 import math
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -29,15 +28,9 @@ WORKERS = 3
 def ota_wu(header, netlist, folder):
     """The OTA's unity-gain angular frequency from the ota_loop deck: its loop crossover over the
     feedback factor Cint / (Cint + Cpd)."""
-    sub = Path(folder) / "ota_loop"
-    sub.mkdir(parents=True, exist_ok=True)
     body = (ROOT / "benches/ota_loop.sp").read_text().split("\n", 1)[1]
     text = f"ota_loop for the trim's bandwidth\n{header}\n.include \"{netlist}\"\n{body}"
-    (sub / "deck.sp").write_text(text)
-    done, text = adcsim.ngspice(sub)
-    values = adcsim.parse(text)
-    if done.returncode != 0 or "ugf_khz" not in values:
-        raise adcsim.SimError(f"ota_loop for the trim's bandwidth failed in {sub}")
+    values = adcsim.simulate(Path(folder) / "ota_loop", text, ["ugf_khz"])
     return 2 * math.pi * values["ugf_khz"] * 1e3 * (CINT + CPD) / CINT
 
 

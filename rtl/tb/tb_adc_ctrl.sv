@@ -56,6 +56,11 @@ module tb_adc_ctrl;
         else    begin failed++; $display("FAIL %s: %s", name, detail); end
     endtask
 
+    task automatic pulse_start;
+        @(negedge clk) start = 1;
+        @(negedge clk) start = 0;
+    endtask
+
     // One conversion: the clocks of RESET, the clock the settling window began, and the result.
     task automatic convert(input real x, output int reset_clocks, output logic [7:0] c,
                            output logic o, output logic u);
@@ -63,8 +68,7 @@ module tb_adc_ctrl;
         settle_at = -1;
         pd_in_reset_empty = 0;
         trip_clocks = x;
-        @(negedge clk) start = 1;
-        @(negedge clk) start = 0;
+        pulse_start();
         wait (busy);
         n = 0;
         while (ph_rst) begin
@@ -101,8 +105,7 @@ module tb_adc_ctrl;
         // 1b. Photodiode on VDUM in IDLE, DEINT and DONE; on SUM in INT.
         trip_clocks = 40.5;
         check("photodiode_off_sum_in_idle", !ph_int && ph_rst && !busy, $sformatf("ph_int %0b in IDLE", ph_int));
-        @(negedge clk) start = 1;
-        @(negedge clk) start = 0;
+        pulse_start();
         wait (!ph_rst);
         #1 check("photodiode_at_sum_in_int", ph_int && !ph_deint, $sformatf("ph_int %0b ph_deint %0b in INT", ph_int, ph_deint));
         wait (ph_deint);
@@ -162,8 +165,7 @@ module tb_adc_ctrl;
 
         // 8. START while BUSY is ignored: a pulse during INT changes nothing.
         trip_clocks = 80.4;
-        @(negedge clk) start = 1;
-        @(negedge clk) start = 0;
+        pulse_start();
         wait (!ph_rst);
         repeat (20) @(negedge clk);
         start = 1; @(negedge clk) start = 0;
@@ -176,8 +178,7 @@ module tb_adc_ctrl;
         // 9. GAIN and OFFSET written during BUSY: the conversion keeps the values latched at START.
         gain = 6'd17;
         trip_clocks = 70.2;
-        @(negedge clk) start = 1;
-        @(negedge clk) start = 0;
+        pulse_start();
         wait (!ph_rst);
         repeat (30) @(negedge clk);
         offset = -7'sd20;
@@ -203,8 +204,7 @@ module tb_adc_ctrl;
         // 11. RST_N in the middle of integration: the outputs go to IDLE at once, and the next
         //     conversion has the long reset and a right code.
         trip_clocks = 60.3;
-        @(negedge clk) start = 1;
-        @(negedge clk) start = 0;
+        pulse_start();
         wait (!ph_rst);
         repeat (200) @(negedge clk);
         #30 rst_n = 0;
@@ -236,8 +236,7 @@ module tb_adc_ctrl;
         convert(50.4, rc, c, o, u);
         check("clamp_in_idle_ignored", c == expect_code(50.4, 11) && !o, $sformatf("code %0d ovf %0b", c, o));
         trip_clocks = 50.4;
-        @(negedge clk) start = 1;
-        @(negedge clk) start = 0;
+        pulse_start();
         wait (ph_int);
         repeat (3) @(negedge clk);
         ovl = 1;
