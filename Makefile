@@ -6,7 +6,7 @@ CPD_TESTER ?= 10p
 CORNERS := tt ss_cold ff_hot
 CELLS := ota iref rst_sw pdsw clamp cmp bias phase
 
-.PHONY: deps layout typ corners crossings trim test pytest rtl rtl-test rtl-lint model-check datasheet clean
+.PHONY: deps layout typ corners crossings trim test pytest rtl rtl-test rtl-lint model-check flow datasheet clean
 
 # Python packages the project imports
 deps:
@@ -71,11 +71,19 @@ test: deps rtl layout pytest rtl-test rtl-lint
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
 
-model-check:
-	@echo "make model-check: the real-value model is not built yet (signoff/pending: model)"; exit 1
+# The model against transistor conversions at eight inputs at every corner, each corner's model
+# parameters from its own block benches; prints the cross-corner table and the two conversion times.
+model-check: deps rtl layout
+	$(PYTHON) benches/model_check.py
 
-datasheet:
-	@echo "make datasheet: the datasheet is not built yet (signoff/pending: datasheet)"; exit 1
+# The controller through the stock OpenROAD flow on sky130hd, with its slack and violations
+flow:
+	mkdir -p build/flow
+	SIGNOFF_DIR=build/flow $(PYTHON) benches/flow.py
+
+# doc/datasheet.md and its curves from the last `signoff run signoff/adc.toml` (build/signoff/adc)
+datasheet: deps
+	$(PYTHON) tools/datasheet.py
 
 clean:
 	rm -rf build

@@ -418,6 +418,9 @@ def power_deck():
         f"meas tran idd_avg avg vdda#branch from={edge0:.6g} to=$&t_done1",
         "let power_uw = -idd_avg * $&vdda_v * 1e6",
         "print power_uw",
+        "* the supply current and the phase lines on the 10 ns grid, for the datasheet's curve",
+        "linearize vdda#branch v(phr) v(phi) v(phd)",
+        "wrdata supply.txt vdda#branch v(phr) v(phi) v(phd)",
     ]
     # the supply's value for the power product, read from the source at the end of the run
     lines.insert(end, "meas tran vdda_v find v(vdda) at=2u")

@@ -1,0 +1,73 @@
+"""model_agreement: the real-value model against transistor conversions at eight inputs. The model's
+parameters come from the block benches (blockparams.py); the model is trimmed at 27 C on the corner's
+process, and both the model and the transistors then convert the eight inputs at the corner with that
+GAIN and OFFSET. Four of the inputs have whole ideal codes and four do not. Every transistor conversion
+co-simulates the controller. The time of one transistor conversion and of one model conversion are
+printed side by side.
+"""
+
+import os
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import adcsim  # noqa: E402
+import blockparams  # noqa: E402
+from model.adc_model import LSB, convert  # noqa: E402
+
+WORKERS = 4
+IDEAL_CODES = (16, 48.5, 64, 101.25, 128, 163.75, 192, 236.4)
+MODEL_REPEATS = 20
+
+
+def main():
+    folder, header, netlist, vvp = adcsim.bench_setup()
+    p_trim, p = blockparams.conditions(header, netlist, folder)
+    blockparams.report(p_trim, "trim")
+    if p is not p_trim:
+        blockparams.report(p, "corner")
+    trim = blockparams.model_trim(p_trim)
+    print(f"model_trim_gain = {trim.gain}")
+    print(f"model_trim_offset = {trim.offset}")
+    inputs = [code * LSB for code in IDEAL_CODES]
+
+    def job(iin):
+        t = time.time()
+        res, _ = adcsim.convert(f"conv_{iin * 1e9:.3f}n", iin, trim.gain, trim.offset, header, netlist, folder, vvp)
+        return res, time.time() - t
+
+    with ThreadPoolExecutor(WORKERS) as pool:
+        runs = list(pool.map(job, inputs))
+
+    t = time.time()
+    for _ in range(MODEL_REPEATS):
+        models = [convert(p, iin, trim.gain, trim.offset) for iin in inputs]
+    model_s = (time.time() - t) / (MODEL_REPEATS * len(inputs))
+
+    diffs = []
+    print("| input (nA) | ideal code | transistor code | model code | model x (clocks) | difference |")
+    print("|---|---|---|---|---|---|")
+    for iin, ideal, (res, _), m in zip(inputs, IDEAL_CODES, runs, models):
+        if (res.ovf, res.unf) != (int(m.ovf), int(m.unf)):
+            print(f"{iin * 1e9:.3f} nA: flags differ, transistor ovf {res.ovf} unf {res.unf}, model ovf {m.ovf} "
+                  f"unf {m.unf}", file=sys.stderr)
+            return 4
+        diffs.append(abs(m.code - res.code))
+        print(f"| {iin * 1e9:.3f} | {ideal:g} | {res.code} | {m.code} | {m.x:.3f} | {m.code - res.code:+d} |")
+    for k, ((res, _), m) in enumerate(zip(runs, models)):
+        print(f"transistor_code_{k} = {res.code}")
+        print(f"model_code_{k} = {m.code}")
+    transistor_s = sum(s for _, s in runs) / len(runs)
+    print(f"max_diff_lsb = {max(diffs)}")
+    print(f"transistor_conversion_s = {transistor_s:.1f}")
+    print(f"model_conversion_ms = {model_s * 1e3:.3f}")
+    print(f"model_speedup = {transistor_s / model_s:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    adcsim.bench_main(main, "model_agreement")
