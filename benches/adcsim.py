@@ -28,6 +28,7 @@ RESET_LONG = 64             # empty part of the reset after power-up, RST_N, OVF
 RESET_SHORT = 8
 SETTLE = 32                 # settling window at the end of RESET, photodiode on SUM
 T_START = 0.51e-6           # START rises between the clock edges at 0.5 us and 0.75 us
+RST_RELEASE = 0.1e-6        # power-up RST_N release; the controller leaves reset two edges later, at 0.5 us
 FIRST_EDGE = 250e-9         # clock rising edges at k * 250 ns, k >= 1 (d_osc below)
 EDGE_LEAD = 0.1e-9          # the analog time point ahead of each rising edge (deck, check_count)
 VCM = 1.1
@@ -109,7 +110,7 @@ class Scenario:
     gain: int = 32
     offset: int = 0
     start: list = None             # [(t, 0 or 1)]; default: one START pulse at T_START
-    rst_n: list = None             # [(t, 0 or 1)]; default: low until 0.4 us (power-up)
+    rst_n: list = None             # [(t, 0 or 1)]; default: low until 0.1 us (power-up)
     conversions: int = 1           # DONE pulses to read
     t_end: float = 165e-6
     probes: list = field(default_factory=list)   # extra lines for the .control block (measures)
@@ -131,7 +132,7 @@ class Scenario:
 def deck(scenario, header_text, netlist_path, vvp, save_waves=False):
     s = scenario
     start = s.start if s.start is not None else [(0, 0), (T_START, 1), (T_START + 2 * TCLK, 0)]
-    rst_n = s.rst_n if s.rst_n is not None else [(0, 0), (0.4e-6, 1)]
+    rst_n = s.rst_n if s.rst_n is not None else [(0, 0), (RST_RELEASE, 1)]
     gain_bits = [(s.gain >> k) & 1 for k in range(6)]
     off = s.offset & 0x7F
     off_bits = [(off >> k) & 1 for k in range(7)]
@@ -422,6 +423,9 @@ def power_deck():
         "linearize vdda#branch v(phr) v(phi) v(phd)",
         "wrdata supply.txt vdda#branch v(phr) v(phi) v(phd)",
     ]
+    # the reset phase line too, for the supply-current curve
+    save = next(k for k, ln in enumerate(lines) if ln.startswith("save "))
+    lines[save] += " v(phr)"
     # the supply's value for the power product, read from the source at the end of the run
     lines.insert(end, "meas tran vdda_v find v(vdda) at=2u")
     return "\n".join(lines) + "\n"

@@ -68,7 +68,7 @@ def scenarios():
     s3 = adcsim.conversion_end(t2, n100) + 2e-6
     t3 = adcsim.int_start(s3)
     out.append(Scenario("rst_n", ipd=[(0, 220e-9), (t_rst, 100e-9)], gain=GAIN, offset=OFFSET,
-                        rst_n=[(0, 0), (0.4e-6, 1), (t_rst, 0), (t_rst + 2 * TCLK, 1)],
+                        rst_n=[(0, 0), (adcsim.RST_RELEASE, 1), (t_rst, 0), (t_rst + 2 * TCLK, 1)],
                         start=pulses(T_START, s2, s3), conversions=2,
                         t_end=adcsim.conversion_end(t3, n100) + 30 * TCLK))
 

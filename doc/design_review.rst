@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, and the first built design was reviewed again; a
-review of the trim procedure added the cases C1 and C2. Every finding is kept in the table below with
+review of the trim procedure added the cases C1 and C2, and the review of the controller's flow and
+its bench around the model added M1 and M2. Every finding is kept in the table below with
 its failing case, its severity, the fix (or the reason there is none) and the test or run that shows
 it. "CI run" is ``make test`` run by ``.ci/run`` on a clean clone; transistor figures are on the
 schematic unless the README's results table says otherwise, and every transistor conversion
@@ -110,8 +111,10 @@ co-simulates the SystemVerilog controller.
    * - L3
      - INL against the ideal line counts the trim's extrapolation.
      - lesser
-     - INL is to be taken against the end-point line of the transition levels.
-     - Open: the model's INL bench is not built (signoff/pending).
+     - INL is taken on the trimmed real-value model against the end-point line of its 255
+       transition levels, at every corner.
+     - Row inl (bench model_inl, parameters from the block benches at each corner);
+       ``make pytest``: test_linearity_of_a_known_bow, test_ideal_model_has_no_inl.
    * - L4
      - A reference built of 0.76 nA units would need 1,312 diode units.
      - lesser
@@ -188,3 +191,20 @@ co-simulates the SystemVerilog controller.
      - OFFSET' is computed after GAIN' is rounded, at code 128; the array budget is 0.3 unit.
      - Project row trim_case_code_error (bench trim_case, equation model); ``make pytest``:
        test_c2_offset_after_rounding.
+   * - M1
+     - RST_N cleared and released every register of the controller directly, so a release close to
+       a clock edge could let some registers leave reset one edge before the others.
+     - serious
+     - A two-flop reset synchroniser: RST_N still clears at once (the phase lines go to RESET at
+       once), and every other register is released on the same edge, two edges after RST_N rises.
+       START within those two clocks is not taken.
+     - Project rows flow_setup_slack_slow, flow_hold_slack_fast (bench flow: recovery and removal
+       of the released reset are now timed clock paths); rtl_model_failures (RST_N in every phase);
+       ``make rtl-test``: rst_n_async, long_reset_after_rst_n.
+   * - M2
+     - A conversion lasts one clock more than the sum of its phases in the sequence table: the
+       de-integration counter runs from 0 to N, so BUSY is high for the empty reset + 32 + 256 + N + 2
+       clocks.
+     - lesser
+     - The README and the datasheet give the controller's own count; the design is unchanged.
+     - Project row rtl_model_failures (bench rtl_model checks BUSY's length in every conversion).

@@ -43,9 +43,23 @@ module adc_ctrl #(
     assign empty_last = 9'(long_rst ? RESET_LONG - 1 : RESET_SHORT - 1);
     assign reset_last = empty_last + 9'(SETTLE_CLOCKS);
 
-    // SYNCHRONISERS
+    // RESET SYNCHRONISER
+    // RST_N clears every register at once but is released through two flops, so that all of them
+    // leave reset on the same clock edge.
+    logic reset_s1, reset_n;
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
+            reset_s1 <= 1'b0;
+            reset_n  <= 1'b0;
+        end else begin
+            reset_s1 <= 1'b1;
+            reset_n  <= reset_s1;
+        end
+    end
+
+    // SYNCHRONISERS
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             comp_s1  <= 1'b0;
             comp_s2  <= 1'b0;
             start_s1 <= 1'b0;
@@ -102,8 +116,8 @@ module adc_ctrl #(
     assign diff = $signed({2'b00, cnt}) - $signed({{4{offset_q[6]}}, offset_q});
 
     // SEQUENCER AND RESULT
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             state     <= S_IDLE;
             cnt       <= '0;
             long_rst  <= 1'b1;
@@ -147,8 +161,8 @@ module adc_ctrl #(
     // PHASE LINES
     // Registered from the next state so that no decode glitch reaches a switch. The photodiode is
     // on SUM only where the OTA bounds SUM: the last SETTLE_CLOCKS of RESET and INT.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             ph_rst   <= 1'b1;
             ph_int   <= 1'b0;
             ph_deint <= 1'b0;

@@ -93,6 +93,7 @@ module tb_adc_ctrl;
 
     initial begin
         #(3 * TCLK) rst_n = 1;
+        repeat (2) @(posedge clk);   // the reset synchroniser's release
 
         // 1. Power-up: the first conversion gets the long reset, then the settling window.
         offset = 7'sd11;
@@ -211,6 +212,7 @@ module tb_adc_ctrl;
         #1 check("rst_n_async", ph_rst && !ph_int && !ph_deint && !busy,
                  $sformatf("ph_rst %0b ph_int %0b busy %0b", ph_rst, ph_int, busy));
         #(2 * TCLK) rst_n = 1;
+        repeat (2) @(posedge clk);
         convert(60.3, rc, c, o, u);
         check("long_reset_after_rst_n", rc == 64 + SETTLE && c == expect_code(60.3, 11),
               $sformatf("reset clocks %0d code %0d", rc, c));

@@ -246,3 +246,37 @@ Each failure met while building the design: what failed, its cause, its fix. New
   substrate tap; a p-tap runs under every array rail and two tap rows cross the string stack.
 - LVS: six columns of the fixed part floated where the X bus started at the steering's join; the bus now
   spans from the leftmost track.
+
+## Controller reset released without a synchroniser (adc_ctrl)
+- **Failed:** the flow's timing of the routed controller showed RST_N going straight to the clear pin
+  of every register; its release could only be bounded on the wire, not timed against the clock.
+- **Cause:** an asynchronous reset with an asynchronous release; a release near a clock edge can let
+  part of the state machine leave reset one edge early.
+- **Fix:** a two-flop reset synchroniser (asserted at once, released on a clock edge). The co-simulated
+  benches now release RST_N at 0.1 us so that the controller is out of reset before the first START
+  (review M1).
+
+## Asynchronous inputs unconstrained in the flow (flow)
+- **Failed:** a `set_max_delay -from` on comp, ovl, start and rst_n with no input delay left the first
+  synchroniser flops unconstrained.
+- **Cause:** without an input delay the ports have no startpoint for OpenSTA.
+- **Fix:** a 0 ns input delay on clk, then the 5 ns bound and no hold check (flow/constraint.sdc).
+
+## Fanout check crashes in OpenROAD (flow)
+- **Failed:** `sta::max_fanout_violation_count` ended the timing script with signal 11, with or without
+  a fanout limit; `check_setup -unconstrained_endpoints` did the same once parasitics were extracted.
+- **Cause:** the tool, not the design.
+- **Fix:** each check is called on its own through `sta::check_timing_cmd`; the bench prints no fanout
+  figure.
+
+## Reference noise counted twice (noise)
+- **Failed:** the integrator's .noise in DEINT showed 31 mV/rtHz at 1 Hz across Cint.
+- **Cause:** the reference, steered to SUM in that deck, integrated its own noise on Cint, which the
+  reference's own term already counts.
+- **Fix:** the integrator's DEINT deck parks the reference on VDUM; its noise is counted once.
+
+## The reference fault did not reach the model (fault iref_bit4_unit)
+- **Failed:** the first patch drew one bit-4 unit as a dummy and dropped it from the schematic, and
+  `signoff extract` refused the layout (bit 4's cascode W=8 in the schematic, 7.5 in the drawing).
+- **Cause:** each unit's cascode sits under it, so a dummy unit also takes a cascode out of bit 4.
+- **Fix:** the patch also sets bit 4's cascode to m=15; model_iref_table then reads 0.76 unit (tt).
