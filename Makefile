@@ -66,10 +66,11 @@ rtl-lint:
 pytest: deps
 	$(PYTHON) -m pytest -q -rxX -s tests
 
-# CI's command: every configuration in signoff/
+# CI's command: every configuration in signoff/, then the datasheet from the adc run (into the clone)
 test: deps rtl layout pytest rtl-test rtl-lint
 	$(SIGNOFF) run $(CONFIG)
 	$(SIGNOFF) run signoff/core.toml
+	$(PYTHON) tools/datasheet.py
 
 # The model against transistor conversions at eight inputs at every corner, each corner's model
 # parameters from its own block benches; prints the cross-corner table and the two conversion times.

@@ -37,7 +37,10 @@
 *   lie diagonally opposite across the centre; bit 0 is one of the four centre cells, its point mirror is
 *   a dummy and the other two centre cells are D. D's other 80 cells are 20 per quadrant, interleaved with
 *   F along each row; F fills the rest. Gate VG2 runs along rows, each bit's drain strap along columns.
-* Domain 1 and the PMOS pair are drawn as interdigitated strings (ABBA across the 6 series positions).
+* The PMOS pair is drawn as interdigitated strings (ABBA across its series positions). In domain 1
+*   the tap is the middle string, so each of its cells sits at the centroid of the same series
+*   position of the input strings, with a dummy string above and below. Interleaving the tap across
+*   series positions measured worse: a string's drain-end cell weighs about 3.5 times its source end.
 *   The 17 step-1 cascode cells form one row above the strings with the tap's cell in the middle.
 *
 * Areas (sum of W x L x m): unit array 63 x 16 = 1008 um2; D 1232, F 3488 (domain 2: 5728 um2);

@@ -594,15 +594,31 @@ STRINGS = 17        # 16 input strings and the tap
 TAP_STRING = 8
 TAP_ROWS = (3, 12)  # substrate taps above these strings, symmetric about the tap
 TAP_CASCODE = 8
+BREAK = 270         # diffusion to diffusion between cells
+
+
+def cell_row(cell, kind, x, y, w, l, count, gate="top"):
+    """count one-finger cells a diffusion break apart under one implant, their gates joined on m1."""
+    cells = [mosfet(cell, kind, x + i * (nm(l) + 2 * SD + BREAK), y, w, l, gate=gate) for i in range(count)]
+    implant(cell, NSDM if kind == "n" else PSDM, cells[0]["diff"], cells[-1]["diff"], cells[0]["diff"])
+    line = rect(cell, METAL["m1"], cells[0]["gate"] + cells[-1]["gate"])
+    return {"cells": cells, "gate": line}
 
 
 def draw_step1(cell, x, y):
-    """The step-1 strings (W=1 L=20 x6) with the PBIAS copy below them and the 17 cascode cells above."""
+    """The step-1 strings (W=1 L=20 x6) between two dummy strings, with the PBIAS copy below them and the
+    17 cascode cells above."""
     copy = mosfet(cell, "n", x, y, 1.46, 20, fingers=6)
-    strings = [mosfet(cell, "n", x, y + 2400 + i * 2000 + 1400 * sum(i > j for j in TAP_ROWS), 1, 20, fingers=6)
-               for i in range(STRINGS)]
+    rows = [mosfet(cell, "n", x, y + 2400 + i * 2000 + 1400 * sum(i > j + 1 for j in TAP_ROWS), 1, 20, fingers=6)
+            for i in range(STRINGS + 2)]
+    dummies, strings = [rows[0], rows[-1]], rows[1:-1]
     inputs = [s for i, s in enumerate(strings) if i != TAP_STRING]
     tap_string = strings[TAP_STRING]
+
+    # The tap is the middle string, so each of its cells lies at the centroid of the input's cells of the
+    # same series position and a linear gradient cancels position by position. Its cells are not spread
+    # over other rows: the drain-end cell weighs 3.6 times the source-end one (0.24 against 0.067 %/mV),
+    # so offsets that alternate from one position to the next would not cancel.
 
     # NI0..NI5 over the input strings only
     for k in range(6):
@@ -611,13 +627,20 @@ def draw_step1(cell, x, y):
         first = inputs[0]["sd"][k]
         rect(cell, METAL["m2"], db.Box(first.left, first.bottom, first.right, inputs[-1]["sd"][k].top))
 
+    # dummies, every strip and the gate on VSSA
+    for dummy in dummies:
+        bar = dummy["gate"]
+        for strip in dummy["sd"]:
+            rect(cell, METAL["m1"], db.Box(strip.left, strip.bottom, strip.right, bar.top))
+        rect(cell, METAL["m1"], db.Box(dummy["sd"][0].left, bar.bottom, dummy["sd"][-1].right, bar.top))
+
     # gates
     for s in [copy] + strings:
         pad(cell, x + 10000, s["gate"].center().y, "m1", "m2", 400, 260)
     vline(cell, "m2", x + 10000, copy["gate"].bottom, strings[-1]["gate"].top, 400)
 
     # cascode row
-    row_y = strings[-1]["gate"].top + 1100
+    row_y = rows[-1]["gate"].top + 1100
     cascodes = [mosfet(cell, "n", x + i * 5400, row_y, 8, 4) for i in range(STRINGS)]
     tap_cascode = cascodes[TAP_CASCODE]
     others = [c for i, c in enumerate(cascodes) if i != TAP_CASCODE]
@@ -650,14 +673,14 @@ def draw_step1(cell, x, y):
 
     # ring, taps and sources
     box = db.Box(x - 1300, copy["box"].bottom, cascodes[-1]["box"].right, cascodes[-1]["box"].top)
-    for c in cascodes + strings + [copy]:
+    for c in cascodes + rows + [copy]:
         box += c["box"]
     guard = ring(cell, "p", box)
     for j in TAP_ROWS:
         bar = strings[j]["gate"].top + 385
         contact = tap(cell, "p", db.Box(x + 400, bar, x + 121630, bar + 400))
         rect(cell, METAL["m1"], db.Box(contact.left, contact.bottom, guard["m1"][1].right, contact.top))
-    for s in [copy] + strings:
+    for s in [copy] + rows:
         right = s["sd"][-1]
         rect(cell, METAL["m1"], db.Box(right.left, right.center().y - 150, guard["m1"][1].right, right.center().y + 150))
     pd = tap_cascode["sd"][1]
@@ -668,20 +691,64 @@ def draw_step1(cell, x, y):
 
 
 def draw_turnaround(cell, x, y):
-    """The PMOS diode string (PD) and its copy (VCASC), W=4 L=20 x6, drains at the right end."""
-    diode = mosfet(cell, "p", x, y, 4, 20, fingers=6)
-    copy = mosfet(cell, "p", x, y + 5000, 4, 20, fingers=6)
-    drain = diode["sd"][-1]
-    rect(cell, METAL["m1"], db.Box(drain.left - 300, drain.top - 300, drain.right, diode["gate"].top))
-    for s in (diode, copy):
-        pad(cell, x + 60000, s["gate"].center().y, "m1", "m2", 400, 260)
-    vline(cell, "m2", x + 60000, diode["gate"].bottom, copy["gate"].top, 400)
-    guard = ring(cell, "n", diode["box"] + copy["box"])
-    for s in (diode, copy):
-        left = s["sd"][0]
-        rect(cell, METAL["m1"], db.Box(guard["m1"][0].left, left.center().y - 150, left.right, left.center().y + 150))
-    vcasc = copy["sd"][-1]
-    return {"ring": guard, "gate": diode["gate"], "vcasc": pad(cell, vcasc.center().x, vcasc.center().y, "m1", "m3", 400, 400)}
+    """The PMOS diode string A (PD) and its copy B (VCASC), W=4 L=20 x6, as two rows of cells from x with
+    a dummy at each end. Column k holds series position k + 1 of both strings, A below in even columns
+    and above in odd ones, so that the cells read ABBA ABBA ABBA column by column from the bottom."""
+    gap = 800                       # between the rows, for the links that cross over at each boundary
+    rows = []
+    for ry, gate in ((y, "bottom"), (y + nm(4) + gap, "top")):
+        row = cell_row(cell, "p", x, ry, 4, 20, 6, gate=gate)
+
+        # An end cell needs only a neighbour across the usual break, so the dummies are L=2, which also
+        # keeps VCASC's way out short.
+        ends = (x - BREAK - nm(2) - 2 * SD, row["cells"][-1]["diff"].right + BREAK)
+        dummies = [tied(cell, "p", dx, ry, 4, 2, gate) for dx in ends]
+        implant(cell, PSDM, dummies[0]["diff"], dummies[1]["diff"], row["cells"][0]["diff"])
+        row["dummies"] = dummies
+        rows.append(row)
+    lower, upper = rows
+
+    # NPD1..5 and NPC1..5
+    # At every boundary the string on the left below goes on above on the right, and the other the
+    # other way: one link rises on m1 and the other falls on m2.
+    rise_y = lower["cells"][0]["diff"].top + 300
+    fall_y = rise_y + 300
+    m1, m2 = METAL["m1"], METAL["m2"]
+    for k in range(1, 6):
+        low_left, low_right = lower["cells"][k - 1]["sd"][1], lower["cells"][k]["sd"][0]
+        high_left, high_right = upper["cells"][k - 1]["sd"][1], upper["cells"][k]["sd"][0]
+        rect(cell, m1, db.Box(low_left.left, low_left.top - 300, low_left.right, rise_y + 150))
+        rect(cell, m1, db.Box(low_left.left, rise_y - 150, high_right.right, rise_y + 150))
+        rect(cell, m1, db.Box(high_right.left, rise_y - 150, high_right.right, high_right.bottom + 300))
+        via(cell, column(high_left, high_left.bottom, high_left.bottom + 600), "m1", "m2")
+        via(cell, column(low_right, low_right.top - 600, low_right.top), "m1", "m2")
+        rect(cell, m2, db.Box(high_left.left, fall_y - 150, high_left.right, high_left.bottom + 600))
+        rect(cell, m2, db.Box(high_left.left, fall_y - 150, low_right.right, fall_y + 150))
+        rect(cell, m2, db.Box(low_right.left, low_right.top - 600, low_right.right, fall_y + 150))
+
+    # PD: A's drain on its own gates, both rows' gates joined on m2
+    drain = lower["cells"][0]["sd"][0]
+    rect(cell, m1, db.Box(drain.left, lower["gate"].bottom, lower["gate"].right, lower["gate"].top))
+    rect(cell, m1, db.Box(drain.left, lower["gate"].bottom, drain.right, drain.top))
+    for row in rows:
+        pad(cell, x + 10000, row["gate"].center().y, "m1", "m2", 400, 260)
+    vline(cell, "m2", x + 10000, lower["gate"].center().y, upper["gate"].center().y, 400)
+
+    # ring, dummies and sources
+    box = db.Box()
+    for row in rows:
+        for device in row["cells"] + row["dummies"]:
+            box += device["box"]
+    guard = ring(cell, "n", box)
+    left_side, right_side = guard["m1"][0], guard["m1"][1]
+    for row in rows:
+        start, end = row["dummies"][0]["sd"][0], row["cells"][-1]["sd"][1]
+        rect(cell, m1, db.Box(left_side.left, start.center().y - 150, start.right, start.center().y + 150))
+        rect(cell, m1, db.Box(end.left, end.center().y - 150, right_side.right, end.center().y + 150))
+
+    # VCASC leaves at the left end, away from the pair
+    vcasc = upper["cells"][0]["sd"][0]
+    return {"ring": guard, "gate": lower["gate"], "vcasc": pad(cell, vcasc.center().x, vcasc.center().y, "m1", "m3", 400, 400)}
 
 
 # STEERING
@@ -782,7 +849,7 @@ def draw_iref(layout):
     array = draw_array(cell, 0, 0)
     bus_y = array["bus_y"]
     step1 = draw_step1(cell, 3000, array["top"] + 3000)
-    y = step1["ring"]["outer"].top + 300 + WELL + RING + RING_GAP + ENDCAP
+    y = step1["ring"]["outer"].top + 300 + WELL + RING + RING_GAP + BAR_GAP + BAR
     turnaround = draw_turnaround(cell, 3000, y)
 
     # Steering sits over the buses at the right. Each bit's Y line rises in the gap between two columns

@@ -24,7 +24,7 @@ CONFIG = "signoff/adc.toml"
 DEFAULT_SIGNOFF = "build/signoff/adc"
 DOC = ROOT / "doc"
 
-MODEL_BENCHES = ("model_inl", "rtl_model", "trim_case")
+MODEL_BENCHES = ("model_inl", "trim_case")
 FLOW_BENCHES = ("flow",)
 LAYOUT_CELLS = ("ota", "iref", "rst_sw")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
@@ -88,6 +88,10 @@ def load_config():
 def source_of(bench):
     if bench in MODEL_BENCHES:
         return "model"
+    if bench == "model_agreement":
+        return "model and transistors"
+    if bench == "rtl_model":
+        return "controller RTL against the model"
     if bench in FLOW_BENCHES:
         return "flow"
     return "transistors"
@@ -612,8 +616,12 @@ def document(inputs, context):
         "these runs schematic (in values.csv and in the status), although the drawn blocks are "
         "simulated from their extraction."]
     if "model" in sources:
-        words.append("Rows marked model are judged on the equation model, or on a logic simulation of "
-                     "the controller around it.")
+        words.append("Rows marked model are judged on the real-value model (model/adc_model.py) with "
+                     "each corner's parameters from its own block benches, or on given parameters "
+                     "(trim_case).")
+    if "controller RTL against the model" in sources:
+        words.append("The controller's rows are a logic simulation of rtl/adc_ctrl.sv with the "
+                     "comparator tripped at the model's times.")
     if "flow" in sources:
         words.append("Rows marked flow come from the controller's place-and-route flow.")
     words.append("A row judged at one corner is blank at the others, and a mismatch row gives its "

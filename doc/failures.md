@@ -280,3 +280,16 @@ Each failure met while building the design: what failed, its cause, its fix. New
   `signoff extract` refused the layout (bit 4's cascode W=8 in the schematic, 7.5 in the drawing).
 - **Cause:** each unit's cascode sits under it, so a dummy unit also takes a cascode out of bit 4.
 - **Fix:** the patch also sets bit 4's cascode to m=15; model_iref_table then reads 0.76 unit (tt).
+
+## Step-1 tap spread across rows (iref layout)
+- **Failed:** a first drawing moved the step-1 tap's six cells between two rows, alternating by series
+  position, to interleave it with the input strings.
+- **Cause:** the cells of a string do not weigh alike: at 62.5 nA the drain-end cell moves the current
+  by 0.24 %/mV of threshold and the source-end cell by 0.07 %/mV (NMOS and PMOS strings alike), so
+  offsets that alternate from one position to the next do not cancel and a vertical gradient was left.
+- **Fix:** the tap stays the middle string, at the centroid of the inputs' cells of every series
+  position, with a dummy string above and below; the PMOS pair is interdigitated ABBA with dummies at
+  both ends, and VCASC leaves the pair on a 6 um run instead of 128 um across it.
+- **Note:** the re-extraction numbers the devices differently, so the same seeds give the array units
+  other mismatch draws. iref_array_inl's worst of 50 moved from 0.248 to 0.294 unit (limit 0.3); with
+  the old device order restored every sample matched the old run to 1.2e-4 unit.
