@@ -26,7 +26,7 @@ from model.adc_model import CPD, Params, convert
 from trim.procedure import GAIN_READ, OFFSET_READ, Read, compute
 
 ROOT = Path(__file__).resolve().parent.parent
-WORKERS = 3
+WORKERS = 4
 
 
 def deck_text(name, header, netlist, extra=""):
@@ -56,18 +56,6 @@ BENCHES = {
 }
 
 
-def run_benches(header, netlist, folder):
-    """Every block bench of the model in its own folder; {bench: {figure: value}}."""
-    folder = Path(folder)
-
-    def job(name):
-        extra, needs = BENCHES[name]
-        return name, adcsim.simulate(folder / name, deck_text(name, header, netlist, extra), needs)
-
-    with ThreadPoolExecutor(WORKERS) as pool:
-        return dict(pool.map(job, BENCHES))
-
-
 def params_from(figures):
     """The model's parameters from the block benches' figures."""
     ota, cmp_th, cmp_td = figures["ota_loop"], figures["cmp_threshold"], figures["cmp_delay"]
@@ -87,10 +75,6 @@ def params_from(figures):
         q_edge=charge["q_edge_fc"] * 1e-15,
         leak=charge["leak_pa"] * 1e-12,
     )
-
-
-def measure(header, netlist, folder):
-    return params_from(run_benches(header, netlist, folder))
 
 
 def table_inl_units(p):
@@ -127,12 +111,24 @@ def report(p, label):
 
 def conditions(header, netlist, folder):
     """The parameters at the trim's conditions (27 C, 1.8 V on the corner's process) and at the
-    corner's own; one set when they are the same."""
+    corner's own; one set when they are the same. Both sets of decks share one pool."""
     trim_header = adcsim.header_at(header, temp=27, vdd=1.8)
-    p_trim = measure(trim_header, netlist, Path(folder) / "trim_conditions")
-    if trim_header == header:
-        return p_trim, p_trim
-    return p_trim, measure(header, netlist, Path(folder) / "corner")
+    sets = {"trim_conditions": trim_header}
+    if trim_header != header:
+        sets["corner"] = header
+
+    def job(args):
+        label, name = args
+        extra, needs = BENCHES[name]
+        deck = deck_text(name, sets[label], netlist, extra)
+        return label, name, adcsim.simulate(Path(folder) / label / name, deck, needs)
+
+    figures = {label: {} for label in sets}
+    with ThreadPoolExecutor(WORKERS) as pool:
+        for label, name, values in pool.map(job, [(label, name) for label in sets for name in BENCHES]):
+            figures[label][name] = values
+    p_trim = params_from(figures["trim_conditions"])
+    return p_trim, params_from(figures["corner"]) if "corner" in figures else p_trim
 
 
 def model_trim(p_trim, currents=(20e-9, 180e-9)):

@@ -1,6 +1,6 @@
 comparator_offset: threshold deviation of cmp from its nominal (one mismatch sample a run)
 * The trip point is found by a rising .dc sweep of INP against INN = 1.1 V (COMP = VDDA/2).
-* offset_mv is the whole threshold's deviation, trip - 1.1 V minus the nominal pedestal of 29.150 mV
+* offset_mv is the whole threshold's deviation, trip - 1.1 V minus the nominal pedestal of 29.650 mV
 * (cmp_threshold at tt without mismatch). Pair, load, gain stage, the pedestal's own current copies and
 * resistors, and the bias chain all carry mismatch here, so the sigma over samples is the random part
 * of the threshold that the trim's OFFSET has to absorb.
@@ -51,7 +51,7 @@ let k1 = k1 + (k1 lt 1)
 let k0 = k1 - 1
 let vtrip = x[k0] + (0.5 - y[k0])*(x[k1] - x[k0])/(y[k1] - y[k0] + 1e-12)
 let threshold_mv = (vtrip - 1.1)*1000
-let offset_mv = threshold_mv - 29.150
+let offset_mv = threshold_mv - 29.650
 print threshold_mv offset_mv
 .endc
 .end

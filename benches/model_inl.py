@@ -51,7 +51,7 @@ def main():
         f.write("code,level_na,inl_lsb,dnl_lsb\n")
         for k, (t, i) in enumerate(zip(levels, inl)):
             d = dnl[k] if k < len(dnl) else ""
-            f.write(f"{k + 1},{t * 1e9:.6f},{i:.6f},{d if d == '' else f'{d:.6f}'}\n")
+            f.write(f"{k + 1},{t * 1e9:.9f},{i:.4e},{d if d == '' else f'{d:.4e}'}\n")
     print(f"inl_lsb = {max(abs(v) for v in inl):.4f}")
     print(f"dnl_lsb = {max(abs(v) for v in dnl):.4f}")
     print(f"gain_error_pct = {((levels[-1] - levels[0]) / 254 / LSB - 1) * 100:.3f}")

@@ -40,11 +40,11 @@ VSUM xtop.sum 0 1.1
 VOUT xtop.out 0 1.1
 .control
 set num_threads=1
-dc VOUT 1.08 1.2 2m
+dc VOUT 1.1 1.17 2.5m
 meas dc vtc when v(comp)=0.9 rise=1
-let lo = vtc - 2m
-let hi = vtc + 2m
-dc VOUT $&lo $&hi 0.1m
+let lo = vtc - 2.5m
+let hi = vtc + 2.5m
+dc VOUT $&lo $&hi 0.2m
 meas dc vtrip when v(comp)=0.9 rise=1
 let threshold_mv = (vtrip - 1.1)*1000
 print threshold_mv

@@ -3,7 +3,10 @@
 One model serves two uses: the trim procedure's tests run it with given parameters, and the model
 benches (benches/model_*.py) run it with parameters measured by block benches at one corner
 (benches/blockparams.py). The form follows real-value modelling: each block is reduced to the few
-numbers that decide the count, measured on its own, and nothing is fitted to a transistor conversion.
+numbers that decide the count, measured on its own, and nothing is fitted to a transistor conversion
+("Exploration of Real Value Modelling for Complex Mixed Signal Verification", section 4.4; parameters
+extracted by block testbenches as in "A Hierarchical Modeling and Virtual Prototyping Methodology for
+Functional Verification of RF Mixed-Signal SoCs", section 4.2.5).
 
 State, per clock of Tclk (SI units):
     Qt   charge that has entered SUM since the reset opened (Cint and the capacitance at SUM)
@@ -54,7 +57,7 @@ CPD = 10e-12
 # Cint / (Cint + Cpd + wiring) = 0.677 (bench ota_loop at tt), so wu = 2 pi 123.96 kHz / 0.677.
 WU_OTA = 2 * math.pi * 123.96e3 / 0.677
 # Comparator delay on the de-integration ramp at tt (bench cmp_delay).
-TD_CMP = 207e-9
+TD_CMP = 62.7e-9
 T_NOMINAL = 27.0
 VCM = 1.1
 VOUT_LOW = 0.3                         # V, the low end of OUT's linear range (bench ota_loop)

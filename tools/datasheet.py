@@ -92,6 +92,8 @@ def source_of(bench):
         return "model and transistors"
     if bench == "rtl_model":
         return "controller RTL against the model"
+    if bench == "noise":
+        return "transistors, .noise estimate"
     if bench in FLOW_BENCHES:
         return "flow"
     return "transistors"

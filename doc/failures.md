@@ -70,19 +70,32 @@ Each failure met while building the design: what failed, its cause, its fix. New
   again. A shim message is now a failed run (benches/adcsim.py run). Over the tt and ff_hot conversion
   benches and 8 conversions at tt the messages went from 15 to 0.
 
-## Comparator delay twice its budget (cmp) - open
+## Comparator delay twice its budget (cmp)
 - **Failed:** cmp_delay: 207 ns at tt (195 to 215 ns over corners) against the architecture's 100 ns.
-- **Cause:** the preamp's output node (about 10 fF) gets only gm x ramp x t at the trip; it must move
-  about 13 mV before the gain stage switches.
-- **Fix so far:** first cut 347 ns; a clamp follower holds the preamp output near the switching level,
-  the gain stage's sink is doubled and the first inverter skewed: 207 ns. The delay is inside OFFSET and
-  its spread over corners (20 ns) is inside the 40 ns budget, so the codes are not hurt; the budget stays
-  open in doc/design_review.rst.
+- **Cause:** after balance the signal current into the preamp's output A is only about 19 pA/ns. A
+  (14.5 fF with Miller) must rise about 20 mV before MP7 lets Y fall, and the Miller charge of that
+  fall, returned through MP7 and the clamp follower, is about as large as the signal charge.
+- **Fix so far (kept):** first cut 347 ns; a clamp follower holds A near the switching level, the gain
+  stage's sink is doubled and the first inverter skewed: 207 ns.
+- **Attempts:** a W=4 L=1 mirror with MP7 at 300 nA gave 143 ns and a W=2 L=0.5 mirror at 400 nA
+  130 ns, both with about twice the load's offset; a replica follower sensing the clamp current gave
+  209 ns and moved the threshold by 2.9 mV. None was taken.
+- **Fix:** a 3.1 fF MIM from Y to the mirror gate D. As Y starts to fall it pulls D down, and the extra
+  mirror current lifts A faster than the Miller charge holds it back. No DC flows in it, so the static
+  threshold and the offset stay. Delay 62.7 / 47.3 / 80.4 ns at tt / ss_cold / ff_hot (spread 33 ns,
+  budget 40 ns); the capacitor's own corner sets most of the spread. At 4.9 fF the ss_cold delay fell
+  to 3 ns, the trip coming with the static threshold, so the capacitor stays under 4 fF.
 
-## Comparator current at ff_hot (cmp) - open
-- **Failed:** cmp_delay at ff_hot: 1.04 uA against the 0.9 uA budget (0.54 uA at tt).
-- **Cause:** not confirmed; likely the skewed first inverter conducting at the waiting level.
-- **Fix:** open. The power row is judged at tt only (5.1 uW in all).
+## Comparator current at ff_hot (cmp)
+- **Failed:** cmp_delay at ff_hot: 1.00 uA against the 0.9 uA budget (0.53 uA at tt).
+- **Cause:** at ff_hot Y waits only 0.29 V under VDDA, and the skewed first inverter's short PMOS
+  conducted against its long NMOS: the supply current rose from 0.73 to 1.44 uA as Y neared the trip.
+- **Fix:** a current-starved detector in its place, a PMOS common source (W=0.42 L=0.5) against one
+  NBIAS unit, which never draws more than 100 nA: 0.49 / 0.50 / 0.50 uA. A first version with a
+  short PMOS (L=0.15) tripped at 18.5 mV instead of 26.7 mV at ff_hot and drew 5.7 uA.
+- **Also:** MP7 at L=0.35 instead of 0.5 brings its Vsg at ss_cold from 0.98 V to 0.94 V (review L2), so
+  both pair devices keep 0.30 V of Vds; the nominal threshold moves from 29.15 to 29.65 mV, which the
+  trim absorbs.
 
 ## OTA phase margin at the end of integration (ota)
 - **Failed:** with Rz = 150 kOhm the loop had 62.9 deg at ff_hot with the OTA sinking 220 nA at
