@@ -196,8 +196,10 @@ Each failure met while building the design: what failed, its cause, its fix. New
   reference errors once the comparator delay was taken out of the offset's scaling (L11).
 - **Cause:** the pattern's 2-code instances fall between the case's five points; the case samples too
   sparsely.
-- **Fix:** the case stays in as a listed miss (tests/cases/known_misses.txt); the pattern's harm is shown
-  over 123 instances by test_gain_array_pattern_r4_sweep.
+- **Fix:** the case stayed in as a listed miss (tests/cases/known_misses.txt); the pattern's harm is shown
+  over 123 instances by test_gain_array_pattern_r4_sweep. With the faster comparator (its delay in the
+  model's default parameters now 62.7 ns) one of the five points reads 2 codes off again, so the case
+  passes and is no longer listed.
 
 ## Row benches fed from an ideal bias (benches, R11)
 - **Failed:** ota_loop, comparator_offset, cmp_threshold and cmp_delay drove PBIAS from an ideal 100 nA;
