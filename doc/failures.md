@@ -85,6 +85,10 @@ Each failure met while building the design: what failed, its cause, its fix. New
   threshold and the offset stay. Delay 62.7 / 47.3 / 80.4 ns at tt / ss_cold / ff_hot (spread 33 ns,
   budget 40 ns); the capacitor's own corner sets most of the spread. At 4.9 fF the ss_cold delay fell
   to 3 ns, the trip coming with the static threshold, so the capacitor stays under 4 fF.
+- **Still open:** at the crossings (doc/crossings.md) the delay spans 7.7 ns (ff, 1.9 V, 70 C, R/C high)
+  to 102 ns (ss, 1.7 V, 0 C, R/C low), against 100 ns and 40 ns of change. Over supply and temperature
+  at one process and passive corner it moves by 10 ns at most (0.04 clock), and the trim at 27 C takes
+  up the rest; the conversion stays within 1 code at every crossing.
 
 ## Comparator current at ff_hot (cmp)
 - **Failed:** cmp_delay at ff_hot: 1.00 uA against the 0.9 uA budget (0.53 uA at tt).
