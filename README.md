@@ -2,11 +2,13 @@
 
 An 8-bit current-input dual-slope ADC, a hard macro on SKY130, that digitizes the monitor-photodiode
 current of an optical transceiver for its diagnostic monitoring: 0 to 200 nA, one conversion in about
-140 us from a 4 MHz clock, about 5.5 uW of analog power, with a production trim (a 6-bit reference
+142 us from a 4 MHz clock, about 5.5 uW of analog power, with a production trim (a 6-bit reference
 gain and a signed offset) and the procedure that computes the trim codes. Circuits are hand-written
 SPICE on sky130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po; the core (OTA, reference array
 with its steering, reset switch) is drawn by a klayout.db script; the conversion control is
-SystemVerilog; the trim, the model and the measurements are Python (numpy, scipy).
+SystemVerilog, taken through the stock OpenROAD flow on sky130hd; the trim, the real-value model of one
+conversion and the measurements are Python (numpy, scipy, matplotlib). The datasheet
+(doc/datasheet.md) is generated from the sign-off run.
 
 The reference current is never gated: it is steered between the integrator node SUM and a dummy node
 VDUM held at the virtual-ground level (charge-pump-style steering). The photodiode is steered the
@@ -30,8 +32,8 @@ in INT, and on VDUM otherwise, so that an over-range current outside a conversio
 ```
 
 Cells (one block a file, `cells/`): `ota` (two-stage Miller, NMOS pair, Cc with nulling Rz), `iref`
-(reference sink, GAIN array, steering gates), `cmp` (continuous-time comparator with the I*R pedestal),
-`rst_sw` (reset switch), `pdsw` (photodiode steering with a 30 kOhm isolation resistor), `clamp` (holds
+(reference sink, GAIN array, steering gates), `cmp` (continuous-time comparator with the I*R pedestal
+and a trip feedback), `rst_sw` (reset switch), `pdsw` (photodiode steering with a 30 kOhm isolation resistor), `clamp` (holds
 SUM near VDDA under an over-range current), `bias`, `phase` (gate drives), and `adc_top` (the analog top
 with Cint = 21 pF). The controller is `rtl/adc_ctrl.sv`. Conversion: N = 256 Iin / Iref + pedestal +
 latency, CODE = clamp(N - OFFSET, 0, 255).
@@ -45,69 +47,160 @@ latency, CODE = clamp(N - OFFSET, 0, 255).
 | DEINT | until the synchronised comparator trips; at most 320 | open | VDUM | SUM |
 | DONE | 1 | closed | VDUM | VDUM |
 
-START passes a two-flop synchroniser (2 clocks); GAIN and OFFSET are latched when START is taken. A
-full-scale conversion takes 2 + 8 + 32 + 256 + about 266 + 1 clocks, 141 us. In the settling window
-the OTA, as a follower through the reset switch, settles the photodiode's capacitance to SUM's level,
-so that the capacitance carries no OTA-offset charge onto Cint when INT starts.
+START passes a two-flop synchroniser (2 clocks); GAIN and OFFSET are latched when START is taken.
+RST_N clears the controller at once and releases it through a two-flop reset synchroniser, so a START
+within two clocks of its release is not taken. DEINT counts 0 to N, so BUSY lasts the empty reset + 32
++ 256 + N + 2 clocks: about 568 clocks (142 us) at full scale. In the settling window the OTA, as a
+follower through the reset switch, settles the photodiode's capacitance to SUM's level, so that the
+capacitance carries no OTA-offset charge onto Cint when INT starts.
 
 ## Results
 
-Figures are from `signoff run signoff/adc.toml` in the CI run (`.ci/run` on a clean clone, 2026-12-20)
-with the drawn core (ota, iref, rst_sw) simulated from its extraction and the other blocks from their
-schematics ("extracted" below), and from `signoff sim signoff/adc.toml BENCH --corner C --schematic`
-with every block a schematic ("schematic"). Corners are those of `signoff/adc.limits.toml` (tt: 1.8 V,
-27 C; ss_cold: ss, 1.7 V, 0 C, R and C high; ff_hot: ff, 1.9 V, 70 C, R and C low), and every
-conversion co-simulates the SystemVerilog controller.
-
-| Row | Limit | Netlist | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| code_error_typ (trim at tt; 50/100/150 nA) | <= 1.5 LSB | extracted | 1 (63, 128, 192) | | |
-| | | schematic | 1 (63, 127, 192) | | |
-| code_error_corners (trim at 27 C, 1.8 V) | <= 3 LSB | extracted | 1 | 0 (64, 128, 192) | 1 (64, 129, 193) |
-| | | schematic | 1 | 1 (65, 129, 193) | 1 (64, 128, 193) |
-| swing_margin (220 nA) | >= 0.3 V | extracted | 0.407 | 0.476 | 0.324 |
-| | | schematic | 0.392 | 0.461 | 0.310 |
-| ota_dc_gain | >= 60 dB | extracted | 87.5 | 86.7 | 88.0 |
-| | | schematic | 87.8 | 87.0 | 88.3 |
-| ota_phase_margin | >= 55 deg | extracted | 96.6 | 103.9 | 90.5 |
-| | | schematic | 96.0 | 103.3 | 89.8 |
-| comparator_offset_sigma (50 samples) | <= 5 mV | schematic | 3.18 | | |
-| power (200 nA conversion) | <= 15 uW (stretch 8) | extracted | 5.50 | | |
-| | | schematic | 5.50 | | |
-| inl (model) | <= 1 LSB | | not built | | |
-| model_agreement | <= 1 LSB | | not built | | |
-| noise (stretch, .noise) | <= 0.3 LSB | | not built | | |
-
-The project's own rows, all met in the same CI run (extracted core):
+Figures are from the CI run (`.ci/run` on a clean clone, 2026-12-21): `signoff run signoff/adc.toml`
+and `signoff run signoff/core.toml`, both SIGNOFF PASS. Transistor rows simulate the drawn core (ota,
+iref, rst_sw) from its extraction and the other blocks from their schematics, and every conversion
+co-simulates the SystemVerilog controller. Corners are those of `signoff/adc.limits.toml` (tt: 1.8 V,
+27 C; ss_cold: ss, 1.7 V, 0 C, R and C high; ff_hot: ff, 1.9 V, 70 C, R and C low). The datasheet
+(doc/datasheet.md, generated by `make datasheet` from this run) lists every row with its conditions
+and curves.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| code_error_fraction (eight inputs with fractional ideals; mean -0.375 LSB, schematic 1.246 and -0.5) | <= 1.5 LSB | 1.144 | | |
+| code_error_typ (trim at tt; 50/100/150 nA) | <= 1.5 LSB | 0 (64, 128, 192) | | |
+| code_error_corners (trim at 27 C, 1.8 V) | <= 3 LSB | 0 | 0 (64, 128, 192) | 0 (64, 128, 192) |
+| swing_margin (220 nA) | >= 0.3 V | 0.407 | 0.476 | 0.324 |
+| ota_dc_gain | >= 60 dB | 87.5 | 86.7 | 88.0 |
+| ota_phase_margin | >= 55 deg | 96.6 | 103.9 | 90.5 |
+| comparator_offset_sigma (50 samples) | <= 5 mV | 3.18 (schematic) | | |
+| inl (model, after its trim at 27 C; end-point line) | <= 1 LSB | 0.0004 | 0.0003 | 0.0005 |
+| power (200 nA conversion) | <= 15 uW (stretch 8) | 5.49 | | |
+| model_agreement (model against transistors, eight inputs) | <= 1 LSB | 0 (eight codes equal) | | |
+| noise (stretch; .noise estimate) | <= 0.3 LSB | 0.093 | | |
+
+The project's own rows, all met in the same CI run:
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| code_error_fraction (eight inputs with fractional ideals) | <= 1.5 LSB | 0.856 | | |
 | code_error_mismatch (trim and 50/100/150 nA, 8 samples of the whole converter) | <= 1.5 LSB | 0 to 1 | | |
-| tester_capacitance_typ / _corners (trims read with 30 and 50 pF, -6 mV offset) | <= 1.5 / 3 LSB | 1 | 1 | 1 |
+| tester_capacitance_typ / _corners (trims read with 30 and 50 pF, -6 mV offset) | <= 1.5 / 3 LSB | 1 | 0 | 1 |
 | ota_reset_phase_margin (RESET loop, 1 to 50 pF at IPD, 220 nA) | >= 55 deg | 71.1 | 80.4 | 62.4 |
 | recovery rows: after a time-out, after RST_N, back to back, after 2 us idle, after bursts of 1 uA in IDLE and of 10 uA held, ending in RESET and in the settling window | <= 1 code or flagged | 0 | 0 | 0 |
 | sum_above_vdda (10 uA for two conversions) | <= 200 mV | 75.1 | 77.8 | 72.5 |
 | clamp_leakage (VCM +- 50 mV) | <= 10 pA | | | 2.11 |
 | zero_input_low_threshold (0 nA, lowest of 50 thresholds) | >= 4 clocks | 9 | | |
 | range_ends_flags (0, 0.5 nA unflagged; 220 nA OVF) | 1 | 1 | | |
-| iref_array_inl (50 samples) | <= 0.3 unit | 0.248 | | |
-| iref_ratio_drift (50 samples, to 0 C 1.7 V and 70 C 1.9 V) | <= 0.3 % | 0.161 | | |
-| trim_case_code_error (equation model) | <= 1.5 LSB | 1 | | |
+| iref_array_inl (50 samples) | <= 0.3 unit | 0.294 | | |
+| iref_ratio_drift (50 samples, to 0 C 1.7 V and 70 C 1.9 V) | <= 0.3 % | 0.141 | | |
+| model_iref_table (the model's reference table, end-point line) | <= 0.3 unit | 0.0025 | 0.0025 | 0.0026 |
+| trim_case_code_error (model, given parameters) | <= 1.5 LSB | 0 | | |
+| rtl_model_failures / _checks (controller against the model) | 0 / >= 800 | 0 / 829 | | |
+| rtl_reset_unknown_outputs (X or Z after RST_N) | 0 | 0 | | |
+| flow_route_violations, flow_antenna_nets (routed controller) | 0 | 0, 0 | | |
+| flow setup / hold slack, slow Liberty (ss, -40 C, 1.60 V), 4 MHz, 5 % derate | >= 0 ns | 4.28 / 0.079 | | |
+| flow setup / hold slack, fast Liberty (ff, -40 C, 1.95 V), 4 MHz, 5 % derate | >= 0 ns | 4.81 / 0.049 | | |
+| flow unconstrained endpoints, slow / fast | 0 | 0 / 0 | | |
+
+## Model
+
+The real-value model (`model/adc_model.py`) steps one conversion clock by clock: a single-pole OTA,
+whose DC gain falls as OUT nears the low end of its range, on Cint and the capacitance at SUM; the
+reset switch's Ron*Cint; the charge injected as the reset opens and at the INT-to-DEINT edge; SUM's
+leakage; the reference current at each of the 64 GAIN codes; the comparator's threshold and its delay
+on the de-integration ramp; and the controller's count. Its parameters at a corner come only from
+block benches run at that corner through the sign-off header and netlist, on the extraction where the
+block is drawn (`benches/blockparams.py`: ota_loop, iref_gain, cmp_threshold, cmp_delay, switch_ron
+and charge); nothing is fitted to the transistor codes it is compared with. The same code runs the
+trim's tests with given parameters. The noise term is the .noise estimate of `benches/noise.py`, which
+the model applies only to seeded, noisy conversions. The approach follows "Exploration of Real Value
+Modelling for Complex Mixed Signal Verification" (section 4.4 for the corners, section 5.3 for the
+cross-corner table of SPICE against the model) and the parameter extraction by block testbenches of
+"A Hierarchical Modeling and Virtual Prototyping Methodology for Functional Verification of RF
+Mixed-Signal SoCs" (section 4.2.5); charge injection at switch events and saturation near a rail are
+the effects that "Application of Automated Model Generation Techniques to Analog/Mixed-Signal
+Circuits" (section II) names for a switched-capacitor integrator.
+
+Parameters as the model benches measured them in the CI run (model_inl; tt and the corners' own
+conditions):
+
+| Parameter | Block bench | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| OTA DC gain, OUT at VCM / at 0.3 V (dB) | ota_loop | 87.5 / 84.7 | 87.5 / 84.7 | 87.5 / 84.5 |
+| OTA unity-gain frequency (Mrad/s) | ota_loop | 1.141 | 1.204 | 1.076 |
+| Iref at GAIN 0 / 63 (nA) | iref_gain | 176.98 / 228.13 | 176.91 / 228.04 | 177.06 / 228.23 |
+| comparator threshold (mV) | cmp_threshold | 29.65 | 33.11 | 26.19 |
+| comparator delay on the ramp (ns) | cmp_delay | 62.7 | 46.9 | 79.7 |
+| reset switch Ron (kOhm) | switch_ron | 3.45 | 6.46 | 2.10 |
+| Cint (pF) | charge | 21.07 | 23.54 | 18.72 |
+| charge as the reset opens / at the INT-DEINT edge (fC) | charge | 0.84 / 8.73 | 0.63 / 8.03 | 1.17 / 9.08 |
+| SUM leakage in INT (pA) | charge | -0.78 | -0.74 | -0.19 |
+| noise, .noise estimate (fC rms; LSB rms) | noise decks | 4.61; 0.093 | 4.63; 0.094 | 4.61; 0.093 |
+| trim on the model at 27 C (GAIN / OFFSET) | | 28 / 14 | 28 / 17 | 26 / 12 |
+
+The model's INL is 0.0005 LSB at most: the transfer of a dual-slope converter is linear to first
+order, and what bends it in the model is the OTA's gain falling towards the end of OUT's range. The
+model gives the transistor conversions' own code at all 24 points of the three corners (`make
+model-check`, run on this design; the row model_agreement allows 1 code at tt):
+
+| input (nA) | ideal | tt transistor | tt model | ss_cold transistor | ss_cold model | ff_hot transistor | ff_hot model |
+|---|---|---|---|---|---|---|---|
+| 12.500 | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
+| 37.891 | 48.5 | 49 | 49 | 49 | 49 | 49 | 49 |
+| 50.000 | 64 | 64 | 64 | 64 | 64 | 64 | 64 |
+| 79.102 | 101.25 | 101 | 101 | 102 | 102 | 101 | 101 |
+| 100.000 | 128 | 128 | 128 | 128 | 128 | 128 | 128 |
+| 127.930 | 163.75 | 164 | 164 | 164 | 164 | 164 | 164 |
+| 150.000 | 192 | 192 | 192 | 192 | 192 | 192 | 192 |
+| 184.688 | 236.4 | 236 | 236 | 237 | 237 | 237 | 237 |
+
+| corner | GAIN | OFFSET | largest difference (LSB) | one transistor conversion (s) | one model conversion (ms) |
+|---|---|---|---|---|---|
+| tt | 28 | 14 | 0 | 55.1 | 2.37 |
+| ss_cold | 28 | 17 | 0 | 58.9 | 1.17 |
+| ff_hot | 26 | 12 | 0 | 58.8 | 1.25 |
+
+One model conversion takes 1.2 to 2.4 ms of Python against 55 to 59 s for one transistor conversion
+on the extracted core in the same run (three corners sharing the 8 cores), about 25,000 to 50,000
+times faster. In the CI run's model_agreement bench one transistor conversion took 93 s of wall time
+among the run's other benches, and one model conversion 4.0 ms.
+
+## Controller
+
+`rtl/adc_ctrl.sv` is checked by two benches. The RTL bench (`make rtl-test`, 36 cases with a behavioural
+comparator) and the bench around the model (rtl_model: 829 checks over 141 conversions and RST_N cases,
+the comparator tripped at the model's times for inputs from 0 to 300 nA, OFFSET from -64 to 63, START
+held high, RST_N in every phase, GAIN and OFFSET written while BUSY) found 0 failures; a reset test in
+Icarus found 0 unknown outputs. The flow (`flow/`, `make flow`) takes the controller through the stock
+OpenROAD-flow-scripts on sky130hd with the slow and fast Liberty corners: 347 cells, 3,488 um2 of cells
+on a 7,727 um2 core, routed with no DRC or antenna violation; worst setup / hold slack at 4 MHz with a
+5% derate, re-extracted per corner, 4.28 / 0.079 ns at the slow corner and 4.81 / 0.049 ns at the fast
+one.
+
+## Planted faults
+
+Each is a patch applied to a copy of the project by the sign-off run, and each was caught in the CI run.
+
+| Fault | Patch | Caught by |
+|---|---|---|
+| Miller capacitor 10 um instead of 32 (schematic and drawing) | tests/cases/fault_ota_cc_undersized.patch | ota_phase_margin on the extraction |
+| one unit of GAIN bit 4 drawn as a dummy | tests/cases/fault_iref_bit4_unit.patch | model_iref_table, from the model's measured reference table (0.76 unit at tt) |
+| the long reset lost after an over-range by the count | tests/cases/fault_ovf_short_reset.patch | rtl_model_failures |
+| a reset-switch strap on the wrong diffusion (core configuration) | tests/cases/fault_rst_sw_strap.patch | LVS |
+
+## Drawn core
 
 The drawn core (`signoff run signoff/core.toml` in the CI run, SIGNOFF PASS) passes DRC in KLayout and
 Magic, LVS and extraction. Its rows on the extraction, at tt / ss_cold / ff_hot, are the reset switch's
-on-resistance (3.45 / 5.92 / 2.02 kOhm, at most 10), the reference at GAIN 32 (202.96 / 202.85 /
-203.07 nA) and the OTA's loop phase margin (96.6 / 103.9 / 90.5 deg). Areas: ota 3,380 um2, iref
-37,214 um2, rst_sw 25.5 um2; extracted wiring 289, 4,605 and 7.8 fF. One conversion on the extracted core takes 41 s on its own, set-up included (`signoff sim
-signoff/adc.toml power --corner tt`), and 25 to 90 s of wall time inside the CI run, where many runs
-share the 8 cores. The
-whole CI run took 1,032 s (the adc configuration's spec checks 838 s, the core's 133 s).
+on-resistance (3.45 / 5.92 / 2.02 kOhm, at most 10), the reference at GAIN 32 (202.96 / 202.85 / 203.07
+nA) and the OTA's loop phase margin (96.6 / 103.9 / 90.5 deg). Areas: ota 3,380 um2, iref 38,094 um2,
+rst_sw 25.5 um2. The reference's PMOS turnaround pair is interdigitated (ABBA, dummies at both ends); in
+step 1 the tap is the middle string, at the centroid of the inputs' cells of every series position,
+between two dummy strings; the GAIN units form a common-centroid grid in a ring of dummies.
 
-Trim codes found by the conversion bench: GAIN 26 and OFFSET 16 / 19 / 12 at tt / ss_cold / ff_hot
-(CI run). The crossings of the supply, temperature and passive ranges are in doc/crossings.md
-(`make crossings`): every block works there, the swing margin is 0.310 V at worst (ff, 1.9 V, 0 C,
-capacitors low) and the conversion is within 1 code.
+Trim codes found by the conversion bench: GAIN 28 / 28 / 26 and OFFSET 14 / 17 / 12 at tt / ss_cold /
+ff_hot (CI run). The crossings of the supply, temperature and passive ranges are in doc/crossings.md
+(`make crossings`): every block works there and the conversion is within 1 code; the comparator's delay
+runs from 7.7 to 102 ns over them (see Sign-off).
 
 | ota | iref | rst_sw |
 |---|---|---|
@@ -115,44 +208,57 @@ capacitors low) and the conversion is within 1 code.
 
 Layout pictures from `python3 layout/png.py CELL` on `make layout`.
 
+The CI run took 23 min 8 s on 8 cores. Signoff reports 1,034 s for the adc configuration's spec checks
+and 116 s for its faults, and 254 s for the core configuration's checks.
+
 ## Commands
 
 Set-up and daily use (Debian with the tools of the `chip` machine: ngspice 45, Icarus Verilog 13,
-Verilator, Yosys, Magic, Netgen, KLayout, the sky130A kit under `$PDK_ROOT`, Python 3.11). Both
-commands below install the Python packages the project imports (`requirements.txt`) first.
+Verilator, Yosys, Magic, Netgen, KLayout, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the
+sky130A kit under `$PDK_ROOT`, Python 3.11). Both commands below install the Python packages the
+project imports (`requirements.txt`) first.
 
     make typ       # 50, 100, 150 nA on transistors at tt after a trim at tt; each code against its ideal
     make test      # CI's command: pytest, the RTL bench and lint, the drawn core, signoff run of
-                   # signoff/adc.toml and signoff/core.toml
+                   # signoff/adc.toml and signoff/core.toml, then the datasheet from the adc run
 
 Also:
 - `make corners` runs the same at every corner, each after a trim at 27 C and 1.8 V on its process.
 - `make trim CODE_IN=20n,180n` runs the production trim on transistors at tt, in either order, and
   writes build/trim.txt. `CPD_TESTER=10p` gives the tester's capacitance at IPD (0 to 50 pF), which the
   trim corrects for. A malformed CODE_IN or CPD_TESTER stops with a message and exit status 2.
+- `make model-check` runs the model against eight transistor conversions at tt, ss_cold and ff_hot,
+  each corner's model parameters from its own block benches, and prints the cross-corner table and
+  the time of one transistor conversion beside one model conversion (about 5 minutes).
+- `make datasheet` writes doc/datasheet.md and its curves from the last `signoff run
+  signoff/adc.toml` (build/signoff/adc); a missing or unreadable input stops it with a message.
+- `make flow` takes the controller through the OpenROAD flow into build/flow and prints its figures.
 - `make layout` draws the core into build/layout (GDS is never committed).
 - `make crossings` runs each block's short bench and the conversion at the crossings of the supply,
-  temperature and passive ranges, and writes doc/crossings.md (outside CI, about 10 minutes).
+  temperature and passive ranges, and writes doc/crossings.md (outside CI, about 15 minutes).
 - `make rtl-test` and `make rtl-lint` run the controller's bench and its lint.
-- `make model-check` and `make datasheet` are not built yet and say so.
 
 ## Sign-off
 
-The project needs the `signoff` command of this machine (`signoff help`). `make test` ends with
+The project needs the `signoff` command of this machine (`signoff help`). `make test` runs
 `signoff run signoff/adc.toml` (the specification's rows and the project's own, kind models) and
 `signoff run signoff/core.toml` (the drawn core, kind analog: DRC in KLayout and Magic, LVS,
 extraction, one row on each block). The last line of each run is its verdict, and only
-**SIGNOFF PASS** is signed off. Today the core's run ends SIGNOFF PASS and the adc run SIGNOFF OPEN:
-the rows inl and model_agreement have no bench yet (the real-value model is not built). What is not
-met or not built stands in `signoff/pending`, which CI prints.
+**SIGNOFF PASS** is signed off; both runs end SIGNOFF PASS. What is not met or not built stands in
+`signoff/pending`, which CI prints: the 10-bit mode (later work), and the comparator's delay at two
+crossings of the passive corners (7.7 and 102 ns against the architecture's 100 ns and 40 ns of
+change), which the trim at 27 C takes up.
 
 ## Layout of the repository
 
-- `cells/` the blocks (SPICE); `rtl/` the controller, its d_cosim wrapper and its bench
+- `cells/` the blocks (SPICE); `rtl/` the controller, its d_cosim wrapper and its benches
 - `layout/core.py` the klayout.db script that draws the core
 - `benches/` ngspice decks and command benches (`adcsim.py` builds every co-simulated conversion;
-  `power.sp` is generated by `python3 benches/adcsim.py power`)
-- `model/` the equation model; `trim/` the trim procedure and `make trim`; `tests/` pytest and the
+  `power.sp` is generated by `python3 benches/adcsim.py power`; `blockparams.py` measures the model's
+  parameters)
+- `model/` the real-value model; `trim/` the trim procedure and `make trim`; `tests/` pytest, and the
   planted faults' patches (`tests/cases/`)
-- `signoff/` the configurations, the locked limits and the pending list; `doc/` the review table,
-  the design failures, the crossings and the layout pictures
+- `flow/` the controller's OpenROAD flow settings and constraints; `tools/datasheet.py` the
+  datasheet's generator
+- `signoff/` the configurations, the locked limits and the pending list; `doc/` the datasheet, the
+  review table, the design failures, the crossings and the layout pictures
