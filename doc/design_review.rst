@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work, and the first built design was reviewed again; a
+The architecture was reviewed before any design work, and the first built design was reviewed again; a
 review of the trim procedure added the cases C1 and C2, and the review of the controller's flow and
 its bench around the model added M1 and M2. Every finding is kept in the table below with
 its failing case, its severity, the fix (or the reason there is none) and the test or run that shows
