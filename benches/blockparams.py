@@ -140,3 +140,15 @@ def model_trim(p_trim, currents=(20e-9, 180e-9)):
         reads.append(Read(i, c.code, c.done, c.ovf, c.unf))
         print(f"model trim read {i * 1e9:g} nA: code {c.code} ovf {c.ovf} unf {c.unf}")
     return compute(*reads, wu=p_trim.wu, td=p_trim.td)
+
+
+def trimmed_model(header, netlist, folder):
+    """The model at the corner and its production trim at 27 C, each parameter printed."""
+    p_trim, p = conditions(header, netlist, folder)
+    report(p_trim, "trim")
+    if p is not p_trim:
+        report(p, "corner")
+    trim = model_trim(p_trim)
+    print(f"model_trim_gain = {trim.gain}")
+    print(f"model_trim_offset = {trim.offset}")
+    return p, trim

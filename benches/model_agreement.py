@@ -26,13 +26,7 @@ MODEL_REPEATS = 20
 
 def main():
     folder, header, netlist, vvp = adcsim.bench_setup()
-    p_trim, p = blockparams.conditions(header, netlist, folder)
-    blockparams.report(p_trim, "trim")
-    if p is not p_trim:
-        blockparams.report(p, "corner")
-    trim = blockparams.model_trim(p_trim)
-    print(f"model_trim_gain = {trim.gain}")
-    print(f"model_trim_offset = {trim.offset}")
+    p, trim = blockparams.trimmed_model(header, netlist, folder)
     inputs = [code * LSB for code in IDEAL_CODES]
 
     def job(iin):

@@ -30,13 +30,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
     netlist = os.environ["SIGNOFF_NETLIST"]
 
-    p_trim, p = blockparams.conditions(header, netlist, folder)
-    blockparams.report(p_trim, "trim")
-    if p is not p_trim:
-        blockparams.report(p, "corner")
-    trim = blockparams.model_trim(p_trim)
-    print(f"model_trim_gain = {trim.gain}")
-    print(f"model_trim_offset = {trim.offset}")
+    p, trim = blockparams.trimmed_model(header, netlist, folder)
 
     # TRANSFER
     t0 = time.time()
