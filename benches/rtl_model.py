@@ -7,11 +7,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent.parent))
+sys.path.insert(0, str(Path(__file__).parent))
+from adcsim import RESET_LONG, RESET_SHORT  # noqa: E402
 from model.adc_model import DEINT_MAX, Params, convert, crossing  # noqa: E402
 
 RTL = "rtl/adc_ctrl.sv"
-RESET_SHORT = 8
-RESET_LONG = 64
 NEVER = 1.0e9
 NOT_SET = -99
 
