@@ -9,7 +9,6 @@ charge: charge into SUM at the reset's opening and at the INT to DEINT edge, and
 *              just before the edge (the photodiode's charge leaves with it, and the model counts that)
 * The DEINT line ends before OUT - SUM reaches the pedestal, so the comparator's decision stays out of it.
 * Cint is read from a second MIM of the same size by a one-point .ac.
-.param vdd=1.8
 .include $ROOT/cells/adc_top.spice
 VDDA vdda 0 {vdd}
 VCM vcm 0 1.1
@@ -17,7 +16,7 @@ VDUM vdum 0 1.1
 IBIAS vdda ibias 1u
 IPD 0 ipd 0
 CPD ipd 0 10p
-Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp ovl adc_top
+Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp ovl rdy shi adc_top
 
 * GAIN 26
 VG0 g0 0 0
@@ -38,6 +37,8 @@ XCX cx 0 sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
 
 .control
 set num_threads=1
+let vdda_v = @VDDA[dc]
+print vdda_v
 ac lin 1 1k 1k
 let cint = -imag(i(VCX))/(2*pi*1k)
 set cint_f = $&cint

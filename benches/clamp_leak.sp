@@ -1,8 +1,7 @@
 clamp_leak: SUM clamp leakage near VCM, its level at 10 uA and its overload flag; prints clamp_leak_pa
-.param vdd=1.8
 VDD vdda 0 {vdd}
 IIB vdda ibias 1u
-Xb vdda 0 pbias nbias bias
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 VX x 0 1.1
 VD vdum 0 1.1
 VRS rs 0 0
@@ -15,7 +14,7 @@ VG2 g2 0 0
 VG3 g3 0 0
 VG4 g4 0 0
 VG5 g5 0 {vdd}
-XI vdda 0 ibias pbias x vdum g0 g1 g2 g3 g4 g5 rs rsb rd rdb iref
+XI vdda 0 ibias pbias x vdum g0 g1 g2 g3 g4 g5 rs rsb rd rdb vg2 vcasc iref
 * the clamp on its own supply source, so that only its own current is read at SUM
 VSUM sum 0 1.1
 Xdut vdda 0 sum pbias nbias ovl clamp

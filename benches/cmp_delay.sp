@@ -8,7 +8,6 @@ cmp_delay: comparator delay on the de-integration ramp, at the corner's own Iref
 * idd_ua = the comparator's own VDDA current (its own source VDUT), averaged over the transient from
 * 1.5 us (the ramp under way) to its end, never from an operating point.
 * COMP drives 5 fF, a flop input and its wire.
-.param vdd=1.8
 VDD vdda 0 {vdd}
 VDUT vddc 0 {vdd}
 VMID mid 0 1.1
@@ -18,8 +17,8 @@ VMID mid 0 1.1
 * pin has its own 1.1 V source VSUM so that Iref can be read.
 IIB vdda ibias 1u
 VSUM isum 0 1.1
-Xiref vdda 0 ibias pbias isum mid 0 0 0 0 0 vdda vdda 0 0 vdda iref
-Xb vdda 0 pbias nbias bias
+Xiref vdda 0 ibias pbias isum mid 0 0 0 0 0 vdda vdda 0 0 vdda vg2 vcasc iref
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * CINT
 VCX cx 0 dc 0 ac 1
@@ -40,6 +39,8 @@ BN compn 0 v=v(comp)/v(vddc)
 
 .control
 set num_threads=1
+let vdda_v = @VDD[dc]
+print vdda_v
 
 * IREF AT GAIN 32
 op

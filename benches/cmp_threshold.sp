@@ -3,15 +3,14 @@ cmp_threshold: static threshold (pedestal) of cmp, INN = 1.1 V, INP swept up slo
 * that level minus INN, in mV. Run at temp 0/27/70 C and vdd 1.7/1.8/1.9 V to check review R5.
 * PBIAS and NBIAS come from iref and bias as in adc_top: 1 uA into IBIAS, GAIN 32, the reference
 * steered to VDUM, and iref's SUM and VDUM on a 1.1 V source of their own.
-.param vdd=1.8
 VDD vdda 0 {vdd}
 VDUT vddc 0 {vdd}
 VMID mid 0 1.1
 
 * BIAS CHAIN
 IIB vdda ibias 1u
-Xiref vdda 0 ibias pbias mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 iref
-Xb vdda 0 pbias nbias bias
+Xiref vdda 0 ibias pbias mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 vg2 vcasc iref
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * COMPARATOR
 VINN inn 0 1.1
@@ -22,6 +21,8 @@ BN compn 0 v=v(comp)/v(vddc)
 
 .control
 set num_threads=1
+let vdda_v = @VDD[dc]
+print vdda_v
 
 * Both crossings are found with vector operations rather than measures, so that none can fail. Each
 * is the first point at or above 0.5, interpolated against the point before it.

@@ -3,11 +3,10 @@ iref_gain: reference sink current against GAIN, SUM and VDUM held at 1.1 V, RS=1
 * else here). iref's VDDA pin has its own source so that the block's supply current reads apart.
 * GAIN is swept over all 64 codes by a DC sweep of a code voltage that B-sources decode into bits
 * (a superset of the codes 0,1,2,4,8,16,31,32,33,63).
-.param vdd=1.8
 VDD vdda 0 {vdd}
 VDDI vddi 0 {vdd}
 IIB vdda ibias 1u
-Xb vdda 0 pbb nbias bias
+Xb vdda 0 pbb nbias vg2 vcasc rdy bias
 VPB pbb pbi 0
 VS sum 0 1.1
 VD vdum 0 1.1
@@ -22,8 +21,10 @@ BG2 g2 0 V = {vdd} * (floor((v(code)+0.01)/4) - 2*floor((v(code)+0.01)/8))
 BG3 g3 0 V = {vdd} * (floor((v(code)+0.01)/8) - 2*floor((v(code)+0.01)/16))
 BG4 g4 0 V = {vdd} * (floor((v(code)+0.01)/16) - 2*floor((v(code)+0.01)/32))
 BG5 g5 0 V = {vdd} * (floor((v(code)+0.01)/32) - 2*floor((v(code)+0.01)/64))
-XI vddi 0 ibias pbi sum vdum g0 g1 g2 g3 g4 g5 rs rsb rd rdb iref
+XI vddi 0 ibias pbi sum vdum g0 g1 g2 g3 g4 g5 rs rsb rd rdb vg2 vcasc iref
 .control
+let vdda_v = @VDD[dc]
+print vdda_v
 dc VCODE 0 63 1
 let isum = -i(VS)*1e9
 let c = v(code)

@@ -6,7 +6,7 @@ iref_mismatch: GAIN array integral error and Iref/IBIAS drift of one mismatch sa
 VDD vdda 0 {vdd}
 VDDI vddi 0 {vdd}
 IIB vdda ibias 1u
-Xb vdda 0 pbb nbias bias
+Xb vdda 0 pbb nbias vg2 vcasc rdy bias
 VPB pbb pbi 0
 VS sum 0 1.1
 VD vdum 0 1.1
@@ -21,9 +21,11 @@ BG2 g2 0 V = v(vddi) * (floor((v(code)+0.01)/4) - 2*floor((v(code)+0.01)/8))
 BG3 g3 0 V = v(vddi) * (floor((v(code)+0.01)/8) - 2*floor((v(code)+0.01)/16))
 BG4 g4 0 V = v(vddi) * (floor((v(code)+0.01)/16) - 2*floor((v(code)+0.01)/32))
 BG5 g5 0 V = v(vddi) * (floor((v(code)+0.01)/32) - 2*floor((v(code)+0.01)/64))
-XI vddi 0 ibias pbi sum vdum g0 g1 g2 g3 g4 g5 rs rsb rd rdb iref
+XI vddi 0 ibias pbi sum vdum g0 g1 g2 g3 g4 g5 rs rsb rd rdb vg2 vcasc iref
 .control
 set num_threads=1
+let vdda_v = @VDD[dc]
+print vdda_v
 
 * GAIN SWEEP AT 27 C, 1.8 V
 alter VDD dc=1.8

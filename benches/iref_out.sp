@@ -6,10 +6,9 @@ iref_out: output resistance at SUM and the charge of each steering event, GAIN 3
 *    The current into SUM is integrated around each edge and compared with its DC value times the
 *    nominal on-time (edges taken at the middle of the overlap): q_on_fc and q_off_fc are the charge
 *    errors of the two events, q_step_fc the larger magnitude, q_window_fc the net error of one window.
-.param vdd=1.8
 VDD vdda 0 {vdd}
 IIB vdda ibias 1u
-Xb vdda 0 pbb nbias bias
+Xb vdda 0 pbb nbias vg2 vcasc rdy bias
 VPB pbb pbi 0
 VS sum 0 1.1
 VD vdum 0 1.1
@@ -23,9 +22,11 @@ VRS  rs  0 PWL(0 0 2u 0 2.001u {vdd} 66.005u {vdd} 66.006u 0)
 VRSB rsb 0 PWL(0 {vdd} 2u {vdd} 2.001u 0 66.005u 0 66.006u {vdd})
 VRD  rd  0 PWL(0 {vdd} 2.005u {vdd} 2.006u 0 66u 0 66.001u {vdd})
 VRDB rdb 0 PWL(0 0 2.005u 0 2.006u {vdd} 66u {vdd} 66.001u 0)
-XI vdda 0 ibias pbi sum vdum g0 g1 g2 g3 g4 g5 rs rsb rd rdb iref
+XI vdda 0 ibias pbi sum vdum g0 g1 g2 g3 g4 g5 rs rsb rd rdb vg2 vcasc iref
 .options reltol=1e-5 abstol=1e-15 chgtol=1e-19
 .control
+let vdda_v = @VDD[dc]
+print vdda_v
 * --- output resistance: RS held on for the .dc
 alter VRS pwl = [ 0 1.8 1 1.8 ]
 alter VRSB pwl = [ 0 0 1 0 ]

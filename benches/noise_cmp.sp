@@ -10,8 +10,8 @@ VMID mid 0 1.1
 * as in adc_top, so that the noise of the pedestal currents is counted: 1 uA into IBIAS, GAIN 32,
 * the reference steered to VDUM
 IIB vdda ibias 1u
-Xiref vdda 0 ibias pbias mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 iref
-Xb vdda 0 pbias nbias bias
+Xiref vdda 0 ibias pbias mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 vg2 vcasc iref
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * COMPARATOR
 VINN inn 0 1.1
@@ -29,6 +29,8 @@ VIN acin 0 dc 0 ac 1
 
 .control
 set num_threads=1
+let vdda_v = @VDD[dc]
+print vdda_v
 op
 let inp_v = v(inp)
 let y_v = v(xdut.y)

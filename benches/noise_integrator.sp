@@ -26,7 +26,7 @@ VG3 g3 0 {vdd}
 VG4 g4 0 {vdd}
 VG5 g5 0 0
 
-Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp ovl adc_top
+Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp ovl rdy shi adc_top
 
 * DC PATH ACROSS CINT
 * With the reset switch open nothing sets Cint's charge at DC. LDC holds it (resonance with Cint
@@ -37,6 +37,8 @@ LDC ldc xtop.out 1e12
 
 .control
 set num_threads=1
+let vdda_v = @VDDA[dc]
+print vdda_v
 op
 let out_v = v(xtop.out)
 let sum_v = v(xtop.sum)

@@ -7,7 +7,7 @@ VDD vdda 0 {vdd}
 * BIAS CHAIN
 * The bench's 1 uA reference is noiseless, as an ideal current source is in .noise.
 IIB vdda ibias dc 1u ac 1
-Xb vdda 0 pbias nbias bias
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * REFERENCE
 * GAIN 26 (011010), near the trimmed code at tt
@@ -18,7 +18,7 @@ VG3 g3 0 {vdd}
 VG4 g4 0 {vdd}
 VG5 g5 0 0
 VDUM vdum 0 1.1
-Xref vdda 0 ibias pbias sumpin vdum g0 g1 g2 g3 g4 g5 vdda 0 0 vdda iref
+Xref vdda 0 ibias pbias sumpin vdum g0 g1 g2 g3 g4 g5 vdda 0 0 vdda vg2 vcasc iref
 
 * SUM held at VCM
 * The 0 V source carries the output current, and the CCVS turns it into a voltage (1 V per A) that
@@ -33,6 +33,8 @@ XCX cx 0 sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
 
 .control
 set num_threads=1
+let vdda_v = @VDD[dc]
+print vdda_v
 op
 let iref_na = -i(VSENSE)*1e9
 print iref_na

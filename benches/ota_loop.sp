@@ -13,7 +13,6 @@ ota_loop: integrator loop gain, broken at the OTA's inverting gate; prints dc_ga
 * and bias block so that no AC reaches another copy through PBIAS or NBIAS): E with OUT = 0.3 V
 * sinking 220 nA (110% of full scale at the end of INT), F with OUT = VDDA - 0.3 V sourcing 200 nA
 * (the reference in DEINT). A source in series with their DC path across Cint sets the voltage Cint holds.
-.param vdd=1.8
 VDD vdda 0 {vdd}
 * the OTA on its own supply source, at the same voltage, so that its current can be read alone
 VDDO vddo 0 {vdd}
@@ -22,8 +21,8 @@ VMID mid 0 1.1
 
 * BIAS CHAIN
 IIB vdda ibias 1u
-Xiref vdda 0 ibias pbias mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 iref
-Xb vdda 0 pbias nbias bias
+Xiref vdda 0 ibias pbias mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 vg2 vcasc iref
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * LOOP
 Xota vddo 0 vcm inng out nbias pbias ota
@@ -43,8 +42,8 @@ VINJ inj 0 dc 0 ac 1
 
 * E: OUT = 0.3 V, SINKING 220 NA (NOT JUDGED)
 IIBE vdda ibiase 1u
-Xirefe vdda 0 ibiase pbiase mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 iref
-Xbe vdda 0 pbiase nbiase bias
+Xirefe vdda 0 ibiase pbiase mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 vg2e vcasce iref
+Xbe vdda 0 pbiase nbiase vg2e vcasce rdye bias
 Xe vdda 0 vcm inge oute nbiase pbiase ota
 XCIE sume oute sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
 Xpde vdda 0 ipde sume mid vdda 0 0 vdda pdsw
@@ -59,8 +58,8 @@ VINJE injE 0 dc 0 ac 1
 
 * F: OUT = VDDA - 0.3 V, SOURCING 200 NA (NOT JUDGED)
 IIBF vdda ibiasf 1u
-Xireff vdda 0 ibiasf pbiasf mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 iref
-Xbf vdda 0 pbiasf nbiasf bias
+Xireff vdda 0 ibiasf pbiasf mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 vg2f vcascf iref
+Xbf vdda 0 pbiasf nbiasf vg2f vcascf rdyf bias
 Xf vdda 0 vcm ingf outf nbiasf pbiasf ota
 XCIF sumf outf sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
 * in DEINT the photodiode is on VDUM
@@ -76,6 +75,8 @@ VINJF injF 0 dc 0 ac 1
 
 .control
 set num_threads=1
+let vdda_v = @VDD[dc]
+print vdda_v
 
 * DC POINTS
 op

@@ -10,10 +10,12 @@ ota_op: OTA operating points in the integrator (OUT = 1.1 V idle, OUT = 0.45 V a
 * The loop at the ends of the linear range (OUT = 0.3 V and VDDA - 0.3 V) is in ota_loop.
 * Device parameters (@m...[vds], [vdsat]) name schematic devices: run with --schematic once the
 * OTA is drawn.
-.param vdd=1.8
 VDD vdda 0 {vdd}
 IBX pbias 0 100n
-Xb vdda 0 pbias nbias bias
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
+* the reference's gate lines at their settled levels, so that the start-up boost is off
+VVG2 vg2 0 0.4
+VVCASC vcasc 0 0.85
 VCM vcm 0 1.1
 * --- A: OUT = 1.1 V ----------------------------------------------------------------------------
 VDDA_A vdd_a 0 {vdd}
@@ -43,6 +45,8 @@ Xd vdd_d 0 vcm innd outd nbias pbias ota
 VOD outd 0 {vdd-0.3}
 .options method=gear reltol=1e-5
 .control
+let vdda_v = @VDD[dc]
+print vdda_v
 save i(vdda_a) i(vdda_b) i(voc) i(vod) v(vdd_a) v(vdd_b) v(outa) v(outb) v(suma) v(sumb) v(xa.d1) v(xbb.d1) v(xa.n1) v(xbb.n1)
 save @m.xa.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xa.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xa.xm2.msky130_fd_pr__nfet_01v8[gm] @m.xa.xm4.msky130_fd_pr__pfet_01v8[gm]

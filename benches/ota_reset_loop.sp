@@ -6,7 +6,6 @@ ota_reset_loop: OTA loop gain in RESET, broken at the OTA's inverting gate; prin
 * test signal for AC only. T = -v(SUM)/v(INNG), phase margin = 180 + phase(T) where |T| = 1.
 * The capacitance at IPD is stepped over 10 pF (the product's photodiode), 20 to 50 pF (a tester's, as
 * the trim accepts) and 1 pF (none); reset_pm_worst_deg, the least of these margins, is the row.
-.param vdd=1.8
 VDD vdda 0 {vdd}
 VCM vcm 0 1.1
 VDUM vdum 0 1.1
@@ -14,8 +13,8 @@ VDUM vdum 0 1.1
 * BIAS CHAIN
 * as in adc_top: 1 uA into IBIAS, GAIN 32, the reference steered to VDUM, iref's SUM pin on the loop's SUM
 IIB vdda ibias 1u
-Xiref vdda 0 ibias pbias sum vdum 0 0 0 0 0 vdda 0 vdda vdda 0 iref
-Xb vdda 0 pbias nbias bias
+Xiref vdda 0 ibias pbias sum vdum 0 0 0 0 0 vdda 0 vdda vdda 0 vg2 vcasc iref
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * LOOP
 Xota vdda 0 vcm inng out nbias pbias ota
@@ -37,6 +36,8 @@ VINJ inj 0 dc 0 ac 1
 
 .control
 set num_threads=1
+let vdda_v = @VDD[dc]
+print vdda_v
 
 op
 let out_dc_v = v(out)

@@ -15,10 +15,12 @@ ota_step: closed integrator (reset open), 10 nA step into SUM and 1 mV step on V
 *    same loop broken at the same gate), so its overshoot maps to a phase margin for a two-pole loop:
 *      zeta = -ln(OS)/sqrt(pi^2 + ln(OS)^2),  PM = atan(2*zeta/sqrt(sqrt(1 + 4*zeta^4) - 2*zeta^2)).
 *    No overshoot means PM >= 76.3 deg in that model. This is the figure to compare with ota_loop.
-.param vdd=1.8
 VDD vdda 0 {vdd}
 IBX pbias 0 100n
-Xb vdda 0 pbias nbias bias
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
+* the reference's gate lines at their settled levels, so that the start-up boost is off
+VVG2 vg2 0 0.4
+VVCASC vcasc 0 0.85
 VCM vcm 0 1.1
 * --- A: current step -----------------------------------------------------------------------------
 Xota vdda 0 vcm sum out nbias pbias ota
@@ -48,6 +50,8 @@ SRSTB outb sumb rst 0 swrst
 VRST rst 0 pwl(0 1 2u 1 2.001u 0)
 .options method=gear reltol=1e-5 abstol=1e-16 vntol=1e-9
 .control
+let vdda_v = @VDD[dc]
+print vdda_v
 save v(out) v(sum) i(vsl) v(sumb)
 tran 5n 45u 0 20n
 * A: falling slope of OUT in mV/us; final value as the mean over 30..45 us, after settling

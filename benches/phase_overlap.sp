@@ -1,5 +1,4 @@
 phase_overlap: make-before-break overlap of the steering drives, loaded by the switches they drive
-.param vdd=1.8
 VDD vdda 0 {vdd}
 VRST phr 0 0
 VINT phi 0 0
@@ -14,6 +13,8 @@ IP ipd 0 0
 Xq vdda 0 iq s1 s1 rs rsb rd rdb pdsw
 IQ iq 0 0
 .control
+let vdda_v = @VDD[dc]
+print vdda_v
 tran 0.05n 600n
 meas tran t_son_up when v(rs)=0.9 rise=1
 meas tran t_don_dn when v(rd)=0.9 fall=1

@@ -35,7 +35,7 @@ VG2 g2 0 0
 VG3 g3 0 0
 VG4 g4 0 0
 VG5 g5 0 {{vdd}}
-Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp ovl adc_top
+Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp ovl rdy shi adc_top
 VSUM xtop.sum 0 1.1
 VOUT xtop.out 0 1.1
 .control

@@ -1,5 +1,4 @@
 switch_ron: on-resistance of the reset switch and the photodiode gates at 1.1 V, and the reset switch emptying 21 pF from 1 V (review R6)
-.param vdd=1.8
 VDD vdda 0 {vdd}
 VON on 0 {vdd}
 VOFF off 0 0
@@ -20,6 +19,8 @@ VPH ph 0 PWL(0 0 1u 0 1.001u {vdd})
 VPHB phb 0 PWL(0 {vdd} 1u {vdd} 1.001u 0)
 .ic v(o2)=0.1
 .control
+let vdda_v = @VDD[dc]
+print vdda_v
 tran 2n 4u
 let ron_rst_kohm = (v(b1)-1.1)/1u/1e3
 let ron_pd_kohm = (v(ipd)-1.1)/220n/1e3

@@ -1,10 +1,13 @@
 * adc_top: the analog top; the benches include it after the leaf cells, and the controller
 * (rtl/adc_ctrl.sv) drives PH_RST, PH_INT, PH_DEINT and G0..G5 and reads COMP and OVL.
-.subckt adc_top VDDA VSSA VCM VDUM IBIAS IPD PH_RST PH_INT PH_DEINT G0 G1 G2 G3 G4 G5 COMP OVL
-Xbias VDDA VSSA PBIAS NBIAS bias
+.subckt adc_top VDDA VSSA VCM VDUM IBIAS IPD PH_RST PH_INT PH_DEINT G0 G1 G2 G3 G4 G5 COMP OVL RDY SHI
+Xbias VDDA VSSA PBIAS NBIAS VG2 VCASC RDY bias
 Xota VDDA VSSA VCM SUM OUT NBIAS PBIAS ota
 Xcmp VDDA VSSA OUT SUM COMP NBIAS PBIAS cmp
-Xiref VDDA VSSA IBIAS PBIAS SUM VDUM G0 G1 G2 G3 G4 G5 RS RSB RD RDB iref
+* SUM displaced: the comparator cell again, SUM against VCM. An over-range current the OTA cannot sink
+* lifts SUM long before the clamp conducts, and the charge it leaves on the photodiode lands on Cint.
+Xshi VDDA VSSA SUM VCM SHI NBIAS PBIAS cmp
+Xiref VDDA VSSA IBIAS PBIAS SUM VDUM G0 G1 G2 G3 G4 G5 RS RSB RD RDB VG2 VCASC iref
 Xpd VDDA VSSA IPD SUM VDUM PS PSB PD PDB pdsw
 Xrst VDDA VSSA SUM OUT R RB rst_sw
 Xclamp VDDA VSSA SUM PBIAS NBIAS OVL clamp

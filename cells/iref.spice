@@ -50,7 +50,7 @@
 * Current from VDDA: 125 nA (tap and turnaround copy). The 100 nA PBIAS copy flows in the bias block's
 *   diode. The 177..228 nA output comes from SUM or VDUM.
 * Junction areas are estimates (0.29 um of diffusion a finger) until the cell is drawn.
-.subckt iref VDDA VSSA IBIAS PBIAS SUM VDUM G0 G1 G2 G3 G4 G5 RS RSB RD RDB
+.subckt iref VDDA VSSA IBIAS PBIAS SUM VDUM G0 G1 G2 G3 G4 G5 RS RSB RD RDB VG2 VCASC
 *
 * ---- step 1: input diode string, 16 strings of nfet W=1 L=20 in series x6 (effective L=120).
 * 62.5 nA a string: Vgs about 0.8 V, moderate inversion. The 16 strings are one instance a series position

@@ -21,11 +21,11 @@ set_output_delay -clock clk -max [expr {0.2 * $period}] [all_outputs]
 set_output_delay -clock clk -min 0.0 [all_outputs]
 
 # ASYNCHRONOUS INPUTS
-# comp, ovl and start each feed a two-flop synchroniser, and rst_n clears the reset synchroniser,
+# comp, ovl, sum_high, ready and start each feed a two-flop synchroniser, and rst_n clears the reset synchroniser,
 # whose output clears every other register. They are given a clock only so that they have a
 # startpoint, then bounded on the wire to their loads, with no hold or removal check, because their
 # edges never keep to the clock.
-set asynchronous_inputs [get_ports {comp ovl start rst_n}]
+set asynchronous_inputs [get_ports {comp ovl sum_high ready start rst_n}]
 set_input_delay -clock clk 0.0 $asynchronous_inputs
 set_max_delay -ignore_clock_latency -from $asynchronous_inputs 5.0
 set_false_path -hold -from $asynchronous_inputs

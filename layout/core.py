@@ -915,6 +915,9 @@ def draw_iref(layout):
 
     label(cell, "m1", ground, "VSSA")
     label(cell, "m1", supply, "VDDA")
+    label(cell, "m4", db.Box(array["vg2_x"] - 300, top + 2000, array["vg2_x"] + 300, top + 4000), "VG2")
+    spine = array["spine_bottom"]
+    label(cell, "m3", db.Box(array["vcasc_x"] - 300, spine + 1000, array["vcasc_x"] + 300, spine + 3000), "VCASC")
     return cell
 
 

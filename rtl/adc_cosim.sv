@@ -1,7 +1,7 @@
 // The controller as ngspice's d_cosim sees it, one input vector and one output vector.
 `timescale 1ns / 1ps
 module adc_cosim (
-    input  logic [17:0] din,   // {ovl, gain[5:0], offset[6:0], comp, start, rst_n, clk}
+    input  logic [19:0] din,   // {sum_high, ready, ovl, gain[5:0], offset[6:0], comp, start, rst_n, clk}
     output logic [20:0] dout   // {gain_q[5:0], ph_rst_n, ph_int, ph_deint, busy, unf, ovf, done, code[7:0]}
 );
     // PH_RST leaves inverted and the bench inverts it back: before the Verilog has run (the operating
@@ -19,6 +19,8 @@ module adc_cosim (
         .offset  (din[10:4]),
         .gain    (din[16:11]),
         .ovl     (din[17]),
+        .ready   (din[18]),
+        .sum_high(din[19]),
         .ph_rst  (ph_rst),
         .ph_int  (dout[13]),
         .ph_deint(dout[12]),

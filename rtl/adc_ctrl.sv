@@ -5,13 +5,16 @@ module adc_ctrl #(
     parameter int RESET_LONG    = 64,
     parameter int SETTLE_CLOCKS = 32,
     parameter int INT_CLOCKS    = 256,
-    parameter int DEINT_MAX     = 320
+    parameter int DEINT_MAX     = 320,
+    parameter int READY_HOLD    = 128
 ) (
     input  logic              clk,
     input  logic              rst_n,
     input  logic              start,
     input  logic              comp,      // OUT above SUM plus the pedestal, asynchronous
     input  logic              ovl,       // SUM clamp conducting, asynchronous
+    input  logic              sum_high,  // SUM above VCM by the detector's pedestal, asynchronous
+    input  logic              ready,     // reference up (start-up detector), asynchronous
     input  logic [5:0]        gain,
     input  logic signed [6:0] offset,    // two's complement
     output logic              ph_rst,    // reset switch closed
@@ -35,7 +38,11 @@ module adc_ctrl #(
     logic       comp_s1, comp_s2;
     logic       start_s1, start_s2;
     logic       ovl_s1, ovl_s2;
-    logic       overload;   // SUM was clamped while the photodiode was on it
+    logic       high_s1, high_s2;
+    logic       ready_s1, ready_s2;
+    logic       overload;   // SUM clamped or displaced while the photodiode was on it
+    logic [8:0] ready_cnt;  // clocks since the reference came up, up to READY_HOLD
+    logic       ref_ok;
     logic signed [6:0] offset_q;
     logic [8:0] empty_last;
     logic [8:0] reset_last;
@@ -66,6 +73,10 @@ module adc_ctrl #(
             start_s2 <= 1'b0;
             ovl_s1   <= 1'b0;
             ovl_s2   <= 1'b0;
+            high_s1  <= 1'b0;
+            high_s2  <= 1'b0;
+            ready_s1 <= 1'b0;
+            ready_s2 <= 1'b0;
         end else begin
             comp_s1  <= comp;
             comp_s2  <= comp_s1;
@@ -73,8 +84,22 @@ module adc_ctrl #(
             start_s2 <= start_s1;
             ovl_s1   <= ovl;
             ovl_s2   <= ovl_s1;
+            high_s1  <= sum_high;
+            high_s2  <= high_s1;
+            ready_s1 <= ready;
+            ready_s2 <= ready_s1;
         end
     end
+
+    // REFERENCE READY
+    // The reference settles with a time constant of about 16 us once the start-up boost lets go, so
+    // the detector must have held for READY_HOLD clocks before a conversion may leave the empty reset.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) ready_cnt <= '0;
+        else if (!ready_s2) ready_cnt <= '0;
+        else if (!ref_ok) ready_cnt <= ready_cnt + 9'd1;
+    end
+    assign ref_ok = ready_cnt == 9'(READY_HOLD);
 
     // NEXT STATE
     always_comb begin
@@ -86,7 +111,9 @@ module adc_ctrl #(
                 if (start_s2) state_next = S_RESET;
             end
             S_RESET:
-                if (cnt == reset_last) begin
+                if (!ref_ok) begin
+                    cnt_next = '0;
+                end else if (cnt == reset_last) begin
                     cnt_next   = '0;
                     state_next = S_INT;
                 end
@@ -139,8 +166,11 @@ module adc_ctrl #(
                 overload <= 1'b0;
             end
             // An over-range current that ends in the settling window leaves charge the OTA cannot
-            // remove before INT, so a clamp seen there or in INT flags the conversion.
-            if (ph_int && ovl_s2) overload <= 1'b1;
+            // remove before INT, so a clamp or a displaced SUM seen there or in INT flags the
+            // conversion. The watch runs on through DEINT because the synchronisers report the last
+            // two clocks of INT after ph_int has dropped. A reference lost in the middle also flags it.
+            if ((ph_int || state == S_DEINT) && (ovl_s2 || high_s2)) overload <= 1'b1;
+            if ((state == S_INT || state == S_DEINT) && !ref_ok) overload <= 1'b1;
             if (state == S_RESET && state_next == S_INT) long_rst <= 1'b0;
             if (state == S_DEINT) timed_out <= !comp_s2 && cnt == 9'(DEINT_MAX);
             if (state == S_DONE) begin

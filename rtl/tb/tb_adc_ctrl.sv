@@ -4,8 +4,10 @@ module tb_adc_ctrl;
     localparam real TCLK = 250.0;
     localparam int LATENCY = 1;
     localparam int SETTLE = 32;
+    localparam int READY_HOLD = 128;
 
     logic clk = 0, rst_n = 0, start = 0, comp = 0, ovl = 0;
+    logic ready = 1, sum_high = 0;
     logic [5:0] gain = 6'd32;
     logic signed [6:0] offset = 7'sd0;
     logic ph_rst, ph_int, ph_deint, done, ovf, unf, busy;
@@ -93,7 +95,7 @@ module tb_adc_ctrl;
 
     initial begin
         #(3 * TCLK) rst_n = 1;
-        repeat (2) @(posedge clk);   // the reset synchroniser's release
+        repeat (2 + READY_HOLD) @(posedge clk);   // the reset synchroniser, then the reference's hold
 
         // 1. Power-up: the first conversion gets the long reset, then the settling window.
         offset = 7'sd11;
@@ -212,7 +214,7 @@ module tb_adc_ctrl;
         #1 check("rst_n_async", ph_rst && !ph_int && !ph_deint && !busy,
                  $sformatf("ph_rst %0b ph_int %0b busy %0b", ph_rst, ph_int, busy));
         #(2 * TCLK) rst_n = 1;
-        repeat (2) @(posedge clk);
+        repeat (2 + READY_HOLD) @(posedge clk);
         convert(60.3, rc, c, o, u);
         check("long_reset_after_rst_n", rc == 64 + SETTLE && c == expect_code(60.3, 11),
               $sformatf("reset clocks %0d code %0d", rc, c));
@@ -249,6 +251,97 @@ module tb_adc_ctrl;
         @(negedge clk);
         convert(50.4, rc, c, o, u);
         check("long_reset_after_clamp", rc == 64 + SETTLE && c == expect_code(50.4, 11) && !o,
+              $sformatf("reset clocks %0d code %0d ovf %0b", rc, c, o));
+
+        // 14. The SUM clamp only in the last clock, and only in the last two clocks, of INT: the
+        //     synchronisers report it after ph_int has dropped, and it still flags the conversion.
+        for (int last = 1; last <= 2; last++) begin
+            trip_clocks = 50.4;
+            pulse_start();
+            wait (!ph_rst);
+            repeat (256 - last) @(posedge clk);
+            @(negedge clk) ovl = 1;
+            repeat (last) @(negedge clk);
+            ovl = 0;
+            wait (done);
+            #1 check($sformatf("clamp_in_last_%0d_of_int_flagged", last), code == 255 && ovf,
+                     $sformatf("code %0d ovf %0b", code, ovf));
+            @(negedge clk);
+        end
+        convert(50.4, rc, c, o, u);
+        check("long_reset_after_late_clamp", rc == 64 + SETTLE && c == expect_code(50.4, 11) && !o,
+              $sformatf("reset clocks %0d code %0d ovf %0b", rc, c, o));
+
+        // 15. SUM displaced from VCM: ignored in IDLE and in the empty reset, flagged in the
+        //     settling window and in the last clocks of INT.
+        @(negedge clk) sum_high = 1;
+        repeat (6) @(negedge clk);
+        sum_high = 0;
+        convert(50.4, rc, c, o, u);
+        check("sum_high_in_idle_ignored", c == expect_code(50.4, 11) && !o, $sformatf("code %0d ovf %0b", c, o));
+        trip_clocks = 50.4;
+        pulse_start();
+        wait (busy);
+        repeat (3) @(negedge clk);
+        sum_high = 1;
+        repeat (3) @(negedge clk);
+        sum_high = 0;
+        wait (done);
+        #1 check("sum_high_in_empty_reset_ignored", code == expect_code(50.4, 11) && !ovf,
+                 $sformatf("code %0d ovf %0b", code, ovf));
+        @(negedge clk);
+        trip_clocks = 50.4;
+        pulse_start();
+        wait (ph_int);
+        repeat (SETTLE - 3) @(negedge clk);
+        sum_high = 1;
+        @(negedge clk) sum_high = 0;
+        wait (done);
+        #1 check("sum_high_in_settling_flagged", code == 255 && ovf, $sformatf("code %0d ovf %0b", code, ovf));
+        @(negedge clk);
+        trip_clocks = 50.4;
+        pulse_start();
+        wait (!ph_rst);
+        repeat (255) @(posedge clk);
+        @(negedge clk) sum_high = 1;
+        @(negedge clk) sum_high = 0;
+        wait (done);
+        #1 check("sum_high_in_last_clock_of_int_flagged", code == 255 && ovf, $sformatf("code %0d ovf %0b", code, ovf));
+        @(negedge clk);
+
+        // 16. Reference not ready: a START is taken (BUSY) but the conversion waits in the empty
+        //     reset, with the photodiode parked, until READY has held READY_HOLD clocks.
+        ready = 0;
+        @(negedge clk) rst_n = 0;
+        @(negedge clk) rst_n = 1;
+        repeat (4) @(posedge clk);
+        trip_clocks = 70.2;
+        pulse_start();
+        repeat (300) @(posedge clk);
+        #1 check("held_until_ready", busy && ph_rst && !ph_int && !ph_deint,
+                 $sformatf("busy %0b ph_rst %0b ph_int %0b after 300 clocks without READY", busy, ph_rst, ph_int));
+        @(negedge clk) ready = 1;
+        rc = 0;
+        while (ph_rst) begin @(posedge clk); #1 rc++; end
+        wait (done);
+        #1 check("converts_after_ready", rc == 2 + READY_HOLD + 64 + SETTLE && code == expect_code(70.2, 11) && !ovf,
+                 $sformatf("clocks from READY to INT %0d (%0d expected), code %0d ovf %0b",
+                           rc, 2 + READY_HOLD + 64 + SETTLE, code, ovf));
+        @(negedge clk);
+
+        // 17. READY lost during INT flags the conversion; a short drop restarts the hold.
+        trip_clocks = 70.2;
+        pulse_start();
+        wait (!ph_rst);
+        repeat (100) @(negedge clk);
+        ready = 0;
+        repeat (2) @(negedge clk);
+        ready = 1;
+        wait (done);
+        #1 check("ready_lost_in_int_flagged", code == 255 && ovf, $sformatf("code %0d ovf %0b", code, ovf));
+        @(negedge clk);
+        convert(70.2, rc, c, o, u);
+        check("hold_again_after_ready_drop", rc >= 64 + SETTLE && c == expect_code(70.2, 11) && !o,
               $sformatf("reset clocks %0d code %0d ovf %0b", rc, c, o));
 
         check("phase_lines_from_flops", phase_glitches == 0, $sformatf("%0d phase-line changes away from a clock edge", phase_glitches));

@@ -4,6 +4,7 @@ module tb_reset;
     localparam real TCLK = 250.0;
 
     logic clk = 0, rst_n = 1, start = 0, comp = 0, ovl = 0;
+    logic ready = 1, sum_high = 0;
     logic [5:0] gain = 6'd45;
     logic signed [6:0] offset = -7'sd3;
     logic ph_rst, ph_int, ph_deint, done, ovf, unf, busy;
@@ -72,7 +73,7 @@ module tb_reset;
                 clocks = 0;
                 do begin
                     @(negedge clk) sample($sformatf("conversion, clock %0d", ++clocks), 1);
-                end while (!done && clocks < 2000);
+                end while (!done && clocks < 2200);
                 repeat (3) @(negedge clk) sample($sformatf("conversion, clock %0d", ++clocks), 1);
             end
         join
