@@ -18,6 +18,7 @@ Cpd is the photodiode's 10 pF. Nothing here reads a conversion.
 """
 
 import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -109,6 +110,21 @@ def report(p, label):
         print(f"{label} iref table GAIN {k:2d}..{k + 7:2d} (nA): " + " ".join(f"{v * 1e9:.3f}" for v in t[k:k + 8]))
 
 
+def supply_of(header):
+    """The supply that a sign-off header sets (its vdd parameter)."""
+    found = re.findall(r"(?m)^\.param vdd=(\S+)", header)
+    if len(found) != 1:
+        raise adcsim.SimError("the header does not set exactly one vdd")
+    return float(found[0])
+
+
+def check_supply(vdda, header, what):
+    """A deck whose VDDA is not its conditions' supply would give the model another corner's figure."""
+    print(f"{what}: vdda_v = {vdda:.4g}")
+    if abs(vdda - supply_of(header)) > 1e-6:
+        raise adcsim.SimError(f"{what} ran at VDDA = {vdda:.4g} V, not at its conditions' {supply_of(header):.4g} V")
+
+
 def conditions(header, netlist, folder):
     """The parameters at the trim's conditions (27 C, 1.8 V on the corner's process) and at the
     corner's own; one set when they are the same. Both sets of decks share one pool."""
@@ -121,7 +137,9 @@ def conditions(header, netlist, folder):
         label, name = args
         extra, needs = BENCHES[name]
         deck = deck_text(name, sets[label], netlist, extra)
-        return label, name, adcsim.simulate(Path(folder) / label / name, deck, needs)
+        values = adcsim.simulate(Path(folder) / label / name, deck, needs + ["vdda_v"])
+        check_supply(values["vdda_v"], sets[label], f"{label} {name}")
+        return label, name, values
 
     figures = {label: {} for label in sets}
     with ThreadPoolExecutor(WORKERS) as pool:
@@ -133,13 +151,13 @@ def conditions(header, netlist, folder):
 
 def model_trim(p_trim, currents=(20e-9, 180e-9)):
     """The production trim on the model: two reads at GAIN 63, OFFSET +8, then trim/procedure.py with
-    the OTA's bandwidth and the comparator's delay of the same conditions."""
+    the design's constants only, as on the tester."""
     reads = []
     for i in currents:
         c = convert(p_trim, i, GAIN_READ, OFFSET_READ)
         reads.append(Read(i, c.code, c.done, c.ovf, c.unf))
         print(f"model trim read {i * 1e9:g} nA: code {c.code} ovf {c.ovf} unf {c.unf}")
-    return compute(*reads, wu=p_trim.wu, td=p_trim.td)
+    return compute(*reads)
 
 
 def trimmed_model(header, netlist, folder):

@@ -1,8 +1,7 @@
 """tester_cpd: the trim read with a tester's capacitance at IPD, then the product with its 10 pF
 photodiode, on transistors. An OTA offset of -6 mV (about 2 sigma) is stood in for by VCM 6 mV below
 VDUM. The trim reads run at 27 C and 1.8 V on the corner's process, with 30 pF and with 50 pF at IPD;
-the trim corrects the slope for the OTA's bandwidth, taken at those conditions from the ota_loop deck.
-The product's codes at 50/100/150 nA, at the corner's own supply and temperature, must stay within the
+the trim corrects the slope with the design's constants only, as on the tester. The product's codes at 50/100/150 nA, at the corner's own supply and temperature, must stay within the
 typical row's 1.5 LSB.
 """
 
@@ -16,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import adcsim  # noqa: E402
-from model.adc_model import CINT, CPD, ideal_code  # noqa: E402
+from model.adc_model import ideal_code  # noqa: E402
 from trim.procedure import GAIN_READ, OFFSET_READ  # noqa: E402
 
 TESTER_CPDS = (30e-12, 50e-12)
@@ -25,20 +24,9 @@ VOS = -0.006
 WORKERS = 3
 
 
-def ota_wu(header, netlist, folder):
-    """The OTA's unity-gain angular frequency from the ota_loop deck: its loop crossover over the
-    feedback factor Cint / (Cint + Cpd)."""
-    body = (ROOT / "benches/ota_loop.sp").read_text().split("\n", 1)[1]
-    text = f"ota_loop for the trim's bandwidth\n{header}\n.include \"{netlist}\"\n{body}"
-    values = adcsim.simulate(Path(folder) / "ota_loop", text, ["ugf_khz"])
-    return 2 * math.pi * values["ugf_khz"] * 1e3 * (CINT + CPD) / CINT
-
-
 def main():
     folder, header, netlist, vvp = adcsim.bench_setup()
     trim_header = adcsim.header_at(header, temp=27, vdd=1.8)
-    wu = ota_wu(trim_header, netlist, folder)
-    print(f"ota_wu_mrad_s = {wu / 1e6:.4f}")
     bench = dict(vcm=adcsim.VCM + VOS, vdum=adcsim.VCM)
 
     def job(args):
@@ -52,7 +40,7 @@ def main():
                                     for c in TESTER_CPDS for i in (20e-9, 180e-9)]))
         trims = {}
         for k, c in enumerate(TESTER_CPDS):
-            t = adcsim.trim_from(reads[2 * k:2 * k + 2], cpd_tester=c, cpd_product=PRODUCT_CPD, wu=wu)
+            t = adcsim.trim_from(reads[2 * k:2 * k + 2], cpd_tester=c, cpd_product=PRODUCT_CPD)
             trims[c] = t
             print(f"trim with {c * 1e12:.0f} pF: GAIN {t.gain} OFFSET {t.offset}")
             print(f"trim_gain_{c * 1e12:.0f}p = {t.gain}")

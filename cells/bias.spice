@@ -27,6 +27,9 @@ XML10 L9 PBIAS L10 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=
 XML11 L10 PBIAS L11 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML12 L11 PBIAS L12 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML13 L12 PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 50 fF from VDDA holds H high while PBIAS is still at VDDA after power-up; without it the sense's
+* leakage left H low and RDY high for the first 17 us at ff_hot
+XCH VDDA H sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
 * boost: 3 PBIAS units (300 nA) into VCASC, which feeds VG2 through the reference's cascode diode;
 * 500 nA overshot the settled current by 140 % at tt before the sense let go
 XMBS BS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3

@@ -6,7 +6,7 @@ module adc_ctrl #(
     parameter int SETTLE_CLOCKS = 32,
     parameter int INT_CLOCKS    = 256,
     parameter int DEINT_MAX     = 320,
-    parameter int READY_HOLD    = 128
+    parameter int READY_HOLD    = 192
 ) (
     input  logic              clk,
     input  logic              rst_n,
@@ -75,8 +75,8 @@ module adc_ctrl #(
             ovl_s2   <= 1'b0;
             high_s1  <= 1'b0;
             high_s2  <= 1'b0;
-            ready_s1 <= 1'b0;
-            ready_s2 <= 1'b0;
+            ready_s1 <= 1'b1;
+            ready_s2 <= 1'b1;
         end else begin
             comp_s1  <= comp;
             comp_s2  <= comp_s1;
@@ -94,8 +94,10 @@ module adc_ctrl #(
     // REFERENCE READY
     // The reference settles with a time constant of about 16 us once the start-up boost lets go, so
     // the detector must have held for READY_HOLD clocks before a conversion may leave the empty reset.
+    // RST_N alone does not restart the hold: its synchroniser comes out of reset high, and a READY
+    // that is low clears the count two clocks later, before a START can reach RESET.
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) ready_cnt <= '0;
+        if (!reset_n) ready_cnt <= 9'(READY_HOLD);
         else if (!ready_s2) ready_cnt <= '0;
         else if (!ref_ok) ready_cnt <= ready_cnt + 9'd1;
     end

@@ -255,3 +255,40 @@ def test_latency_subtracted_before_scaling():
     p = Params(scale=0.93).with_pedestal_clocks(8)
     t, errors = trimmed_errors(p)
     judge("latency_before_scaling", max(abs(x) for x in errors) <= 1, f"GAIN' {t.gain} errors {errors}")
+
+
+@pytest.mark.parametrize("pair", [(100e-9, 101e-9), (90e-9, 110e-9), (110e-9, 90e-9)])
+def test_reject_close_currents(pair):
+    """R15: a pair whose span can't fix the slope is refused with its reason, whatever the reads."""
+    from trim.procedure import check_currents
+    with pytest.raises(TrimError) as err:
+        check_currents(*pair)
+    print(f"close_currents {pair[0] * 1e9:g}n,{pair[1] * 1e9:g}n: {err.value}")
+    assert "apart" in str(err.value)
+    with pytest.raises(TrimError):
+        compute(Read(pair[0], 100), Read(pair[1], 120))
+
+
+def test_narrowest_span_sweep():
+    """R15: at the narrowest span accepted, over a sweep of parts, every code within 1 at 50/100/150 nA;
+    each part that misses is listed."""
+    from trim.procedure import check_currents, min_span
+    low = 100e-9 - (min_span() + 1e-9) / 2
+    high = low + min_span() + 1e-9
+    check_currents(low, high)
+    misses, parts = [], 0
+    for e in np.linspace(-0.10, 0.12, 23):
+        for ped in np.linspace(4.0, 23.0, 12):
+            parts += 1
+            p = Params(scale=1 + e).with_pedestal_clocks(ped)
+            try:
+                t, errors = trimmed_errors(p, low, high)
+            except TrimError as err:
+                misses.append(f"ref {e * 100:+.1f} % pedestal {ped:.1f}: trim refused: {err}")
+                continue
+            if max(abs(x) for x in errors) > 1:
+                misses.append(f"ref {e * 100:+.1f} % pedestal {ped:.1f}: errors {errors}")
+    for m in misses:
+        print(f"narrowest_span_sweep miss: {m}")
+    judge("narrowest_span_sweep", not misses,
+          f"{low * 1e9:.1f} and {high * 1e9:.1f} nA, {len(misses)} of {parts} parts beyond 1 code")

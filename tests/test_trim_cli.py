@@ -56,3 +56,15 @@ def test_rejects_cpd(text, says):
         parse_cpd(text)
     print(f"CPD_TESTER={text!r}: {err.value}")
     assert says in str(err.value)
+
+
+@pytest.mark.parametrize("code_in", ["100n,101n", "90n,110n"])
+def test_cli_refuses_close_currents(code_in):
+    """R15: a pair too close to fix the slope stops before any read, says why, and writes nothing."""
+    out = ROOT / "build/trim.txt"
+    before = out.stat().st_mtime_ns if out.exists() else None
+    done = subprocess.run([sys.executable, "-m", "trim.cli", code_in], cwd=ROOT, capture_output=True, text=True)
+    print(done.stderr.strip())
+    after = out.stat().st_mtime_ns if out.exists() else None
+    assert done.returncode == 2 and "apart" in done.stderr and "signoff" not in done.stdout
+    assert after == before

@@ -2,7 +2,7 @@
 
     python3 -m trim.cli 20n,180n [10p]
 
-checks the two currents, then runs the bench `trim` (benches/trim_run.py) through
+checks the two currents (and refuses a pair too close to fix the slope, trim/procedure.py), then runs the bench `trim` (benches/trim_run.py) through
 `signoff sim signoff/adc.toml trim --corner tt`, which converts both currents at GAIN 63 and OFFSET +8
 with the controller in the loop, computes GAIN' and OFFSET' (trim/procedure.py) and writes
 build/trim.txt. The optional second argument (make trim CPD_TESTER=...) is the tester's capacitance at
@@ -15,6 +15,8 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+from trim.procedure import TrimError, check_currents
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITS = {"p": 1e-12, "n": 1e-9, "u": 1e-6}
@@ -71,7 +73,8 @@ def main(argv):
     try:
         currents = parse_code_in(argv[0])
         cpd = parse_cpd(argv[1]) if len(argv) == 2 else 10e-12
-    except InputError as e:
+        check_currents(*currents)
+    except (InputError, TrimError) as e:
         print(f"make trim: {e}", file=sys.stderr)
         return 2
     env = dict(os.environ, TRIM_CURRENTS=",".join(f"{c:.6e}" for c in currents), TRIM_CPD=f"{cpd:.6e}")

@@ -31,6 +31,14 @@ wu is the OTA's unity-gain frequency at the trim's conditions (L11). The tester'
 allowed from 0 to 50 pF. The photodiode's offset charge needs no term: the controller settles the
 capacitance at IPD to SUM's level in the last clocks of RESET.
 
+Before any read, a pair of currents too close to fix the slope is refused (R15). The difference of two
+reads, each quantized to one count, is uncertain by about half a count (0.41 rms); spread over the
+span it tilts the trimmed line about the mid-scale point where OFFSET' is set, by
+
+    e = 1/2 * Iref(63) / (2 * |I_2 - I_1|)     codes at 0 and at 200 nA
+
+and the pair is refused when e exceeds half a code, which asks for a span of at least 114 nA.
+
 Rejections (each says why): a read without DONE, with OVF or UNF, or pinned at 0 or 255; equal
 currents; a non-monotonic pair (the larger current must give the larger code); an intercept under
 4 clocks (the pedestal is gone: codes near zero would read UNF, R8); GAIN' more than one step outside
@@ -49,6 +57,7 @@ I_MID = 100e-9
 CODE_MID = 128
 MIN_INTERCEPT = 4.0
 MAX_TESTER_CPD = 50e-12
+MAX_SLOPE_ERROR = 0.5     # codes at 0 and 200 nA from the reads' quantization
 
 
 def gain_loss_per_farad(wu):
@@ -83,6 +92,29 @@ def iref_nominal(gain):
     return I_FIXED + gain * I_UNIT
 
 
+def slope_error_codes(i_a, i_b):
+    """The trimmed error at 0 and 200 nA that the reads' quantization can leave, in codes (R15)."""
+    return 0.5 * iref_nominal(GAIN_READ) / (2 * abs(i_b - i_a))
+
+
+def min_span():
+    """The narrowest span of trim currents that check_currents accepts, in amperes."""
+    return 0.5 * iref_nominal(GAIN_READ) / (2 * MAX_SLOPE_ERROR)
+
+
+def check_currents(i_a, i_b):
+    """Refuses, before anything is read, a pair of trim currents whose span can't hold the trimmed
+    error at 0 and 200 nA within half a code under the reads' quantization."""
+    if i_a == i_b:
+        raise TrimError("the two trim currents are equal: no slope can be fitted")
+    error = slope_error_codes(i_a, i_b)
+    if error > MAX_SLOPE_ERROR:
+        raise TrimError(f"the trim currents {i_a * 1e9:g} nA and {i_b * 1e9:g} nA are {abs(i_b - i_a) * 1e9:g} nA "
+                        f"apart: the reads' quantization could leave {error:.2f} codes of error at 0 and 200 nA, "
+                        f"more than {MAX_SLOPE_ERROR:g}; use a span of at least {min_span() * 1e9:.0f} nA, "
+                        "such as 20n,180n")
+
+
 def _check_read(r, which):
     if not r.done:
         raise TrimError(f"read {which} ({r.current * 1e9:g} nA) has no DONE: the conversion never ended")
@@ -102,10 +134,9 @@ def compute(read_a, read_b, latency=LATENCY, offset_read=OFFSET_READ, cpd_tester
     for name, c in (("tester", cpd_tester), ("photodiode", cpd_product)):
         if not 0 <= c <= MAX_TESTER_CPD:
             raise TrimError(f"the {name}'s capacitance at IPD, {c * 1e12:g} pF, is outside 0..{MAX_TESTER_CPD * 1e12:g} pF")
+    check_currents(read_a.current, read_b.current)
     _check_read(read_a, "1")
     _check_read(read_b, "2")
-    if read_a.current == read_b.current:
-        raise TrimError("the two trim currents are equal: no slope can be fitted")
     lo, hi = sorted((read_a, read_b), key=lambda r: r.current)
     if hi.code <= lo.code:
         raise TrimError(f"non-monotonic reads: {hi.current * 1e9:g} nA gave code {hi.code}, "

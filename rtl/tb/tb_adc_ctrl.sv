@@ -4,7 +4,7 @@ module tb_adc_ctrl;
     localparam real TCLK = 250.0;
     localparam int LATENCY = 1;
     localparam int SETTLE = 32;
-    localparam int READY_HOLD = 128;
+    localparam int READY_HOLD = 192;
 
     logic clk = 0, rst_n = 0, start = 0, comp = 0, ovl = 0;
     logic ready = 1, sum_high = 0;
@@ -95,7 +95,7 @@ module tb_adc_ctrl;
 
     initial begin
         #(3 * TCLK) rst_n = 1;
-        repeat (2 + READY_HOLD) @(posedge clk);   // the reset synchroniser, then the reference's hold
+        repeat (2) @(posedge clk);   // the reset synchroniser's release
 
         // 1. Power-up: the first conversion gets the long reset, then the settling window.
         offset = 7'sd11;
@@ -214,7 +214,7 @@ module tb_adc_ctrl;
         #1 check("rst_n_async", ph_rst && !ph_int && !ph_deint && !busy,
                  $sformatf("ph_rst %0b ph_int %0b busy %0b", ph_rst, ph_int, busy));
         #(2 * TCLK) rst_n = 1;
-        repeat (2 + READY_HOLD) @(posedge clk);
+        repeat (2) @(posedge clk);
         convert(60.3, rc, c, o, u);
         check("long_reset_after_rst_n", rc == 64 + SETTLE && c == expect_code(60.3, 11),
               $sformatf("reset clocks %0d code %0d", rc, c));

@@ -3,7 +3,6 @@
 module tb_model;
     localparam real TCLK = 250.0;
     localparam int SETTLE = 32;
-    localparam int READY_HOLD = 128;   // clocks of READY after RST_N before a conversion may leave RESET
     localparam int INT_CLOCKS = 256;
     localparam int MAX_CLOCKS = 400000;
     localparam real NEVER = 1.0e9;     // no trip in this conversion
@@ -206,7 +205,6 @@ module tb_model;
         repeat (4) @(posedge clk);
         #2 check({name, ".no_done"}, done_total == done_before && !busy,
                  $sformatf("%0d DONE clocks after RST_N, busy %b", done_total - done_before, busy));
-        repeat (READY_HOLD) @(posedge clk);
     endtask
 
     task automatic abort(input string name, input string phase, input int g, input int o, input real x);
@@ -268,7 +266,6 @@ module tb_model;
         end
 
         #(3 * TCLK) rst_n = 1;
-        repeat (READY_HOLD + 2) @(posedge clk);
 
         while (!$feof(fd)) begin
             fields = $fscanf(fd, "%s %s %d %d %f %d %d %d %d %d %d %d %d %d\n",
