@@ -190,7 +190,7 @@ def deck(scenario, header_text, netlist_path, vvp, save_waves=False):
               "* Gear: trapezoidal integration rang point to point on the supply current and the comparator",
               ".option method=gear",
               ".control", "set num_threads=1",
-              "save vdda#branch v(vdda) v(xtop.out) v(xtop.sum) v(done) v(busy) v(phi) v(phd) v(comp) v(unf) v(ovf) "
+              "save vdda#branch v(vdda) v(xtop.out) v(xtop.sum) v(done) v(busy) v(phi) v(phd) v(comp) v(unf) v(ovf) v(rdy) v(shi) "
               + " ".join(f"v(c{k})" for k in range(8)) + (" all" if save_waves else ""),
               *(["* one conversion: the run stops as DONE is high, so nothing after the result is simulated",
                   "stop when v(done)>1.5"] if s.conversions == 1 else []),
@@ -334,6 +334,15 @@ def trip_time(values, n):
     return None
 
 
+def trip_clocks(values, n=1):
+    """The comparator's trip in clocks from the edge that started de-integration, or None."""
+    t_deint, t_trip = values.get(f"t_deint{n}"), trip_time(values, n)
+    if t_deint is None or t_trip is None:
+        return None
+    edge0 = math.floor((t_deint - FIRST_EDGE) / TCLK + 1e-6) * TCLK + FIRST_EDGE
+    return (t_trip - edge0) / TCLK
+
+
 def check_count(scenario, values, n, code, ovf):
     """Cross-check of the co-simulation: the controller's count must be the one that the analog
     comparator's trip time gives, N = ceil(x) + L with x in clocks from the edge that started the
@@ -344,14 +353,12 @@ def check_count(scenario, values, n, code, ovf):
     t_deint = values.get(f"t_deint{n}")
     if t_deint is None:
         return
-    t_trip = trip_time(values, n)
-    if t_trip is None:
+    x = trip_clocks(values, n)
+    if x is None:
         if not ovf and f"t_rise{n}_1" in values:
             raise SimError(f"{scenario.name}: conversion {n} gave code {code} without OVF, but the comparator "
                            "never held a trip across a clock edge: co-simulation out of step")
         return
-    edge0 = math.floor((t_deint - FIRST_EDGE) / TCLK + 1e-6) * TCLK + FIRST_EDGE
-    x = (t_trip - edge0) / TCLK
     before_edge = (round(x) - x) * TCLK
     if 0 <= before_edge < EDGE_LEAD:
         return

@@ -42,9 +42,9 @@ let fixed_per_unit = isum[0] / unit_na
 let ratio_g32 = isum[32] / 1000
 let pbias_copy_na = i(VPB)[32]*1e9
 let vdda_ua = -i(VDDI)[32]*1e6
-let vg2_v = v(xi.vg2)[32]
+let vg2_v = v(vg2)[32]
 let nf_v = v(xi.nf)[32]
-let vcasc_v = v(xi.vcasc)[32]
+let vcasc_v = v(vcasc)[32]
 let pd_v = v(xi.pd)[32]
 let x_v = v(xi.x)[32]
 print iref_g0_na iref_g32_na iref_g63_na unit_na inl_units

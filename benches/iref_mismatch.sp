@@ -43,11 +43,22 @@ let gain_inl_unit = vecmax(abs(dev))
 let fixed_per_unit = isum[0] / unit_na
 print iref_g0_na iref_g32_na iref_g63_na unit_na fixed_per_unit gain_inl_unit
 
+* FIXED PART AGAINST THE TRIM'S 218 UNITS
+* The trim predicts Iref(GAIN') from Iref(63) with 218 fixed units, and sets OFFSET' on that prediction.
+* A sample whose fixed part differs gives Iref(GAIN') / predicted = f at the typical trim (GAIN' 28),
+* so each count, the pedestal's 12 clocks included, reads 1/f of its predicted value.
+let fixed_dev_pct = (fixed_per_unit / 218 - 1) * 100
+let f = (fixed_per_unit + 28) * (218 + 63) / ((fixed_per_unit + 63) * (218 + 28))
+let fixed_shift_50_code = abs((64 + 12) * (1/f - 1))
+let fixed_shift_100_code = abs((128 + 12) * (1/f - 1))
+let fixed_shift_150_code = abs((192 + 12) * (1/f - 1))
+print fixed_dev_pct fixed_shift_50_code fixed_shift_100_code fixed_shift_150_code
+
 * RATIO AT GAIN 32
 alter VCODE dc=32
 op
 let ratio_typ = -i(VS) / 1u
-let vg2_typ_v = v(xi.vg2)
+let vg2_typ_v = v(vg2)
 let pd_typ_v = v(xi.pd)
 print ratio_typ vg2_typ_v pd_typ_v
 set typ = $&ratio_typ
@@ -58,7 +69,7 @@ alter VDDI dc=1.7
 option temp=0
 op
 let ratio_cold = -i(VS) / 1u
-let vg2_cold_v = v(xi.vg2)
+let vg2_cold_v = v(vg2)
 let pd_cold_v = v(xi.pd)
 print ratio_cold vg2_cold_v pd_cold_v
 set cold = $&ratio_cold
@@ -69,7 +80,7 @@ alter VDDI dc=1.9
 option temp=70
 op
 let ratio_hot = -i(VS) / 1u
-let vg2_hot_v = v(xi.vg2)
+let vg2_hot_v = v(vg2)
 let pd_hot_v = v(xi.pd)
 print ratio_hot vg2_hot_v pd_hot_v
 set hot = $&ratio_hot
