@@ -1,5 +1,3 @@
-* adc_top: the analog top; the benches include it after the leaf cells, and the controller
-* (rtl/adc_ctrl.sv) drives PH_RST, PH_INT, PH_DEINT and G0..G5 and reads COMP and OVL.
 .subckt adc_top VDDA VSSA VCM VDUM IBIAS IPD PH_RST PH_INT PH_DEINT G0 G1 G2 G3 G4 G5 COMP OVL RDY SHI
 Xbias VDDA VSSA PBIAS NBIAS VG2 VCASC RDY bias
 Xota VDDA VSSA VCM SUM OUT NBIAS PBIAS ota

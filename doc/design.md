@@ -1,0 +1,119 @@
+# Block design notes
+
+These notes hold the reasoning behind each block's sizes. The cells in `cells/` keep one line of reason
+beside each device; the arithmetic behind those lines is here.
+
+## ota
+
+The integrator amplifier is a two-stage Miller OTA: an NMOS pair with a PMOS mirror load, a PMOS
+common-source second stage with an NMOS current-sink load, and Cc (MIM) with a nulling resistor Rz
+(res_high_po). INP is VCM, INN is SUM, and OUT drives Cint back to SUM.
+
+| Stage | Current | Made of |
+|---|---|---|
+| first | 200 nA (100 nA a side) | two NBIAS units |
+| second | 1.0 uA, class A | ten NBIAS units; it sinks at most 1.0 uA |
+| total from VDDA | 1.2 uA | budget 1.5 uA |
+
+PBIAS is a port but is not used, since both tails are NMOS copies of NBIAS.
+
+- In INT the OTA drives Cint in series with Cpd (about 6.8 pF) with a feedback factor of 21/31. The
+  loop crosses over near 130 kHz, the output pole gm6/CL sits near 450 kHz, and Rz moves Cc's zero into
+  the left half plane near 0.3 MHz.
+- The harder loop is RESET's (bench ota_reset_loop): a unity follower through the reset switch with the
+  whole photodiode capacitance on OUT while the OTA sinks up to 220 nA. There the crossover is near
+  150 kHz and gm6/Cpd falls to about 240 kHz at ff_hot, which set the ten-copy output stage and Rz.
+- Offset, from the kit's 3.36 mV um (nfet) and 5.86 mV um (pfet): 0.84 mV from the pair and 1.3 to
+  1.5 mV from the load, 1.6 to 1.8 mV together against a budget of 3 mV (bench ota_op prints the
+  estimate from each corner's gm).
+
+## iref
+
+The reference sinks (218 + GAIN) units of 0.812 nA, that is 177 nA + GAIN x 0.812 nA, from SUM (RS) or
+from VDUM (RD). The span of 177 to 228 nA lets GAIN reach 200 nA for reference errors of -12.3 % to
++13.0 %.
+
+It is a two-step mirror, because a unit of 0.812 nA must sit in weak inversion with about 16 um2 of
+gate for the GAIN array's integral error, and the 1 uA input at that density would need 1312 units.
+
+- Step 1 takes IBIAS into 16 diode strings of six W=1 L=20 cells in series. One string is the tap
+  (62.5 nA), and a copy of 1.6 strings sinks 100 nA from PBIAS for the bias block. The input and the
+  tap each sit under a low-voltage cascode whose gate is IBIAS, so both strings have the same Vds
+  (0.27 to 0.34 V) whatever VDDA does to the tap's drain.
+- The turnaround is a PMOS diode string and its copy, 62.5 nA each. It is the only current the block
+  draws from VDDA (125 nA).
+- Step 2 feeds the copy into the diode D (77 unit cells). The fixed part F (218 cells) and the GAIN
+  units (1, 2, 4, 8, 16, 32) are the same cell (W=2 L=8) on the same gate VG2, so the ratio of fixed
+  part to unit is 218 by count alone, whatever step 1, the turnaround, process or temperature do. Step 1
+  and the turnaround only set the common scale (1000 nA x 1/16 x 218/77 = 176.95 nA), which the trim
+  takes up.
+- Every sink (D, F and each bit) has its own cascode of one cascode cell a unit cell, so every sink runs
+  at D's Vds whatever GAIN is. A shared cascode moved 8 mV of Vgs between GAIN 0 and 63 and made the
+  unit 0.4 % small.
+- Each bit's cascode drain is steered to X (bit set) or to VDUM, so an unused unit keeps its current and
+  its Vds. X goes to SUM or to VDUM through the two output transmission gates, which the phase block
+  drives make-before-break so that X always has a path.
+
+Every matched device is built of equal cells (m copies the current, mult gives each cell its own draw),
+because the kit scales each corner's Vth shift by 0.035 x 7/w of the instance's whole width, which makes
+a W=16 device and a W=1 cell differ by 3 mV at ss and ff.
+
+| Term | Sigma |
+|---|---|
+| tap against input | 0.28 % |
+| PMOS pair | 0.30 % |
+| D against F and the array | 0.30 % |
+| ratio before trim | 0.51 % (1.5 % at 3 sigma, budget 2 %) |
+| one GAIN unit | 2.3 % |
+| GAIN array integral error at 31/32 | 0.28 unit at 3 sigma (budget 0.5) |
+
+The unit-cell grid is 20 x 20 cells in a ring of dummies: D 77, F 218, bits 32, 16, 8, 4, 2 and 1, and
+42 dummies. Bits 5 to 2 put a quarter of their cells in each quadrant at point-mirrored places, bit 1's
+two cells lie diagonally opposite across the centre, and bit 0 is one of the four centre cells. The
+PMOS pair is drawn as interdigitated strings with end dummies, and in step 1 the tap is the middle
+string, between two dummy strings. VG2 carries about 5,700 um2 of gate (some 48 pF) and a 1 pF MIM.
+
+## bias
+
+The bias block turns iref's 100 nA PBIAS copy into PBIAS (a PMOS diode) and NBIAS (an NMOS diode fed by
+a PMOS copy). Every tail copies one of these diodes with units of exactly their size (W=1 L=4), so a tail
+of k units carries k x 100 nA. Both lines carry 0.5 pF of MIM.
+
+The block also starts the reference up. VG2's 48 pF is charged only by the turnaround's 62.5 nA, so
+from a supply ramp the reference was at 4 nA after 150 us and settled near 400 us at tt. The start-up
+has three parts.
+
+- A boost of 300 nA (three PBIAS units) into VCASC, which reaches VG2 through the cascode diode. It
+  must go into VCASC and not VG2, because the cascodes' 6 pF on VCASC, charged by the 62.5 nA copy
+  alone, held the output at zero for 80 us after a boost into VG2.
+- A sense of 16 unit cells on VG2 against 13 PBIAS units in series (about 7.7 nA). Node H falls once the
+  unit current passes about 60 % of its settled value, and RDY rises. The boost stops at RDY. Its
+  charge still overshoots VG2, and with it the reference, by up to about 150 % for a few microseconds,
+  after which the reference settles with a time constant of about 16 us (C of VG2 over D's gm).
+- A 50 fF MIM from VDDA to H holds H high while PBIAS is still at VDDA after power-up. Without it the
+  sense's leakage pulled H low and RDY read high during the first 17 us at ff_hot.
+
+The controller holds a conversion in its empty reset until RDY has stayed high for 192 clocks (48 us), so
+that de-integration, which starts at least 88 us after that, meets a reference within 0.35 % of its
+settled value. A conversion started earlier is taken (BUSY rises) and waits. RDY falling during INT or
+DEINT flags the conversion.
+
+| Ramp | Corner | RDY rises (us from the ramp's start) | within 0.35 % (us) |
+|---|---|---|---|
+| 1 us | tt | 47 to 48 | 153 to 156 |
+| 1 us | ss_cold | 51 | 152 |
+| 1 us | ff_hot | 42 to 43 | 161 to 163 |
+| 100 us | tt | 99 | 204 |
+| 100 us | ss_cold | 107 | 191 |
+| 100 us | ff_hot | 93 | 215 |
+
+These figures are from the start-up deck of iref's extraction and the bias schematic, run by hand while
+the block was sized (the coupling capacitor at 20 to 50 fF); the powerup bench gives the macro's own.
+
+## adc_top
+
+The analog top joins the leaf blocks. A second instance of the comparator cell (Xshi) compares SUM with
+VCM and raises SHI once SUM is about 30 mV above VCM. An over-range current between what the OTA can
+sink (1 uA) and what reaches the clamp lifts SUM without the clamp's OVL, and the charge it leaves on the
+photodiode's capacitance lands on Cint when INT starts. The controller flags a conversion in whose
+settling window, INT or DEINT it sees SHI or OVL.
