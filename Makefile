@@ -12,12 +12,14 @@ CELLS := ota iref rst_sw pdsw clamp cmp bias phase
 deps:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
-# The drawn core: one GDS a block in build/layout (never committed), its extraction, and the extraction
-# with its parallel unit devices merged that the conversion benches simulate
+# The drawn blocks: one GDS a block in build/layout (never committed), its extraction, and the
+# extraction with its parallel unit devices merged that the conversion benches simulate
+DRAWN := ota iref rst_sw phase
 layout: deps
 	$(PYTHON) layout/core.py
-	$(SIGNOFF) extract signoff/core.toml ota iref rst_sw
-	$(PYTHON) layout/merge_parallel.py ota iref rst_sw
+	$(PYTHON) layout/phase.py
+	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
+	$(PYTHON) layout/merge_parallel.py $(DRAWN)
 
 # The controller compiled for the plain decks that co-simulate it (power); command benches compile
 # their own copy into their run folder.

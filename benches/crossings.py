@@ -35,7 +35,7 @@ DECKS = {
     "cmp_threshold": ["threshold_mv"],
     "cmp_delay": ["delay_ns", "idd_ua"],
     "clamp_leak": ["clamp_leak_pa", "clamp_v10u_over_vdda_mv"],
-    "phase_overlap": ["overlap_rise_ns", "overlap_fall_ns"],
+    "phase_overlap": ["overlap_pd_rise_ns", "overlap_pd_fall_ns", "overlap_ref_rise_ns", "overlap_ref_fall_ns"],
 }
 CONVERSION = ["code_error_lsb", "swing_margin_v", "trim_gain", "trim_offset"]
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"

@@ -3,7 +3,8 @@ Design review
 
 The architecture was reviewed before any design work, and the first built design was reviewed again; a
 review of the trim procedure added the cases C1 and C2, and the review of the controller's flow and
-its bench around the model added M1 and M2. Every finding is kept in the table below with
+its bench around the model added M1 and M2. The finished specification was reviewed once more for
+faults of the part in use that no row reached (R12 to R16, L14 to L18). Every finding is kept in the table below with
 its failing case, its severity, the fix (or the reason there is none) and the test or run that shows
 it. "CI run" is ``make test`` run by ``.ci/run`` on a clean clone; transistor figures are on the
 schematic unless the README's results table says otherwise, and every transistor conversion
@@ -98,6 +99,56 @@ co-simulates the SystemVerilog controller.
      - Rows comparator_offset_sigma and ota_*; offset sigma 2.88 mV before, 3.19 mV after (50 samples
        at tt); the other figures before and after are in doc/failures.md ("Row benches fed from an
        ideal bias").
+   * - R12
+     - Power-up: VG2's 48 pF is charged by the turnaround's 62.5 nA alone. From a supply ramp (tt,
+       extracted iref) the reference was at 4.2 nA after 150 us and settled near 400 us, while the
+       controller converted after 24 us: a conversion timed out or de-integrated on a rising reference.
+     - serious
+     - A start-up boost of 300 nA into VCASC and a ready detector (16 unit cells on VG2 against 7.7 nA)
+       in the bias block; the controller holds a conversion in its empty reset until RDY has held 192
+       clocks, and flags one whose RDY falls in INT or DEINT. doc/design.md, section bias.
+     - Project row powerup_code at every corner (bench powerup: 150 nA started 10, 50, 100, 150 and
+       300 us after a 1 us ramp from 0 V and 10 us after a 100 us ramp, against the settled code; it
+       prints the wake-up time); ``make rtl-test``: held_until_ready, converts_after_ready,
+       ready_lost_in_int_flagged.
+   * - R13
+     - The block decks that feed the model set ``.param vdd=1.8`` after the sign-off header, so the
+       model's ss_cold and ff_hot parameters were taken at 1.8 V (the reset switch's Ron read 6.46
+       kOhm at ss_cold against 5.92 kOhm at 1.7 V).
+     - serious
+     - No deck sets vdd; every deck prints vdda_v, and benches/blockparams.py refuses a deck whose
+       VDDA is not its conditions' supply.
+     - Bench model_inl and model_agreement at every corner (each deck's vdda_v printed);
+       ``make model-check`` gives the reset switch's Ron at each corner beside the core row's.
+   * - R14
+     - 1.5 uA in the settling window, ending 1.5 clocks before INT, then 50 nA read 168 against 77 with
+       no flag: SUM sat at 1.50 V as INT began, below the clamp, and the charge left on the
+       photodiode's capacitance landed on Cint.
+     - serious
+     - A second instance of the comparator cell compares SUM with VCM (SHI, about 30 mV); the
+       controller flags a conversion that shows SHI or OVL from the settling window to DONE.
+     - Project rows overrange_settle_window (1.2, 1.5 and 2 uA ending 12, 4 and 1.5 clocks before INT)
+       and overrange_clean_unflagged at every corner (bench overrange); ``make rtl-test``:
+       sum_high_in_settling_flagged, sum_high_in_idle_ignored, sum_high_in_empty_reset_ignored.
+   * - R15
+     - The trim accepted any two distinct currents: 100 and 101 nA gave GAIN 2, OFFSET 31 and codes 8 LSB
+       off; 90 and 110 nA left 2.8 LSB.
+     - serious
+     - trim/procedure.py refuses, before any read and with its reason, a pair whose span cannot hold
+       the error at 0 and 200 nA within half a code under the reads' quantization (a span of at least
+       114 nA); ``make trim`` exits with status 2 and writes nothing.
+     - ``make pytest``: test_reject_close_currents, test_cli_refuses_close_currents (100n,101n and
+       90n,110n), test_narrowest_span_sweep (276 parts at 42.5 and 157.5 nA; its one miss, a part at the
+       4-clock pedestal floor that the trim refuses, is listed in tests/cases/known_misses.txt).
+   * - R16
+     - The controller counted OVL only while ph_int was high, which drops at the edge into DEINT, so a
+       clamp in the last two clocks of INT, reported two clocks late by the synchroniser, was never
+       flagged.
+     - serious
+     - The overload watch runs on through DEINT, so the flag is sticky from the settling window to DONE.
+     - ``make rtl-test``: clamp_in_last_1_of_int_flagged, clamp_in_last_2_of_int_flagged (both fail on
+       the old controller), sum_high_in_last_clock_of_int_flagged; project row overrange_int_end (10 uA
+       in the last two clocks of INT, that conversion and the next) at every corner.
    * - L1
      - The trim scaled the synchroniser latency with GAIN (up to 1.3 LSB).
      - lesser

@@ -73,6 +73,60 @@ two cells lie diagonally opposite across the centre, and bit 0 is one of the fou
 PMOS pair is drawn as interdigitated strings with end dummies, and in step 1 the tap is the middle
 string, between two dummy strings. VG2 carries about 5,700 um2 of gate (some 48 pF) and a 1 pF MIM.
 
+## phase
+
+The phase block turns the controller's three phase lines into the gate drives of the switches. It is
+static CMOS on VDDA and draws only dynamic current.
+
+| Input | Outputs | Switch | Closed while |
+|---|---|---|---|
+| PH_RST | R, RB | reset switch (rst_sw) | PH_RST = 1 |
+| PH_INT | PS, PSB | photodiode to SUM (pdsw) | PH_INT = 1 |
+| PH_INT | PD, PDB | photodiode to VDUM (pdsw) | PH_INT = 0 |
+| PH_DEINT | RS, RSB | reference to SUM (iref) | PH_DEINT = 1 |
+| PH_DEINT | RD, RDB | reference to VDUM (iref) | PH_DEINT = 0 |
+
+The reset drive is two inverters. Each steering pair is driven make-before-break by `phase_mbb`,
+so that the photodiode and the reference sink always have a path. The input X passes a delay line of
+four slow inverters (W = 0.42 um, L = 2 um) to give XD, and
+
+- the to-SUM gate is on for X or XD, so it closes with X and opens with XD,
+- the to-VDUM gate is on for not (X and XD), so it opens with XD and closes with not X.
+
+Both gates of a pair are therefore closed for the delay of the line at each edge, and never both open.
+
+### Overlap
+
+The steering gates pass nodes at 1.1 V (SUM, VDUM and the sink's drain X), so they conduct over only
+part of their gate swing. The bench benches/phase_overlap.sp finds the levels from copies of the
+switches' own devices, with both ends at 1.1 V and the gate swept from VSSA to VDDA. A device counts
+as conducting once it alone passes a tenth of its gate's full on-conductance. At that level the
+reference gate still carries 228 nA with about 50 mV across it at tt. A path conducts from the first
+of its two devices to pass its level to the last, and the overlap of a pair at an edge is the time
+during which both paths conduct.
+
+At 1.1 V the nfets of these gates are held back by body effect, so the pfets carry the current. The
+nfet's share of the on-conductance is 0.6 % at tt, under 0.01 % at ss_cold and 12 to 18 % at ff_hot.
+The pfet levels are 0.27 V (pdsw) and 0.32 V (iref) at tt, 0.20 and 0.24 V at ss_cold, and 0.37 and
+0.42 V at ff_hot. An nfet is counted only where its level lies more than 50 mV below VDDA, which happens at
+no corner and no crossing, so the pfets alone time every edge.
+
+The row phase_overlap_min in signoff/core.toml asks for at least 2 ns at every edge. On the
+extraction the shortest overlap is 8.93 ns at tt, 11.68 ns at ss_cold and 7.35 ns at ff_hot, and
+6.51 ns over the six crossings (ff, 1.9 V, 0 C). The schematic gives 4.77 ns at that crossing, because
+the extracted wiring of the delay line slows it. The rising edge is the shorter one at every corner.
+Each drive line is loaded by its switches and by 20 fF for its route, an estimate that stands until the
+macro is extracted.
+
+### Layout
+
+layout/phase.py draws the block as one row of 22 columns, each an nfet under a pfet on one gate net,
+with VSSA and VDDA tap rails along the bottom and top. The order is the reset drive, then each
+steering pair as delay line, NOR, inverter, NAND and inverter. The nfet diffusions share their top
+edge and the pfet diffusions their bottom edge, so every gate bar lies on one line and the gates are
+joined across the channel on m1. Nets between columns run on three m3 tracks in the channel (the
+phase input, XD, and the rest). The cell is 380.6 um2.
+
 ## bias
 
 The bias block turns iref's 100 nA PBIAS copy into PBIAS (a PMOS diode) and NBIAS (an NMOS diode fed by

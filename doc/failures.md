@@ -312,3 +312,20 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Note:** the re-extraction numbers the devices differently, so the same seeds give the array units
   other mismatch draws. iref_array_inl's worst of 50 moved from 0.248 to 0.294 unit (limit 0.3); with
   the old device order restored every sample matched the old run to 1.2e-4 unit.
+## Lone input stack below m3's minimum area (phase layout)
+- **Failed:** DRC of phase in KLayout (m3.6, 1 error) and Magic (met3.6, 3 errors) at the PH_RST input.
+- **Cause:** every input is an m1-to-m3 stack of 0.33 x 0.4 um on its column's gate, joined to the
+  net's m3 track. PH_RST has one column only, so its track was the stack alone, 0.13 um2 of m3 against
+  0.24 um2.
+- **Fix:** a track with a single stack runs on to the cell's edge (layout/phase.py), which also gives
+  the port room for its strap.
+
+## Reference overlap read as 205 ns at one crossing (phase_overlap bench)
+- **Failed:** phase_overlap at the crossing ff, 1.9 V, 0 C printed 205.5 ns for the reference pair's
+  falling edge, against about 5 ns at the other edges.
+- **Cause:** there the iref nfet reaches a tenth of its gate's on-conductance only at 1.898 V, 2 mV
+  below VDDA. The kick of the reference pair's rising edge carried RD across that level at 400 ns, and
+  the measure for the falling edge at 600 ns took that crossing.
+- **Fix:** each edge is searched from its own input edge on, and an nfet whose level lies within
+  50 mV of VDDA is left out of the timing, which can only shorten the overlap. The same crossing now
+  reads 5.31 ns on the schematic and 7.03 ns on the extraction.
