@@ -335,7 +335,7 @@ def read_supply(path, t_done):
 def read_rtl():
     text = need(ROOT / "rtl/adc_ctrl.sv").read_text()
     found = dict(re.findall(r"\b(?:local)?param(?:eter)?\s+int\s+(\w+)\s*=\s*(\d+)", text))
-    names = ("RESET_SHORT", "RESET_LONG", "SETTLE_CLOCKS", "INT_CLOCKS", "DEINT_MAX", "LATENCY")
+    names = ("RESET_SHORT", "RESET_LONG", "SETTLE_CLOCKS", "INT_CLOCKS", "DEINT_MAX", "LATENCY", "READY_HOLD")
     missing = [name for name in names if name not in found]
     if missing:
         raise DatasheetError(f"rtl/adc_ctrl.sv: no parameter {', '.join(missing)}")
@@ -465,7 +465,7 @@ PINS = [
      "photodiode anode (testbench model: current source and Cpd = 10 pF)"),
     ("CLK", "in", "1.8 V logic", "conversion clock, 4 MHz"),
     ("RST_N", "in", "1.8 V logic", "active low; clears at once, released two clock edges later (reset synchroniser)"),
-    ("START", "in", "1.8 V logic", "starts a conversion"),
+    ("START", "in", "1.8 V logic", "starts a conversion; one taken before the reference is ready waits, with BUSY high"),
     ("GAIN[5:0]", "in", "1.8 V logic, latched at START", "reference trim, Iref = {iref}"),
     ("OFFSET[6:0]", "in", "1.8 V logic, two's complement, latched at START", "subtracted from the count"),
     ("CODE[7:0]", "out", "1.8 V logic", "result"),
@@ -514,7 +514,8 @@ def document(inputs, context):
     out.append("")
     out.append(
         "The analog macro adc_top (SPICE) and the controller adc_ctrl (SystemVerilog) are joined by "
-        "PH_RST, PH_INT, PH_DEINT, the latched GAIN, COMP and OVL (the SUM clamp conducting).")
+        "PH_RST, PH_INT, PH_DEINT, the latched GAIN, COMP, OVL (the SUM clamp conducting), SHI (SUM "
+        "above VCM) and RDY (the reference ready).")
     out.append("")
 
     out.append("## Pins")
@@ -565,12 +566,41 @@ def document(inputs, context):
     out.append("")
     out.append(
         f"- OVF is asserted, with CODE 255, when N - OFFSET exceeds 256, when DEINT reaches "
-        f"{rtl['DEINT_MAX']} clocks (a time-out), or when the SUM clamp conducted while the photodiode "
-        "was on SUM.")
+        f"{rtl['DEINT_MAX']} clocks (a time-out), when the SUM clamp conducted or SUM stood above VCM "
+        "from the settling window to DONE (an over-range current the OTA could not sink), or when the "
+        "reference's ready signal fell during INT or DEINT.")
     out.append(
         f"- UNF is asserted when N is at most {rtl['LATENCY'] + 3}, that is, when the comparator trips "
         "within the first 3 clocks of DEINT.")
     out.append(f"- Either flag makes the next RESET the long one ({rtl['RESET_LONG']} empty clocks).")
+    out.append("")
+
+    out.append("## Power-up")
+    out.append("")
+    hold = rtl["READY_HOLD"]
+    out.append(
+        "After power-up the reference's gate line charges through a start-up boost, which a detector in "
+        "the bias block switches off once the reference current passes about 60 % of its settled value; "
+        f"its output RDY goes to the controller. A conversion leaves its empty reset only after RDY has "
+        f"held for {hold} clocks ({hold * TCLK * 1e6:.0f} us), so that de-integration meets a settled "
+        "reference. A START taken earlier waits with BUSY high, and no code is read from a rising "
+        "reference. RST_N may be released before VDDA and IBIAS are valid.")
+    out.append("")
+    out.append(
+        "The wake-up time runs from VDDA and IBIAS valid (the end of their ramp from 0 V) to the first "
+        "clock at which a START is converted without waiting. The first code is the DONE of a START "
+        "issued 10 us after the ramp, 150 nA in, GAIN 32 and OFFSET 0.")
+    out.append("")
+    out.append(markdown_table(
+        ["Corner", "Wake-up, 1 us ramp (us)", "First code, 1 us ramp (us)", "Wake-up, 100 us ramp (us)",
+         "First code, 100 us ramp (us)"],
+        [(corner, *(f"{w[name]:.1f}" for name in ("wakeup_fast_us", "first_code_fast_us", "wakeup_slow_us",
+                                                    "first_code_slow_us")))
+         for corner, w in context["wakeup"].items()]))
+    out.append("")
+    out.append(f"The figures are from {run}, bench powerup, which also checks that every conversion "
+               "started 10, 50, 100, 150 and 300 us after the 1 us ramp, and 10 us after the 100 us ramp, "
+               "reads within 1 code of the settled code.")
     out.append("")
 
     out.append("## Trim")
@@ -697,6 +727,9 @@ def build(signoff):
     conversions, flagged = read_conversions(spec_dir / "conversion" / "tt" / "command.log")
     agreement = read_agreement(spec_dir / "model_agreement" / "tt" / "command.log")
     power_log = log_figures(spec_dir / "power" / "tt" / "run.log", ("t_done1", "power_uw", "vdda_v"))
+    wakeup = {corner: log_figures(spec_dir / "powerup" / corner / "command.log",
+                                  ("wakeup_fast_us", "first_code_fast_us", "wakeup_slow_us", "first_code_slow_us"))
+              for corner in corner_names}
     supply = read_supply(spec_dir / "power" / "tt" / "supply.txt", power_log["t_done1"])
     for cell in LAYOUT_CELLS:
         need(DOC / f"layout_{cell}.png")
@@ -715,13 +748,13 @@ def build(signoff):
     else:
         run = f"the sign-off results in {where}"
     inputs = (f"{where} (report.json, spec/table.md, spec/values.csv and the run folders of the "
-              f"conversion, model_inl, model_agreement and power benches), {CONFIG}, README.md, "
+              f"conversion, model_inl, model_agreement, power and powerup benches), {CONFIG}, README.md, "
               "rtl/adc_ctrl.sv, model/adc_model.py and trim/procedure.py")
     context = {
         "rtl": read_rtl(), "diagram": read_diagram(), "trims": trims, "corners": corners,
         "corner_names": corner_names, "extracted": extracted, "electrical": electrical,
         "verdict": verdict, "figures": figures, "run": run, "flagged": flagged,
-        "power_uw": power_log["power_uw"], "vdda_v": power_log["vdda_v"],
+        "power_uw": power_log["power_uw"], "vdda_v": power_log["vdda_v"], "wakeup": wakeup,
     }
     (DOC / "datasheet.md").write_text(document(inputs, context))
 

@@ -329,3 +329,26 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Fix:** each edge is searched from its own input edge on, and an nfet whose level lies within
   50 mV of VDDA is left out of the timing, which can only shorten the overlap. The same crossing now
   reads 5.31 ns on the schematic and 7.03 ns on the extraction.
+
+## Reference held at zero after a boost into VG2 (bias start-up)
+- **Failed:** a first start-up boost of 500 nA into VG2 raised VG2 to its settled level within 25 us
+  at tt, but the reference still sank nothing until 75 us.
+- **Cause:** the cascodes' gates (VCASC, about 6 pF) are charged only by the turnaround's 62.5 nA
+  through the cascode diode's drain, so with VG2 up and VCASC low every sink sat in triode.
+- **Fix:** the boost goes into VCASC, from where it reaches VG2 through the cascode diode.
+
+## Reference 140 % high after the boost (bias start-up)
+- **Failed:** with 500 nA into VCASC and the sense set near 96 % of the settled unit current, the
+  reference overshot to +140 % and then undershot to -34 %, settling to 0.35 % only after 150 us.
+- **Cause:** the sense node H moves on a few nA, so it takes microseconds to turn the boost off, while
+  VG2 rises 20 mV/us; the charge left on VCASC then pushes VG2 on.
+- **Fix:** 300 nA of boost and a sense threshold near 60 %, so that the overshoot lands near the
+  settled value; the controller holds a conversion for 192 clocks after RDY, which covers the rest of
+  the settling (within 0.35 % before de-integration at every corner).
+
+## Ready reported before the bias was up (bias start-up)
+- **Failed:** RDY read high from 0.5 us to 17 us after a supply ramp at ff_hot, before any current
+  flowed.
+- **Cause:** the sense's load comes from PBIAS, which sits at VDDA until IBIAS has charged the
+  reference's input strings (about 15 us); with no load, the sense's leakage pulled H low.
+- **Fix:** 50 fF from VDDA to H, which lifts H with the supply and holds it until the load takes over.
