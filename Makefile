@@ -4,7 +4,7 @@ CONFIG := signoff/adc.toml
 CODE_IN ?= 20n,180n
 CPD_TESTER ?= 10p
 CORNERS := tt ss_cold ff_hot
-CELLS := ota iref rst_sw pdsw clamp cmp bias phase
+CELLS := ota iref rst_sw pdsw clamp cmp bias phase cint
 
 .PHONY: deps layout typ corners crossings trim test pytest rtl rtl-test rtl-lint model-check flow datasheet clean
 
@@ -14,10 +14,11 @@ deps:
 
 # The drawn blocks: one GDS a block in build/layout (never committed), its extraction, and the
 # extraction with its parallel unit devices merged that the conversion benches simulate
-DRAWN := ota iref rst_sw phase
+DRAWN := ota iref rst_sw phase cint
 layout: deps
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/phase.py
+	$(PYTHON) layout/cint.py
 	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
 	$(PYTHON) layout/merge_parallel.py $(DRAWN)
 

@@ -8,7 +8,7 @@ charge: charge into SUM at the reset's opening and at the INT to DEINT edge, and
 *   q_edge_fc  Cint * (SUM - OUT) on its DEINT line over 14.8..16 us extrapolated to 14 us, less its value
 *              just before the edge (the photodiode's charge leaves with it, and the model counts that)
 * The DEINT line ends before OUT - SUM reaches the pedestal, so the comparator's decision stays out of it.
-* Cint is read from a second MIM of the same size by a one-point .ac.
+* Cint is read from a second cint cell by a one-point .ac.
 .include $ROOT/cells/adc_top.spice
 VDDA vdda 0 {vdd}
 VCM vcm 0 1.1
@@ -33,7 +33,7 @@ VPHD phd 0 PWL(0 0 14u 0 14.001u {vdd})
 
 * CINT ALONE
 VCX cx 0 dc 0 ac 1
-XCX cx 0 sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+XCX cx 0 cint
 
 .control
 set num_threads=1

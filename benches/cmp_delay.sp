@@ -3,8 +3,8 @@ cmp_delay: comparator delay on the de-integration ramp, at the corner's own Iref
 * starts 80 mV below it (the comparator fully decided low, its clamp engaged) and ramps up through it
 * at Iref/Cint. delay_ns = time COMP crosses VDDA/2 minus time INP crosses the static trip point.
 * Iref is read at GAIN 32 from the deck's own iref (an op, the reference steered to SUM, SUM on a 1.1 V
-* source), and Cint from a 21 pF MIM by a one-point .ac, so the slope carries the corner's process and
-* its R and C skew.
+* source), and Cint from a cint cell of its own by a one-point .ac, so the slope carries the corner's
+* process and its R and C skew.
 * idd_ua = the comparator's own VDDA current (its own source VDUT), averaged over the transient from
 * 1.5 us (the ramp under way) to its end, never from an operating point.
 * COMP drives 5 fF, a flop input and its wire.
@@ -22,7 +22,7 @@ Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * CINT
 VCX cx 0 dc 0 ac 1
-XCX cx 0 sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+XCX cx 0 cint
 
 * RAMP
 * INP = v(vst) + slope x (time - 1 us) after 1 us. Both levels are DC sources that the control section

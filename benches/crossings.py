@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import adcsim  # noqa: E402
 
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/combined"
-CELLS = ["ota", "iref", "rst_sw", "pdsw", "clamp", "cmp", "bias", "phase"]
+CELLS = ["ota", "iref", "rst_sw", "pdsw", "clamp", "cmp", "bias", "phase", "cint"]
 WORKERS = 3
 # name, process, vdd, temp, resistor and capacitor corner
 CROSSINGS = [

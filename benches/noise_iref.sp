@@ -29,7 +29,7 @@ HSENSE isense 0 VSENSE 1
 
 * CINT
 VCX cx 0 dc 0 ac 1
-XCX cx 0 sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+XCX cx 0 cint
 
 .control
 set num_threads=1

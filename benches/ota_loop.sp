@@ -26,8 +26,8 @@ Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * LOOP
 Xota vddo 0 vcm inng out nbias pbias ota
-* Cint: 21 pF MIM (102.5 x 102.5 um), bottom plate on OUT as in adc_top
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+* Cint, bottom plate on OUT as in adc_top
+XCI sum out cint
 * photodiode (bench model: 10 pF) on SUM through its steering gate, as in INT
 Xpd vdda 0 ipd sum mid vdda 0 0 vdda pdsw
 CPD ipd 0 10p
@@ -45,7 +45,7 @@ IIBE vdda ibiase 1u
 Xirefe vdda 0 ibiase pbiase mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 vg2e vcasce iref
 Xbe vdda 0 pbiase nbiase vg2e vcasce rdye bias
 Xe vdda 0 vcm inge oute nbiase pbiase ota
-XCIE sume oute sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+XCIE sume oute cint
 Xpde vdda 0 ipde sume mid vdda 0 0 vdda pdsw
 CPDE ipde 0 10p
 Xcmpe vdda 0 oute sume compe nbiase pbiase cmp
@@ -61,7 +61,7 @@ IIBF vdda ibiasf 1u
 Xireff vdda 0 ibiasf pbiasf mid mid 0 0 0 0 0 vdda 0 vdda vdda 0 vg2f vcascf iref
 Xbf vdda 0 pbiasf nbiasf vg2f vcascf rdyf bias
 Xf vdda 0 vcm ingf outf nbiasf pbiasf ota
-XCIF sumf outf sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+XCIF sumf outf cint
 * in DEINT the photodiode is on VDUM
 Xpdf vdda 0 ipdf sumf mid 0 vdda vdda 0 pdsw
 CPDF ipdf 0 10p

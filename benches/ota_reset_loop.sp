@@ -18,7 +18,7 @@ Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * LOOP
 Xota vdda 0 vcm inng out nbias pbias ota
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+XCI sum out cint
 Xrst vdda 0 sum out vdda 0 rst_sw
 Xpd vdda 0 ipd sum vdum vdda 0 0 vdda pdsw
 CPD ipd 0 10p

@@ -24,8 +24,8 @@ VVCASC vcasc 0 0.85
 VCM vcm 0 1.1
 * --- A: current step -----------------------------------------------------------------------------
 Xota vdda 0 vcm sum out nbias pbias ota
-* Cint: 21 pF MIM (102.5 x 102.5 um), bottom plate on OUT
-XCI sum out sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+* Cint, bottom plate on OUT
+XCI sum out cint
 * photodiode: capacitance and a 10 nA step (the value is repeated in cint_pf below)
 CPD sum 0 10p
 IPD 0 sum pwl(0 0 5u 0 5.001u 10n)
@@ -40,7 +40,7 @@ VSL slm 0 0
 * --- B: 1 mV step on VCM ---------------------------------------------------------------------------
 VCMB vcmb 0 pwl(0 1.1 5u 1.1 5.001u 1.101)
 XotaB vdda 0 vcmb sumb outb nbias pbias ota
-XCIB sumb outb sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+XCIB sumb outb cint
 CPDB sumb 0 10p
 CCMPPB outb 0 30f
 CCMPNB sumb 0 30f

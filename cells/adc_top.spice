@@ -10,9 +10,7 @@ Xpd VDDA VSSA IPD SUM VDUM PS PSB PD PDB pdsw
 Xrst VDDA VSSA SUM OUT R RB rst_sw
 Xclamp VDDA VSSA SUM PBIAS NBIAS OVL clamp
 Xph VDDA VSSA PH_RST PH_INT PH_DEINT R RB PS PSB PD PDB RS RSB RD RDB phase
-* Cint: 21 pF MIM, 102.5 x 102.5 um. Bottom plate on OUT, the driven node, so that the bottom plate's
-* capacitance to substrate loads the OTA's output and not SUM.
-XCint SUM OUT sky130_fd_pr__cap_mim_m3_1 w=102.5 l=102.5 mult=1
+Xcint SUM OUT cint
 * estimated wiring between the blocks; the drawn blocks bring their own wiring from extraction, but
 * the top itself is not drawn
 Cw_sum SUM VSSA 60f

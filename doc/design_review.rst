@@ -226,6 +226,40 @@ co-simulates the SystemVerilog controller.
      - lesser
      - Documents and comments rewritten in the project's own terms; one documents folder.
      - Read through the repository.
+   * - L15
+     - The trim was computed with different constants in different benches: tester_cpd passed each
+       corner's OTA bandwidth, the model's trim the corner's bandwidth and comparator delay, while a
+       tester knows only the design's constants.
+     - lesser
+     - Every bench calls the trim with the design's constants only (trim/procedure.py's defaults), as
+       production does.
+     - Project rows tester_capacitance_typ and tester_capacitance_corners (bench tester_cpd, every
+       corner); bench model_inl (model trim).
+   * - L16
+     - No row held the ratio of the fixed part to the unit that the trim assumes (218); the array row
+       judged the GAIN array against its own end points only.
+     - lesser
+     - Bench iref_mismatch prints, for each of 50 samples, the fixed part's departure from 218 units
+       and what it moves the codes at 50, 100 and 150 nA at the typical trim.
+     - Project row iref_fixed_part (the shift at 150 nA, at most half a code; 0.15 code worst of 50
+       samples when first run at tt, the fixed part 0.68 % from 218 at worst).
+   * - L17
+     - The make-before-break bench measured the overlap at 0.9 V crossings of the drives, while the
+       1.1 V steering gates conduct over only part of the gate swing.
+     - lesser
+     - Bench phase_overlap finds each device's conduction level from copies of the switches (a tenth
+       of the gate's on-conductance, both ends at 1.1 V) and measures the time both paths conduct at
+       each edge of both pairs. The pfets time every edge, because body effect leaves the nfets near
+       off at 1.1 V; the real overlap is not smaller than the old figure.
+     - Row phase_overlap_min in signoff/core.toml (at least 2 ns; 8.93 / 11.68 / 7.35 ns at tt /
+       ss_cold / ff_hot on the extraction when first run, 6.51 ns worst over the six crossings).
+   * - L18
+     - model_agreement compared whole codes only.
+     - lesser
+     - The bench also prints, at each of its eight inputs, the difference of the comparator's trip
+       position (clocks from the edge that starts de-integration) between model and transistors.
+     - Project row model_trip_position (at most 0.25 clock); ``make model-check`` gives the column at
+       every corner.
    * - C1
      - A 30 pF tester with a -6 mV OTA offset trimmed 2.4 LSB of offset charge that the 10 pF product
        does not carry.

@@ -26,7 +26,7 @@ DOC = ROOT / "doc"
 
 MODEL_BENCHES = ("model_inl", "trim_case")
 FLOW_BENCHES = ("flow",)
-LAYOUT_CELLS = ("ota", "iref", "rst_sw")
+LAYOUT_CELLS = ("ota", "iref", "rst_sw", "cint")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TRANSFER_COLUMNS = ["code", "level_na", "inl_lsb", "dnl_lsb"]

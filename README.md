@@ -34,8 +34,8 @@ in INT, and on VDUM otherwise, so that an over-range current outside a conversio
 Cells (one block a file, `cells/`): `ota` (two-stage Miller, NMOS pair, Cc with nulling Rz), `iref`
 (reference sink, GAIN array, steering gates), `cmp` (continuous-time comparator with the I*R pedestal
 and a trip feedback), `rst_sw` (reset switch), `pdsw` (photodiode steering with a 30 kOhm isolation resistor), `clamp` (holds
-SUM near VDDA under an over-range current), `bias`, `phase` (gate drives), and `adc_top` (the analog top
-with Cint = 21 pF). The controller is `rtl/adc_ctrl.sv`. Conversion: N = 256 Iin / Iref + pedestal +
+SUM near VDDA under an over-range current), `bias`, `phase` (gate drives), `cint` (the 21 pF integrating
+MIM, 16 plates), and `adc_top` (the analog top). The controller is `rtl/adc_ctrl.sv`. Conversion: N = 256 Iin / Iref + pedestal +
 latency, CODE = clamp(N - OFFSET, 0, 255).
 
 | Phase | Clocks | Reset switch | Photodiode to | Reference to |

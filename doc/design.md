@@ -171,3 +171,42 @@ VCM and raises SHI once SUM is about 30 mV above VCM. An over-range current betw
 sink (1 uA) and what reaches the clamp lifts SUM without the clamp's OVL, and the charge it leaves on the
 photodiode's capacitance lands on Cint when INT starts. The controller flags a conversion in whose
 settling window, INT or DEINT it sees SHI or OVL.
+
+## cint
+
+Cint is the integrating capacitor, 21 pF of cap_mim_m3_1 from SUM to OUT. The top plate is on SUM
+and the bottom plate on OUT, the node the OTA drives. The bottom plate's capacitance to substrate
+(about 0.21 pF) then loads the OTA's output, and SUM sees well under a femtofarad of its own.
+
+We draw it as a 4 x 4 array of equal plates because the kit's MIM generator accepts plates of at
+most 30 um a side. Both DRC decks accept a single 102.5 um plate, so the array follows the
+generator's range and not a DRC rule. The model widens each plate by its edge term (0.15 um at tt),
+so 16 plates of the single plate's area would read 0.9 % high. The plates are 25.51 um, which gives
+21.07 pF at tt, the same as one 102.5 um plate.
+
+The layout is built in layers:
+
+- m3 under the whole array is the bottom plate (OUT).
+- One m4 sheet over every plate is the top plate (SUM).
+- An m4 ring on OUT surrounds the sheet, joined to the m3 below and to an m5 shield that covers the cell.
+- SUM leaves on m4 at the middle of the left edge, with OUT on m4 at both sides, m3 below and m5 above.
+  OUT is labelled on the ring just below it.
+
+The shield is tied to OUT because the cell has no ground, and because a ground shield would load SUM.
+Charge coupled into OUT is supplied by the OTA and leaves Cint's charge unchanged once the loop
+settles. The macro must not route m5 across the cell.
+
+The extraction adds 1.73 pF from SUM to OUT beside the 16 devices. About 0.88 pF of it is Magic's
+m4-to-m3 overlap (84 aF/um2) counted under the top plate, where capm lies between the two and
+screens them in silicon. The OTA's compensation MIM carries the same term (89 fF on 32 x 32 um). The
+m5 shield adds about 0.77 pF, and the gaps and edges add the rest. The benches therefore simulate a
+Cint about 8 % above the schematic's. A dual-slope conversion cancels Cint, and the model takes its
+value from the charge bench, so the conversion follows the drawn value.
+
+| Corner | Cint (pF) | SUM to ground (fF) | OUT to ground (fF) |
+|---|---|---|---|
+| tt | 22.80 | 0.17 | 207.6 |
+| ss_cold | 25.39 | 0.17 | 207.6 |
+| ff_hot | 20.34 | 0.17 | 207.6 |
+
+The cell measures 112.04 x 112.04 um (12,553 um2).
