@@ -370,6 +370,19 @@ def check_count(scenario, values, n, code, ovf):
                        f"tripped {x:.3f} clocks into de-integration (count {expect}): co-simulation out of step")
 
 
+def pulses(*times):
+    """START as two-clock pulses at the given times."""
+    points = [(0, 0)]
+    for t in times:
+        points += [(t, 1), (t + 2 * TCLK, 0)]
+    return points
+
+
+def error(result, clean):
+    """Codes off a clean conversion; 0 where the conversion carries a flag."""
+    return 0 if result.ovf or result.unf else abs(result.code - clean.code)
+
+
 def next_edge(t):
     """The first rising clock edge after t."""
     return FIRST_EDGE + (math.floor((t - FIRST_EDGE) / TCLK) + 1) * TCLK

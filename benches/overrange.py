@@ -13,19 +13,12 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import adcsim  # noqa: E402
-from adcsim import RESET_LONG, RESET_SHORT, SETTLE, T_START, TCLK, Scenario  # noqa: E402
+from adcsim import RESET_LONG, RESET_SHORT, SETTLE, T_START, TCLK, Scenario, error, pulses  # noqa: E402
 
 GAIN, OFFSET = 32, 0
 WORKERS = 3
 LEVELS = (1.2e-6, 1.5e-6, 2e-6)
 ENDS = (12, 4, 1.5)                 # clocks before INT
-
-
-def pulses(*times):
-    points = [(0, 0)]
-    for t in times:
-        points += [(t, 1), (t + 2 * TCLK, 0)]
-    return points
 
 
 def scenarios():
@@ -49,11 +42,6 @@ def scenarios():
                         offset=OFFSET, start=pulses(T_START, s2), conversions=2,
                         t_end=adcsim.conversion_end(t2, n50) + 30 * TCLK))
     return out
-
-
-def error(result, clean):
-    """Codes off the clean conversion; 0 where the conversion carries a flag."""
-    return 0 if result.ovf or result.unf else abs(result.code - clean.code)
 
 
 def main():

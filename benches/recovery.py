@@ -17,7 +17,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import adcsim  # noqa: E402
-from adcsim import RESET_LONG, RESET_SHORT, SETTLE, T_START, TCLK, Scenario  # noqa: E402
+from adcsim import RESET_LONG, RESET_SHORT, SETTLE, T_START, TCLK, Scenario, error, pulses  # noqa: E402
 
 GAIN, OFFSET = 32, 0
 WORKERS = 3
@@ -27,13 +27,6 @@ SUM_PROBES = ["meas tran sum_max max v(xtop.sum)", "meas tran vdda_v find v(vdda
 
 def held(t_end):
     return [(0, 0), (T_START, 1), (t_end, 1)]
-
-
-def pulses(*times):
-    points = [(0, 0)]
-    for t in times:
-        points += [(t, 1), (t + 2 * TCLK, 0)]
-    return points
 
 
 def scenarios():
@@ -99,11 +92,6 @@ def scenarios():
                             offset=OFFSET, start=pulses(T_START, s2), conversions=2,
                             t_end=adcsim.conversion_end(t2, 321) + 4 * TCLK, probes=SUM_PROBES))
     return out
-
-
-def error(result, clean):
-    """Codes off the clean conversion; 0 where the conversion carries a flag."""
-    return 0 if result.ovf or result.unf else abs(result.code - clean.code)
 
 
 def main():

@@ -4,7 +4,7 @@ from pathlib import Path
 import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from core import CAPM, METAL, VIA3, cuts, label, nm, rect  # noqa: E402
+from core import CAPM, METAL, VIA3, cuts, label, nm, rect, write  # noqa: E402
 
 # LAYERS
 M5 = (72, 20)
@@ -76,14 +76,5 @@ def draw_cint(layout):
     return cell
 
 
-def main():
-    folder = Path("build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_cint(layout)
-    layout.write(str(folder / "cint.gds"))
-
-
 if __name__ == "__main__":
-    main()
+    write("cint", draw_cint)

@@ -924,14 +924,19 @@ def draw_iref(layout):
 DRAWN = {"rst_sw": draw_rst_sw, "ota": draw_ota, "iref": draw_iref}
 
 
-def main(names):
+def write(name, draw):
+    """Draws one block with draw(layout) into build/layout/NAME.gds."""
     folder = Path("build/layout")
     folder.mkdir(parents=True, exist_ok=True)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw(layout)
+    layout.write(str(folder / f"{name}.gds"))
+
+
+def main(names):
     for name in names or DRAWN:
-        layout = db.Layout()
-        layout.dbu = 0.001
-        DRAWN[name](layout)
-        layout.write(str(folder / f"{name}.gds"))
+        write(name, DRAWN[name])
 
 
 if __name__ == "__main__":

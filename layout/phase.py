@@ -136,14 +136,5 @@ def draw_phase(layout):
     return cell
 
 
-def main():
-    folder = Path("build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_phase(layout)
-    layout.write(str(folder / "phase.gds"))
-
-
 if __name__ == "__main__":
-    main()
+    core.write("phase", draw_phase)
