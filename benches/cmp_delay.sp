@@ -102,6 +102,7 @@ let delay_ns = (tcross - $tst)*1e9
 meas tran iavg avg i(VDUT) from=1.5u to=$tavg
 let idd_ua = -iavg*1e6
 let ramp_mv_per_us = $slope_vs*1e-3
-print ramp_mv_per_us delay_ns idd_ua
+let vdda_v = v(vdda)[0]
+print ramp_mv_per_us delay_ns idd_ua vdda_v
 .endc
 .end

@@ -52,6 +52,7 @@ let vtrip = x[k0] + (0.5 - y[k0])*(x[k1] - x[k0])/(y[k1] - y[k0] + 1e-12)
 let threshold_mv = (vtrip - 1.1)*1000
 let pbias_v = v(pbias)[0]
 let nbias_v = v(nbias)[0]
-print threshold_mv pbias_v nbias_v
+let vdda_v = v(vdda)[0]
+print threshold_mv pbias_v nbias_v vdda_v
 .endc
 .end

@@ -53,6 +53,7 @@ let k0 = k1 - 1
 let vtrip = x[k0] + (0.5 - y[k0])*(x[k1] - x[k0])/(y[k1] - y[k0] + 1e-12)
 let threshold_mv = (vtrip - 1.1)*1000
 let offset_mv = threshold_mv - 29.650
-print threshold_mv offset_mv
+let vdda_v = v(vdda)[0]
+print threshold_mv offset_mv vdda_v
 .endc
 .end

@@ -210,3 +210,60 @@ value from the charge bench, so the conversion follows the drawn value.
 | ff_hot | 20.34 | 0.17 | 207.6 |
 
 The cell measures 112.04 x 112.04 um (12,553 um2).
+
+## cmp
+
+The comparator is continuous-time. An NMOS pair (XM1 on INP, XM2 on INN) with a PMOS mirror load
+drives a PMOS gain stage (XMP7 against two NBIAS units), a starved detector (XMP8 against one NBIAS
+unit) and two inverters. The block draws about 0.5 uA at every corner.
+
+### Pedestal
+
+The threshold is built in as a pedestal. One PBIAS unit pushes Ip into S1 and one NBIAS unit pulls Ip
+out of S2, and each source reaches the tail through its own res_high_po. The trip then sits at
+V(INP) - V(INN) = 2 Ip R, which is 2 x 100 nA x 125 kOhm = 25 mV nominally. The threshold is a bias
+copy times a poly resistor, with no PTAT term. Because the two resistors are equal, the pair current
+drops out, and only Ip times the resistor mismatch is left as offset.
+
+### Gain stage and clamp
+
+XMP7 sets the level at which A waits, and with it the Vds of XM2. At W/L = 2.9 its Vsg is 0.94 V at
+ss_cold, so A sits within a few mV of D and both pair devices keep 0.3 V of Vds. Below the trip the
+clamp follower XMF sources the pair's deficit into A, and it turns off as Y falls.
+
+The detector is a PMOS common source against one NBIAS unit, so it never draws more than 100 nA. At
+ff_hot Y waits only 0.3 V under VDDA, where a skewed inverter in this place doubled the block's
+current to 1 uA.
+
+### Trip feedback
+
+As Y starts to fall, XCF pulls the mirror gate D down, and the extra mirror current lifts A. This
+outweighs the Miller charge that XMP7 and XMF return to A. No DC flows in it, so the static threshold
+and the offset are unchanged. If it is too strong, the comparator trips ahead of its static threshold
+on a slow ramp, which benches/cmp_delay_slow.sp checks (GAIN 0 into Cint at the MIM's high corner).
+
+XCF is a pfet (W=1 L=1.1) in its own well, with its gate on Y and its diffusions, tap and well on D.
+Y stays 0.5 to 0.6 V above D until the trip, so the device is in accumulation and its capacitance is
+set by the gate oxide, which moves by about 4% over the process corners and tracks the Miller
+capacitances it works against. A MIM in this place moved by +29% / -24% over the capacitor corners at
+3 fF (the perimeter term dominates so small a plate), and that alone made most of the delay's spread.
+The well's junction capacitance lands on D, which is a diode node.
+
+### Layout
+
+`layout/cmp.py` draws the block with the primitives of `layout/core.py`.
+
+- The NBIAS units share one diffusion (columns S2 V T V Y V Z), between dummies.
+- The pair is split into W=2 halves, ABBA on separate diffusions between dummies, because the two
+  devices share no terminal. The strips read D S1 S2 A A S2 S1 D, so both A strips are in the middle.
+- The mirror is ABBA on one diffusion (columns D V A V D) between dummies, centred over the pair. A
+  leaves the middle strip straight down on m3, and XMP7 sits beside the mirror to keep A short.
+- XR1 and XR2 are four 31 um pieces each, interleaved ABBA ABBA. Pieces of one resistor join at
+  alternate ends, so all free ends come out at the foot, beside the channel tracks they meet.
+- XMP8 and the inverters' pullups are placed over their NMOS partners, so shared gates rise on one m3
+  line each. m2 runs along the two routing channels and m3 between them.
+- XCF sits over the supply ring, its gate over Y's riser.
+
+Signal nets are kept apart in the channels: A lies next to VDDA only, and D and A share no track
+neighbour. The extraction gives A about 6 fF of wiring and Y about 7 fF, and 0.6 fF between Y and D,
+which counts in the feedback.
