@@ -44,7 +44,7 @@ corners: deps rtl layout
 
 # Each block's short bench and the conversion at the crossings of the supply, temperature and
 # passive ranges (outside CI); writes doc/crossings.md.
-crossings: deps rtl
+crossings: deps rtl layout
 	$(PYTHON) benches/crossings.py
 
 # Production trim on transistors at typical: writes build/trim.txt. CPD_TESTER is the tester's

@@ -226,6 +226,19 @@ co-simulates the SystemVerilog controller.
      - lesser
      - Documents and comments rewritten in the project's own terms; one documents folder.
      - Read through the repository.
+   * - L14
+     - The comparator's 3.1 fF trip-feedback MIM had no wiring on Y or D yet; at about 4.9 fF the trip
+       lands on the static threshold, and its delay spread from 7.7 to 102 ns over the crossings.
+     - lesser
+     - The comparator is drawn and its feedback sized on the extraction. The small MIM alone moved
+       from 2.36 to 4.01 fF over the capacitor corners, so the feedback is now an accumulation pfet
+       (W=1 L=1.1, about 4 % over process) in a well of its own on D. Four attempts are recorded in
+       doc/failures.md. Every delay is under 100 ns and none trips ahead of the static threshold on
+       the slowest ramp, but the change over the crossings is 59 ns against the architecture's 40 ns;
+       it stays listed in signoff/pending with that figure.
+     - Project rows cmp_delay_max (at most 100 ns) and cmp_slow_ramp_no_early_trip (bench
+       cmp_delay_slow: GAIN 0 into Cint at its high corner) at every corner; ``make crossings``
+       (doc/crossings.md) for the six crossings; row cmp_threshold in signoff/core.toml.
    * - L15
      - The trim was computed with different constants in different benches: tester_cpd passed each
        corner's OTA bandwidth, the model's trim the corner's bandwidth and comparator delay, while a
