@@ -1,4 +1,4 @@
-bias_op: bias block with an ideal 100 nA sink at PBIAS; prints the two gate voltages and the copies
+bias_op: bias block with an ideal 100 nA sink at PBIAS; prints the two gate voltages, the copies and RDY
 VDD vdda 0 {vdd}
 IBX pbias 0 100n
 Xb vdda 0 pbias nbias vg2 vcasc rdy bias
@@ -20,5 +20,7 @@ print vnbias vpbias
 let itail_na = -i(VT)*1e9
 let isrc_na = i(VS)*1e9
 print itail_na isrc_na
+let rdy_v = v(rdy)
+print rdy_v
 .endc
 .end

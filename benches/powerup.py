@@ -78,16 +78,23 @@ def main():
     with ThreadPoolExecutor(WORKERS) as pool:
         out = dict(pool.map(job, scenarios()))
     settled = out["settled"][1]
-    worst, flagged = 0, 0
+    settled_x = adcsim.trip_clocks(out["settled"][2])
+    worst, flagged, shift = 0, 0, 0.0
     for name, (s, r, values) in out.items():
         print(f"{name}: code {r.code} (ovf {r.ovf} unf {r.unf}), DONE at {r.t_done * 1e6:.1f} us")
         if name == "settled":
             continue
         flagged += r.ovf + r.unf
         worst = max(worst, 0 if r.ovf or r.unf else abs(r.code - settled.code))
+        x = adcsim.trip_clocks(values)
+        if x is not None and settled_x is not None:
+            shift = max(shift, abs(x - settled_x))
     print(f"code_settled = {settled.code}")
     print(f"powerup_code_diff = {worst}")
     print(f"powerup_flagged = {flagged}")
+    # the comparator's trip against the settled conversion's, in clocks: a code step of 1 can be
+    # quantization alone, this shows how far the reference really was from settled
+    print(f"powerup_trip_shift_clocks = {shift:.4f}")
     for kind, ramp in RAMPS.items():
         name = "fast_10us" if kind == "fast" else "slow_10us"
         s, r, values = out[name]

@@ -164,6 +164,20 @@ DEINT flags the conversion.
 These figures are from the start-up deck of iref's extraction and the bias schematic, run by hand while
 the block was sized (the coupling capacitor at 20 to 50 fF); the powerup bench gives the macro's own.
 
+### Layout
+
+The block is drawn by `layout/bias.py` (3,386 um2). The PMOS units MP1, MP0 and the three boost units
+share one row of W=1 L=4 cells with a tied dummy at each end, and the NBIAS diode sits in its own row
+between two dummies, so that both diodes see the neighbourhood of the tails' units in the OTA and the
+comparator. The 13-cell load string is one plain row above the units. Its poly bar is kept apart from
+the units' bars, and the two gate contacts are joined on m1. The 16 sense cells form a 4 x 4 group of
+W=2 L=8 fingers with a dummy row above and below and a dummy at each row's end.
+
+The inverters and the boost switch sit over the right end of the sense ring, outside the PMOS ring,
+so that RDY, HB and RDYB stay at least 4 um from the PBIAS, NBIAS and VG2 lines. H reaches the
+inverters and its 50 fF capacitor on an m3 trunk between the PMOS ring and the inverters. The 0.5 pF
+capacitors sit over the PMOS region (PBIAS) and under the NBIAS diode (NBIAS).
+
 ## adc_top
 
 The analog top joins the leaf blocks. A second instance of the comparator cell (Xshi) compares SUM with
