@@ -4,8 +4,8 @@ An 8-bit current-input dual-slope ADC, a hard macro on SKY130, that digitizes th
 current of an optical transceiver for its diagnostic monitoring: 0 to 200 nA, one conversion in about
 142 us from a 4 MHz clock, about 5.5 uW of analog power, with a production trim (a 6-bit reference
 gain and a signed offset) and the procedure that computes the trim codes. Circuits are hand-written
-SPICE on sky130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po; the core (OTA, reference array
-with its steering, reset switch) is drawn by a klayout.db script; the conversion control is
+SPICE on sky130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po; every leaf block and Cint is drawn
+by a klayout.db script of its own; the conversion control is
 SystemVerilog, taken through the stock OpenROAD flow on sky130hd; the trim, the real-value model of one
 conversion and the measurements are Python (numpy, scipy, matplotlib). The datasheet
 (doc/datasheet.md) is generated from the sign-off run.
@@ -14,6 +14,9 @@ The reference current is never gated: it is steered between the integrator node 
 VDUM held at the virtual-ground level (charge-pump-style steering). The photodiode is steered the
 same way. It sits on SUM only where the OTA bounds SUM, in a settling window at the end of RESET and
 in INT, and on VDUM otherwise, so that an over-range current outside a conversion never reaches SUM.
+An over-range current inside a conversion (SUM clamped, or SUM lifted above VCM) flags it, and after
+power-up a start-up boost brings the reference up while the controller holds every conversion until
+the reference is ready, so the part can be left unattended.
 
 ## Block diagram
 
@@ -25,23 +28,27 @@ in INT, and on VDUM otherwise, so that an over-range current outside a conversio
   Cpd)  |                     |  |  [ota]--OUT  0.812 nA, cascoded sink ]--+-----| RESET->INT->DEINT->DONE |
         |        [clamp]------+  |  (+)/   |     steered to SUM or VDUM  |     | counter, 2-flop syncs,  |
         |                     +--||--------+                           |     | GAIN/OFFSET latched,    |
-        |                     | Cint 21 pF |   [cmp: preamp + gain, I*R]--COMP-->| OVF/UNF, long reset     |
-        |                     +-[rst_sw]---+     pedestal, OUT vs SUM]  |     +-------------------------+
-        |                                      [bias: PBIAS, NBIAS]     |  PH_RST PH_INT PH_DEINT GAIN_Q
+        |                     | Cint 21 pF |   [cmp: preamp + gain, I*R]--COMP-->| OVF/UNF, long reset,    |
+        |                     +-[rst_sw]---+     pedestal, OUT vs SUM]  |     | overload flags (OVL,    |
+        |                                      [shi: cmp, SUM vs VCM]--SHI--->| SHI), ready hold (RDY)  |
+        |                                      [bias: PBIAS, NBIAS,     |     +-------------------------+
+        |                                       start-up boost]--RDY------>   PH_RST PH_INT PH_DEINT GAIN_Q
         |                                      [phase: make-before-break drives]
 ```
 
 Cells (one block a file, `cells/`): `ota` (two-stage Miller, NMOS pair, Cc with nulling Rz), `iref`
 (reference sink, GAIN array, steering gates), `cmp` (continuous-time comparator with the I*R pedestal
-and a trip feedback), `rst_sw` (reset switch), `pdsw` (photodiode steering with a 30 kOhm isolation resistor), `clamp` (holds
-SUM near VDDA under an over-range current), `bias`, `phase` (gate drives), `cint` (the 21 pF integrating
-MIM, 16 plates), and `adc_top` (the analog top). The controller is `rtl/adc_ctrl.sv`. Conversion: N = 256 Iin / Iref + pedestal +
-latency, CODE = clamp(N - OFFSET, 0, 255).
+and a trip feedback), `rst_sw` (reset switch), `pdsw` (photodiode steering with a 30 kOhm isolation
+resistor), `clamp` (holds SUM near VDDA under an over-range current), `bias` (bias lines and the
+reference's start-up boost and ready detector), `phase` (gate drives), `cint` (the 21 pF integrating
+MIM, 16 plates), and `adc_top` (the analog top, which also places a second comparator, SUM against
+VCM). The controller is `rtl/adc_ctrl.sv`. Conversion: N = 256 Iin / Iref + pedestal + latency,
+CODE = clamp(N - OFFSET, 0, 255). doc/design.md holds the design notes of each block.
 
 | Phase | Clocks | Reset switch | Photodiode to | Reference to |
 |---|---|---|---|---|
 | IDLE | any | closed | VDUM | VDUM |
-| RESET, empty | 8; 64 after OVF, UNF, a time-out, RST_N or power-up | closed | VDUM | VDUM |
+| RESET, empty | 8; 64 after OVF, UNF, a time-out, RST_N or power-up; held until RDY has been high for 192 clocks | closed | VDUM | VDUM |
 | RESET, settling | 32 | closed | SUM | VDUM |
 | INT | exactly 256 | open | SUM | VDUM |
 | DEINT | until the synchronised comparator trips; at most 320 | open | VDUM | SUM |
@@ -53,6 +60,14 @@ within two clocks of its release is not taken. DEINT counts 0 to N, so BUSY last
 + 256 + N + 2 clocks: about 568 clocks (142 us) at full scale. In the settling window the OTA, as a
 follower through the reset switch, settles the photodiode's capacitance to SUM's level, so that the
 capacitance carries no OTA-offset charge onto Cint when INT starts.
+
+A conversion is flagged (OVF, code 255, long reset next) when the SUM clamp conducts (OVL) or SUM
+stands above VCM by the second comparator's pedestal (SHI, about 30 mV) at any time from the settling
+window to DONE, or when RDY falls during INT or DEINT. After power-up the reference's gate line (some
+48 pF) charges through a 300 nA boost into VCASC until the ready detector in the bias block sees the
+unit current pass about 60 % of its settled value; the controller then waits 192 clocks (48 us) before
+a conversion leaves its empty reset, so that de-integration meets a settled reference. A START taken
+earlier waits with BUSY high.
 
 ## Results
 
