@@ -14,13 +14,14 @@ deps:
 
 # The drawn blocks: one GDS a block in build/layout (never committed), its extraction, and the
 # extraction with its parallel unit devices merged that the conversion benches simulate
-DRAWN := ota iref rst_sw phase cint cmp bias
+DRAWN := ota iref rst_sw phase cint cmp bias clamp
 layout: deps
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/phase.py
 	$(PYTHON) layout/cint.py
 	$(PYTHON) layout/cmp.py
 	$(PYTHON) layout/bias.py
+	$(PYTHON) layout/clamp.py
 	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
 	$(PYTHON) layout/merge_parallel.py $(DRAWN)
 

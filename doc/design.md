@@ -281,3 +281,43 @@ The well's junction capacitance lands on D, which is a diode node.
 Signal nets are kept apart in the channels: A lies next to VDDA only, and D and A share no track
 neighbour. The extraction gives A about 6 fF of wiring and Y about 7 fF, and 0.6 fF between Y and D,
 which counts in the feedback.
+
+## clamp
+
+The clamp bounds SUM just above VDDA when the photodiode current exceeds what the OTA can sink (up to
+10 uA over range, against the OTA's 1 uA), and it raises OVL for the controller while it conducts.
+Both PMOS have their gates on PBIAS, one bias diode's Vsg below VDDA, and their sources on SUM. They
+stay off while SUM is near VCM and conduct only once SUM nears VDDA.
+
+- XMC (W=4, L=0.5) carries the clamp current to VSSA. L above minimum keeps its leakage off the
+  short-channel tail.
+- XMS (W=1, L=0.5) is a quarter of the clamp and works against one NBIAS unit (XMK, 100 nA), so OVN
+  rises once the clamp carries about 400 nA.
+- Two inverters take OVN to logic. The first is long (L=1) so that its crowbar current stays small
+  while OVN moves slowly.
+
+### Results
+
+The row clamp_leakage in signoff/core.toml runs benches/clamp_alone.sp on the extraction. It holds
+the clamp and the bias cell alone, with the reference's 100 nA PBIAS copy as an ideal sink, because
+the drawn iref in Magic's own extraction needs gmin stepping at every point of the 10 uA sweep (310 of
+its 461 points took 18 minutes at tt). signoff/adc.toml runs benches/clamp_leak.sp, which takes the
+copy from iref's merged extraction. The two decks agree within 0.1 % on the leakage, 2.4 mV on the
+clamp level and 2 mV (one sweep step) on the flag.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Leakage from SUM, VCM +- 50 mV (pA) | 1.50 | 1.29 | 2.11 |
+| SUM above VDDA at 10 uA (mV) | 72.8 | 79.1 | 65.7 |
+| SUM above VDDA where OVL rises (mV) | -147 | -128.9 | -169.1 |
+
+OVL therefore rises while SUM is still 130 to 170 mV below VDDA, where the clamp carries about 400 nA.
+
+### Layout
+
+layout/clamp.py draws the block as an nfet row under a pfet row, with VSSA and VDDA tap rails along
+the bottom and top and one well over the pfets. XMC and XMS sit side by side, source to source, and
+SUM joins the two sources on m1 at the top of XMS's strip, away from the channel where OVN and OVB
+run. XMK lies under them with its drain under XMS's drain, so OVN drops straight on m2 and steps
+across to the first inverter's gate. XMC's drain reaches VSSA on m2 because it crosses XMK's gate
+strip. The inverters follow to the right as in phase.py. The cell is 93.5 um2.
