@@ -14,7 +14,7 @@ deps:
 
 # The drawn blocks: one GDS a block in build/layout (never committed), its extraction, and the
 # extraction with its parallel unit devices merged that the conversion benches simulate
-DRAWN := ota iref rst_sw phase cint cmp bias clamp
+DRAWN := ota iref rst_sw phase cint cmp bias clamp pdsw
 layout: deps
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/phase.py
@@ -22,6 +22,7 @@ layout: deps
 	$(PYTHON) layout/cmp.py
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/clamp.py
+	$(PYTHON) layout/pdsw.py
 	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
 	$(PYTHON) layout/merge_parallel.py $(DRAWN)
 

@@ -321,3 +321,76 @@ SUM joins the two sources on m1 at the top of XMS's strip, away from the channel
 run. XMK lies under them with its drain under XMS's drain, so OVN drops straight on m2 and steps
 across to the first inverter's gate. XMC's drain reaches VSSA on m2 because it crosses XMK's gate
 strip. The inverters follow to the right as in phase.py. The cell is 93.5 um2.
+
+## pdsw
+
+The photodiode steering takes IPD through a 30 kOhm res_high_po (w=0.35, l=30) to PDI, and from PDI
+through one of two transmission gates to SUM (PS, PSB) or to VDUM (PD, PDB). The phase block drives
+the two gates make-before-break, so the photodiode always has a path.
+
+- The resistor is there for the RESET loop. In RESET the OTA follows through the reset switch with the
+  photodiode's capacitance on its output, and the resistor's zero with that capacitance keeps the loop
+  stable for 10 to 50 pF at IPD. With pdsw extracted, ota_reset_loop gives 62.2 deg at ff_hot, the
+  corner with the least margin. With the resistor cut to 24 um (about 26 kOhm of path at ff_hot) the
+  same deck gave 58.7 deg.
+- Both ends of each gate sit near 1.1 V, where body effect leaves the nfets barely conducting, so the
+  pfets carry the current (see the nfet's share under phase). The gate's part of the path is 3.8 to
+  11.4 kOhm, small beside the resistor, so the gates stay small and inject little charge.
+- The SUM and VDUM gates are the same size, so that the charges at the two edges of a phase nearly
+  cancel. The architecture allows 5 fC of injection mismatch between phases.
+
+### On-resistance
+
+The row pdsw_ron in signoff/core.toml measures the path from IPD to SUM (resistor and closed gate)
+with 220 nA through it and both ends near 1.1 V (benches/switch_ron.sp, ron_pd_kohm_t). The same deck
+prints the resistor alone (r_iso_kohm), and the gate is the difference.
+
+| Corner | Path (kOhm) | Resistor (kOhm) | Gate (kOhm) |
+|---|---|---|---|
+| tt | 37.58 | 30.81 | 6.77 |
+| ss_cold | 44.93 | 33.51 | 11.42 |
+| ff_hot | 31.60 | 27.83 | 3.77 |
+
+The band is 27 to 50 kOhm.
+
+- The lower bound sits just under the resistor's own low corner (27.8 kOhm at ff_hot), so a short or a
+  resistor drawn too short fails it. A path of about 26 kOhm still kept 58.7 deg in RESET.
+- The upper bound takes the resistor's high corner and the gate at ss_cold (44.9 kOhm) with about 10 %
+  to spare. At 50 kOhm a tester's 50 pF settles with a time constant of 2.5 us, under a third of the
+  8 us settling window.
+
+### Charge
+
+benches/pdsw_charge.sp holds SUM at 1.1 V with a source, as an ideal OTA would, and integrates the
+source's current, so the photodiode capacitance's share is counted as IPD settles back through the
+resistor. No photodiode current flows. One copy is driven by the phase block. A second copy is driven
+by ideal lines in the same make-before-break order, 3 us apart, which splits each transition into its
+PS and PD edges. The default chgtol of 10 fC would lose charges this small, so the deck sets it to
+1e-17.
+
+| Edge, extraction at tt | Charge into SUM (fC) |
+|---|---|
+| PH_INT rises (phase block) | 0.114 |
+| PH_INT falls (phase block) | 0.208 |
+| both, against the 5 fC budget | 0.322 |
+| PS closes | -0.309 |
+| PD opens | 0.156 |
+| PD closes | -0.073 |
+| PS opens | 0.226 |
+| all four | -0.001 |
+
+The SUM gate's own edges are the larger ones, because a PD edge reaches SUM only through the closed
+SUM gate. On the schematic the phase-driven copy gives 0.281 fC in all. A step above 0.2 ns moves the
+phase-driven figures by about 0.03 fC, so the deck runs at 0.2 ns.
+
+### Layout
+
+layout/pdsw.py draws the gates as a mirrored pair about PDI, nfets in one row and pfets in a row above,
+with each terminal's nfet and pfet strips joined straight across the channel on m1. SUM is the left
+column, 3.7 um of m1 that crosses nothing, and VDUM is the right one. The gate contacts are at the
+outer edges (nfets below, pfets above), and the drives leave on m2 stubs across the VSSA and VDDA
+rails, so no drive line enters the channel. The resistor is drawn upright by core's primitive and
+turned to lie along the channel, PDI end first, and PDI reaches it on m2 over the VDUM strap.
+
+The extraction gives 35 aF from PS and 49 aF from PSB to SUM, against 34 and 49 aF from PD and PDB
+to VDUM. The cell measures 38.17 x 7.05 um (269.1 um2).
