@@ -26,7 +26,7 @@ DOC = ROOT / "doc"
 
 MODEL_BENCHES = ("model_inl", "trim_case")
 FLOW_BENCHES = ("flow",)
-LAYOUT_CELLS = ("ota", "iref", "rst_sw", "cint")
+LAYOUT_CELLS = ("ota", "iref", "rst_sw", "cmp", "bias", "pdsw", "clamp", "phase", "cint")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TRANSFER_COLUMNS = ["code", "level_na", "inl_lsb", "dnl_lsb"]
@@ -643,10 +643,8 @@ def document(inputs, context):
     extracted = ", ".join(context["extracted"])
     sources = {row["cells"][-2] for row in context["electrical"]}
     words = [
-        f"Rows marked transistors are transistor-level simulations with the drawn core ({extracted}) "
-        "from its extraction and the other blocks from their schematics. The sign-off tool labels "
-        "these runs schematic (in values.csv and in the status), although the drawn blocks are "
-        "simulated from their extraction."]
+        f"Rows marked transistors are transistor-level simulations of the drawn blocks ({extracted}) from "
+        "their extraction, and of any other block from its schematic."]
     if "model" in sources:
         words.append("Rows marked model are judged on the real-value model (model/adc_model.py) with "
                      "each corner's parameters from its own block benches, or on given parameters "
@@ -697,10 +695,11 @@ def document(inputs, context):
 
     out.append("## Layout")
     out.append("")
-    out.append(markdown_table(list(LAYOUT_CELLS),
-                              [[f"![{cell}](layout_{cell}.png)" for cell in LAYOUT_CELLS]]))
-    out.append("")
-    out.append("The drawn core, rendered by layout/png.py from the GDS that `make layout` draws.")
+    for first in range(0, len(LAYOUT_CELLS), 3):
+        group = LAYOUT_CELLS[first:first + 3]
+        out.append(markdown_table(list(group), [[f"![{cell}](layout_{cell}.png)" for cell in group]]))
+        out.append("")
+    out.append("The drawn blocks, rendered by layout/png.py from the GDS that `make layout` draws.")
     out.append("")
     return "\n".join(out)
 
