@@ -5,7 +5,8 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from core import (BAR, BAR_GAP, ENDCAP, METAL, NSDM, PSDM, RING, RING_GAP, SD, WELL,  # noqa: E402
-                  hline, implant, label, mim_cap, mosfet, nm, pad, reach, rect, ring, tap, tied, via, vline, well)
+                  hline, implant, label, mim_cap, mosfet, nm, pad, reach, rect, ring, tap, tied, via, vline, well,
+                  write)
 
 BREAK = 270             # diffusion to diffusion between cells
 UNIT = nm(4) + 2 * SD + BREAK
@@ -291,14 +292,5 @@ def draw_bias(layout):
     return cell
 
 
-def main():
-    folder = Path("build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_bias(layout)
-    layout.write(str(folder / "bias.gds"))
-
-
 if __name__ == "__main__":
-    main()
+    write("bias", draw_bias)

@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from core import (BAR, BAR_GAP, METAL, NSDM, PSDM, RING, RING_GAP, SD, WELL, implant, label, mosfet,  # noqa: E402
-                  nm, pad, poly_resistor, rect, ring, tap, tied, via, well)
+                  nm, pad, poly_resistor, rect, ring, tap, tied, via, well, write)
 
 PITCH = 480         # m2 track pitch in a channel
 GAP = 270           # diffusion to diffusion in a matched row
@@ -280,14 +280,5 @@ def draw_cmp(layout):
     return cell
 
 
-def main():
-    folder = Path("build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_cmp(layout)
-    layout.write(str(folder / "cmp.gds"))
-
-
 if __name__ == "__main__":
-    main()
+    write("cmp", draw_cmp)

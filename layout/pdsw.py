@@ -5,7 +5,7 @@ import klayout.db as db
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import core  # noqa: E402
-from core import METAL, NWELL, label, mosfet, poly_resistor, rect, tap, via  # noqa: E402
+from core import METAL, NWELL, label, mosfet, poly_resistor, rect, tap, via, write  # noqa: E402
 
 # GEOMETRY, nm
 GAP = 270                   # diffusion to diffusion between the SUM and VDUM gates
@@ -93,14 +93,5 @@ def draw_pdsw(layout):
     return cell
 
 
-def main():
-    folder = Path("build/layout")
-    folder.mkdir(parents=True, exist_ok=True)
-    layout = db.Layout()
-    layout.dbu = 0.001
-    draw_pdsw(layout)
-    layout.write(str(folder / "pdsw.gds"))
-
-
 if __name__ == "__main__":
-    main()
+    write("pdsw", draw_pdsw)
