@@ -39,8 +39,6 @@ BN compn 0 v=v(comp)/v(vddc)
 
 .control
 set num_threads=1
-let vdda_v = @VDD[dc]
-print vdda_v
 
 * IREF AT GAIN 32
 op

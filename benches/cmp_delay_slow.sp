@@ -12,8 +12,8 @@ VMID mid 0 1.1
 * pin has its own 1.1 V source VSUM so that Iref can be read.
 IIB vdda ibias 1u
 VSUM isum 0 1.1
-Xiref vdda 0 ibias pbias isum mid 0 0 0 0 0 0 vdda 0 0 vdda iref
-Xb vdda 0 pbias nbias bias
+Xiref vdda 0 ibias pbias isum mid 0 0 0 0 0 0 vdda 0 0 vdda vg2 vcasc iref
+Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * RAMP
 * INP = v(vst) + slope x (time - 1 us) after 1 us. Both levels are DC sources that the control section

@@ -21,8 +21,6 @@ BN compn 0 v=v(comp)/v(vddc)
 
 .control
 set num_threads=1
-let vdda_v = @VDD[dc]
-print vdda_v
 
 * Both crossings are found with vector operations rather than measures, so that none can fail. Each
 * is the first point at or above 0.5, interpolated against the point before it.

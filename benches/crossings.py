@@ -1,6 +1,7 @@
 """crossings: each block's short bench, and the conversion, at the crossings of the specification's
 supply, temperature and passive ranges that the three sign-off corners leave out (`make crossings`).
-Writes doc/crossings.md. Runs outside CI: about 15 minutes of three cores.
+Writes doc/crossings.md. Runs outside CI: about 15 minutes of three cores. `--only A,B` reruns those
+decks alone and rewrites the table from every run folder; `--table` only rewrites the table.
 """
 
 import os
@@ -142,6 +143,7 @@ def write_table(table):
 
 def main():
     out = ROOT / "build/crossings"
+    only = sys.argv[2].split(",") if sys.argv[1:2] == ["--only"] and len(sys.argv) == 3 else None
     if sys.argv[1:] != ["--table"]:
         out.mkdir(parents=True, exist_ok=True)
         netlist = out / "cells.spice"
@@ -150,8 +152,10 @@ def main():
         for name, process, vdd, temp, rc in CROSSINGS:
             head = header(process, vdd, temp, rc)
             folder = out / name
-            jobs += [(lambda b=bench, f=folder, h=head: run_deck(b, f, h, netlist)) for bench in DECKS]
-            jobs.append(lambda f=folder, h=head, n=name, v=vdd, t=temp: run_conversion(f, h, netlist, n, v, t))
+            jobs += [(lambda b=bench, f=folder, h=head: run_deck(b, f, h, netlist)) for bench in DECKS
+                     if only is None or bench in only]
+            if only is None:
+                jobs.append(lambda f=folder, h=head, n=name, v=vdd, t=temp: run_conversion(f, h, netlist, n, v, t))
         with ThreadPoolExecutor(WORKERS) as pool:
             list(pool.map(lambda job: job(), jobs))
     table = read_back(out)
