@@ -21,7 +21,7 @@ did not finish.
 | cmp_threshold.threshold_mv | 33.95 | 26.73 | 34.85 | 25.95 | 25.31 | 35.77 |
 | cmp_delay.delay_ns | 50.25 | 57.5 | 39.89 | 58.76 | 82.33 | 19.69 |
 | cmp_delay.idd_ua | 0.5104 | 0.4989 | 0.5026 | 0.4907 | 0.4997 | 0.5199 |
-| cmp_delay_slow.delay_slow_ns | - | - | - | - | - | - |
+| cmp_delay_slow.delay_slow_ns | 44.15 | 24.91 | 32.14 | 27.15 | 53.38 | 11.02 |
 | clamp_leak.clamp_leak_pa | 1.7 | 5.407 | 4.345 | 1.7 | 1.294 | 2.105 |
 | clamp_leak.clamp_v10u_over_vdda_mv | 76.52 | 69.37 | 78.45 | 67.75 | 77.61 | 68.09 |
 | phase_overlap.overlap_pd_rise_ns | 8.412 | 9.449 | 12.93 | 6.51 | 11.68 | 7.354 |
