@@ -152,32 +152,35 @@ conditions):
 | noise, .noise estimate (fC rms; LSB rms) | noise decks | 4.61; 0.093 | 4.63; 0.094 | 4.61; 0.093 |
 | trim on the model at 27 C (GAIN / OFFSET) | | 28 / 14 | 28 / 17 | 26 / 12 |
 
-The model's INL is 0.0005 LSB at most: the transfer of a dual-slope converter is linear to first
-order, and what bends it in the model is the OTA's gain falling towards the end of OUT's range. The
-model gives the transistor conversions' own code at all 24 points of the three corners (`make
-model-check`, run on this design; the row model_agreement allows 1 code at tt):
+The model's INL is well under a thousandth of an LSB: the transfer of a dual-slope converter is linear
+to first order, and what bends it in the model is the OTA's gain falling towards the end of OUT's
+range. The model gives the transistor conversions' own code at all 24 points of the three corners, and
+its comparator trips within 0.071 clock of the transistors' (`make model-check`, run on the whole
+drawn design; every block deck at the corner's own supply, which it prints and the parameter step
+checks; the row model_agreement allows 1 code at tt, the row model_trip_position 0.25 clock):
 
-| input (nA) | ideal | tt transistor | tt model | ss_cold transistor | ss_cold model | ff_hot transistor | ff_hot model |
+| input (nA) | ideal | tt transistor | tt model | tt trip difference (clocks) | ss_cold transistor | ss_cold model | ss_cold trip difference (clocks) | ff_hot transistor | ff_hot model | ff_hot trip difference (clocks) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 12.500 | 16 | 17 | 17 | +0.006 | 16 | 16 | -0.005 | 16 | 16 | -0.012 |
+| 37.891 | 48.5 | 49 | 49 | -0.026 | 49 | 49 | -0.010 | 49 | 49 | -0.034 |
+| 50.000 | 64 | 65 | 65 | -0.021 | 64 | 64 | -0.024 | 64 | 64 | -0.050 |
+| 79.102 | 101.25 | 102 | 102 | -0.031 | 101 | 101 | -0.024 | 101 | 101 | -0.057 |
+| 100.000 | 128 | 128 | 128 | -0.037 | 128 | 128 | -0.021 | 128 | 128 | -0.068 |
+| 127.930 | 163.75 | 164 | 164 | -0.036 | 164 | 164 | -0.008 | 164 | 164 | -0.071 |
+| 150.000 | 192 | 192 | 192 | -0.034 | 192 | 192 | -0.009 | 192 | 192 | -0.063 |
+| 184.688 | 236.4 | 236 | 236 | -0.022 | 236 | 236 | +0.001 | 237 | 237 | -0.062 |
+
+| corner | GAIN | OFFSET | largest difference (LSB) | largest trip difference (clocks) | reset switch Ron at the corner (kOhm) | one transistor conversion (s) | one model conversion (ms) |
 |---|---|---|---|---|---|---|---|
-| 12.500 | 16 | 16 | 16 | 16 | 16 | 16 | 16 |
-| 37.891 | 48.5 | 49 | 49 | 49 | 49 | 49 | 49 |
-| 50.000 | 64 | 64 | 64 | 64 | 64 | 64 | 64 |
-| 79.102 | 101.25 | 101 | 101 | 102 | 102 | 101 | 101 |
-| 100.000 | 128 | 128 | 128 | 128 | 128 | 128 | 128 |
-| 127.930 | 163.75 | 164 | 164 | 164 | 164 | 164 | 164 |
-| 150.000 | 192 | 192 | 192 | 192 | 192 | 192 | 192 |
-| 184.688 | 236.4 | 236 | 236 | 237 | 237 | 237 | 237 |
+| tt | 28 | 15 | 0 | 0.037 | 3.45 | 63.9 | 2.39 |
+| ss_cold | 28 | 19 | 0 | 0.024 | 5.92 | 54.9 | 0.65 |
+| ff_hot | 26 | 13 | 0 | 0.071 | 2.02 | 63.8 | 1.20 |
 
-| corner | GAIN | OFFSET | largest difference (LSB) | one transistor conversion (s) | one model conversion (ms) |
-|---|---|---|---|---|---|
-| tt | 28 | 14 | 0 | 55.1 | 2.37 |
-| ss_cold | 28 | 17 | 0 | 58.9 | 1.17 |
-| ff_hot | 26 | 12 | 0 | 58.8 | 1.25 |
-
-One model conversion takes 1.2 to 2.4 ms of Python against 55 to 59 s for one transistor conversion
-on the extracted core in the same run (three corners sharing the 8 cores), about 25,000 to 50,000
-times faster. In the CI run's model_agreement bench one transistor conversion took 93 s of wall time
-among the run's other benches, and one model conversion 4.0 ms.
+One model conversion takes 0.65 to 2.4 ms of Python against 55 to 64 s for one transistor conversion
+on the whole drawn design in the same run (three corners sharing the 8 cores), about 25,000 to 85,000
+times faster. The reset switch's Ron that the model's bench reads at each corner is the core
+configuration's row figure at the same corner (3.45 / 5.92 / 2.02 kOhm), now that every deck runs at
+the corner's own supply.
 
 ## Controller
 
