@@ -1,7 +1,7 @@
 """model_inl: the real-value model at one corner, its parameters from the block benches (blockparams.py)
 at the trim's conditions (27 C, 1.8 V on the corner's process) and at the corner's own. The model is
-trimmed at 27 C as the product is; then its 255 transition levels are found at the corner and its INL
-and DNL taken against their end-point line. The transfer is written to transfer.csv in the run folder.
+trimmed at 27 C as the product is; then its transition levels within 0 to 300 nA are found at the corner
+and its INL and DNL taken against their end-point line. The transfer is written to transfer.csv in the run folder.
 """
 
 import os
@@ -18,7 +18,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import adcsim  # noqa: E402
 import blockparams  # noqa: E402
 import noise  # noqa: E402
-from model.adc_model import LSB, convert, ideal_code, linearity, transition_levels  # noqa: E402
+from model.adc_model import LSB, convert, ideal_code, levels_in_range, linearity, transition_levels  # noqa: E402
 
 POINTS = (50e-9, 100e-9, 150e-9)
 NOISE_DRAWS = 400
@@ -35,20 +35,24 @@ def main():
     # TRANSFER
     t0 = time.time()
     levels = transition_levels(p, trim.gain, trim.offset)
-    missing = [k + 1 for k, t in enumerate(levels) if t is None]
-    if missing:
-        print(f"model_inl: codes {missing[:8]} are never reached between 0 and 300 nA", file=sys.stderr)
+    try:
+        first, levels = levels_in_range(levels)
+    except ValueError as error:
+        print(f"model_inl: {error} (0 to 300 nA)", file=sys.stderr)
         return 4
+    if first > 1:
+        print(f"model_inl: the trimmed model reads {first - 1} at 0 nA, so the end-point line runs from code {first}")
     inl, dnl = linearity(levels)
     print(f"transition levels: {time.time() - t0:.1f} s")
     with open(folder / "transfer.csv", "w") as f:
         f.write("code,level_na,inl_lsb,dnl_lsb\n")
         for k, (t, i) in enumerate(zip(levels, inl)):
             d = dnl[k] if k < len(dnl) else ""
-            f.write(f"{k + 1},{t * 1e9:.9f},{i:.4e},{d if d == '' else f'{d:.4e}'}\n")
+            f.write(f"{first + k},{t * 1e9:.9f},{i:.4e},{d if d == '' else f'{d:.4e}'}\n")
     print(f"inl_lsb = {max(abs(v) for v in inl):.4f}")
     print(f"dnl_lsb = {max(abs(v) for v in dnl):.4f}")
-    print(f"gain_error_pct = {((levels[-1] - levels[0]) / 254 / LSB - 1) * 100:.3f}")
+    print(f"gain_error_pct = {((levels[-1] - levels[0]) / (len(levels) - 1) / LSB - 1) * 100:.3f}")
+    print(f"first_code_in_range = {first}")
     print(f"first_level_lsb = {levels[0] / LSB:.3f}")
 
     # CODES AFTER TRIM

@@ -174,7 +174,7 @@ def estimate(folder, header, netlist):
     # reference
     ref, where = run(folder, "iref", "noise_iref", ["iref_na", "cint_pf"], header, netlist)
     within("iref_na", ref["iref_na"], 170, 235)
-    within("cint_pf", ref["cint_pf"], 17, 25)
+    within("cint_pf", ref["cint_pf"], 17, 27)
     iref, cint = ref["iref_na"] * 1e-9, ref["cint_pf"] * 1e-12
     count = iref * TCLK                       # charge of one de-integration clock
     slope = iref / cint

@@ -241,6 +241,21 @@ def transition_levels(p, gain, offset, top=300e-9, steps=36):
     return levels
 
 
+def levels_in_range(levels):
+    """The transition levels from the first that lies in the input range on: (first code, levels).
+
+    A trimmed part can already read 1 or 2 at 0 nA, and the steps below that lie at negative input,
+    outside the range; any other missing step is an error."""
+    first = next((k for k, t in enumerate(levels) if t is not None), None)
+    if first is None:
+        raise ValueError("no code steps within the input range")
+    rest = levels[first:]
+    missing = [first + k + 1 for k, t in enumerate(rest) if t is None]
+    if missing:
+        raise ValueError(f"codes {missing[:8]} are never reached within the input range")
+    return first + 1, rest
+
+
 def linearity(levels):
     """INL at each transition and DNL of each code, in LSB, against the end-point line of the
     transition levels."""

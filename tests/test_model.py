@@ -114,3 +114,16 @@ def test_white_window_scales_with_period():
     a = noise.weighted_power(f, white, "window", 50e-6)
     b = noise.weighted_power(f, white, "window", 100e-6)
     assert b / a == pytest.approx(2, rel=0.01)
+
+
+def test_levels_in_range():
+    """Steps below 0 nA are left out at the bottom; a gap anywhere else, or no step at all, fails."""
+    from model.adc_model import levels_in_range
+    first, rest = levels_in_range([None, None, 1e-9, 2e-9, 3e-9])
+    print(f"levels_in_range: first code {first}, {len(rest)} levels")
+    assert first == 3 and rest == [1e-9, 2e-9, 3e-9]
+    assert levels_in_range([1e-9, 2e-9])[0] == 1
+    with pytest.raises(ValueError):
+        levels_in_range([None, 1e-9, None, 3e-9])
+    with pytest.raises(ValueError):
+        levels_in_range([None, None])

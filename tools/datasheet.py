@@ -255,8 +255,8 @@ def read_transfer(path):
             dnl.append(math.nan if last and dnl_value == "" else float(dnl_value))
         except ValueError:
             raise DatasheetError(f"{path}:{number}: cannot read {record}") from None
-    if codes != list(range(1, len(codes) + 1)):
-        raise DatasheetError(f"{path}: the codes are not 1, 2, 3 and so on")
+    if codes != list(range(codes[0], codes[0] + len(codes))) or codes[0] < 1:
+        raise DatasheetError(f"{path}: the codes are not consecutive from 1 or above")
     return np.array(codes), np.array(levels), np.array(inl), np.array(dnl)
 
 
