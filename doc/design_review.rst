@@ -6,9 +6,10 @@ review of the trim procedure added the cases C1 and C2, and the review of the co
 its bench around the model added M1 and M2. The finished specification was reviewed once more for
 faults of the part in use that no row reached (R12 to R16, L14 to L18). Every finding is kept in the table below with
 its failing case, its severity, the fix (or the reason there is none) and the test or run that shows
-it. "CI run" is ``make test`` run by ``.ci/run`` on a clean clone; transistor figures are on the
-schematic unless the README's results table says otherwise, and every transistor conversion
-co-simulates the SystemVerilog controller.
+it. "CI run" is ``make test`` run by ``.ci/run`` on a clean clone. Transistor figures of the rows
+R1 to R11 and L1 to L13 were first taken on the schematic; since every leaf block and Cint is drawn,
+every row is judged on their extraction. Every transistor conversion co-simulates the SystemVerilog
+controller.
 
 .. list-table::
    :header-rows: 1

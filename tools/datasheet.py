@@ -294,7 +294,7 @@ def read_agreement(path):
         if not cells or cells[0].startswith("input") or set("".join(cells)) <= set("-: "):
             continue
         try:
-            current, ideal, transistor, model, _, difference = cells
+            current, ideal, transistor, model, _, _, difference, _ = cells
             current, ideal = float(current), float(ideal)
             transistor, model, difference = int(transistor), int(model), int(difference)
         except ValueError:
