@@ -231,29 +231,56 @@ Each is a patch applied to a copy of the project by the sign-off run, and each w
 | a reset-switch strap on the wrong diffusion (core configuration) | tests/cases/fault_rst_sw_strap.patch | LVS |
 | the comparator's S2 strap landed on XR1's end, shorting S1 to S2 (core configuration) | tests/cases/fault_cmp_pedestal_strap.patch | LVS |
 
-## Drawn core
+## Drawn blocks
 
-The drawn core (`signoff run signoff/core.toml` in the CI run, SIGNOFF PASS) passes DRC in KLayout and
-Magic, LVS and extraction. Its rows on the extraction, at tt / ss_cold / ff_hot, are the reset switch's
-on-resistance (3.45 / 5.92 / 2.02 kOhm, at most 10), the reference at GAIN 32 (202.96 / 202.85 / 203.07
-nA) and the OTA's loop phase margin (96.6 / 103.9 / 90.5 deg). Areas: ota 3,380 um2, iref 38,094 um2,
-rst_sw 25.5 um2. The reference's PMOS turnaround pair is interdigitated (ABBA, dummies at both ends); in
-step 1 the tap is the middle string, at the centroid of the inputs' cells of every series position,
-between two dummy strings; the GAIN units form a common-centroid grid in a ring of dummies.
+Every leaf block and Cint is drawn by a klayout.db script of its own (`make layout`), and the core
+configuration (`signoff run signoff/core.toml` in the CI run, SIGNOFF PASS) passes DRC in KLayout and
+Magic, LVS and extraction on all nine, with one row on each block alone, on its extraction:
 
-Trim codes found by the conversion bench: GAIN 28 / 28 / 26 and OFFSET 14 / 17 / 12 at tt / ss_cold /
+| Block | Row | Limit | tt | ss_cold | ff_hot | Area (um2) |
+|---|---|---|---|---|---|---|
+| ota | loop phase margin (deg) | >= 55 | 95.5 | 102.8 | 89.3 | 3,380 |
+| iref | reference at GAIN 32 (nA) | 178 to 229 | 202.96 | 202.85 | 203.08 | 38,094 |
+| rst_sw | on-resistance at 1.1 V (kOhm) | <= 10 | 3.45 | 5.92 | 2.02 | 25.5 |
+| cmp | static threshold (mV) | 15 to 45 | 30.31 | 33.81 | 26.81 | 1,829 |
+| bias | 4-unit NMOS tail (nA) | 350 to 450 | 401.5 | 399.0 | 404.1 | 3,386 |
+| pdsw | photodiode path to SUM (kOhm) | 27 to 50 | 37.6 | 44.9 | 31.6 | 269 |
+| clamp | leakage at VCM +- 50 mV (pA) | <= 10 | 1.50 | 1.29 | 2.11 | 93.5 |
+| phase | shortest make-before-break overlap (ns) | >= 2 | 8.93 | 11.68 | 7.35 | 381 |
+| cint | capacitance, SUM to OUT (pF) | 18.5 to 25.7 | 22.80 | 25.39 | 20.34 | 12,553 |
+
+The matching each block needs is drawn in: the reference's GAIN units form a common-centroid grid in a
+ring of dummies and its PMOS turnaround pair is interdigitated; the comparator's pair is split ABBA
+between dummies, its mirror ABBA on one diffusion and its pedestal resistors interleaved in four
+pieces each; the bias units sit in one row with end dummies and the 16 start-up sense cells in a 4 x 4
+group; the photodiode gates are a mirrored pair; Cint is 16 equal plates with its top plate (SUM)
+under an m5 shield on OUT. doc/design.md gives each block's notes, and doc/failures.md what each
+drawing had to mend. The comparator's trip feedback is now an accumulation pfet, sized on the
+extraction: a 3 fF MIM moved by about 25 % over the capacitor corners.
+
+Trim codes found by the conversion bench: GAIN 28 / 26 / 26 and OFFSET 15 / 20 / 13 at tt / ss_cold /
 ff_hot (CI run). The crossings of the supply, temperature and passive ranges are in doc/crossings.md
-(`make crossings`): every block works there and the conversion is within 1 code; the comparator's delay
-runs from 7.7 to 102 ns over them (see Sign-off).
+(`make crossings`, on the drawn design): every block works there and the conversion is within 1 code;
+the comparator's delay runs from 19.7 to 82.3 ns over them (see Sign-off).
 
 | ota | iref | rst_sw |
 |---|---|---|
 | ![ota](doc/layout_ota.png) | ![iref](doc/layout_iref.png) | ![rst_sw](doc/layout_rst_sw.png) |
 
+| cmp | bias | pdsw |
+|---|---|---|
+| ![cmp](doc/layout_cmp.png) | ![bias](doc/layout_bias.png) | ![pdsw](doc/layout_pdsw.png) |
+
+| clamp | phase | cint |
+|---|---|---|
+| ![clamp](doc/layout_clamp.png) | ![phase](doc/layout_phase.png) | ![cint](doc/layout_cint.png) |
+
 Layout pictures from `python3 layout/png.py CELL` on `make layout`.
 
-The CI run took 23 min 8 s on 8 cores. Signoff reports 1,034 s for the adc configuration's spec checks
-and 116 s for its faults, and 254 s for the core configuration's checks.
+The CI run took 49 min 24 s on 8 cores, against an aim of 30 minutes: signoff reports 2,177 s for the
+adc configuration's spec checks and 163 s for its faults, and 547 s for the core configuration's
+checks. The new rows cost most of it: the power-up bench runs seven transients of up to 470 us at each
+corner, and the over-range bench eleven conversions at each corner. No row was dropped to fit.
 
 ## Commands
 
@@ -263,7 +290,7 @@ sky130A kit under `$PDK_ROOT`, Python 3.11). Both commands below install the Pyt
 project imports (`requirements.txt`) first.
 
     make typ       # 50, 100, 150 nA on transistors at tt after a trim at tt; each code against its ideal
-    make test      # CI's command: pytest, the RTL bench and lint, the drawn core, signoff run of
+    make test      # CI's command: pytest, the RTL bench and lint, the drawn blocks, signoff run of
                    # signoff/adc.toml and signoff/core.toml, then the datasheet from the adc run
 
 Also:
@@ -286,12 +313,13 @@ Also:
 
 The project needs the `signoff` command of this machine (`signoff help`). `make test` runs
 `signoff run signoff/adc.toml` (the specification's rows and the project's own, kind models) and
-`signoff run signoff/core.toml` (the drawn core, kind analog: DRC in KLayout and Magic, LVS,
+`signoff run signoff/core.toml` (every drawn block, kind analog: DRC in KLayout and Magic, LVS,
 extraction, one row on each block). The last line of each run is its verdict, and only
 **SIGNOFF PASS** is signed off; both runs end SIGNOFF PASS. What is not met or not built stands in
-`signoff/pending`, which CI prints: the 10-bit mode (later work), and the comparator's delay at two
-crossings of the passive corners (7.7 and 102 ns against the architecture's 100 ns and 40 ns of
-change), which the trim at 27 C takes up.
+`signoff/pending`, which CI prints: the 10-bit mode (later work), the assembled macro (next), and the
+comparator's delay over the crossings (19.7 to 82.3 ns, 62.6 ns of change against the architecture's
+40 ns; every delay under 100 ns and none ahead of the static threshold), which the trim at 27 C takes
+up.
 
 ## Layout of the repository
 
