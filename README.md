@@ -2,7 +2,7 @@
 
 An 8-bit current-input dual-slope ADC, a hard macro on SKY130, that digitizes the monitor-photodiode
 current of an optical transceiver for its diagnostic monitoring: 0 to 200 nA, one conversion in about
-142 us from a 4 MHz clock, about 5.5 uW of analog power, with a production trim (a 6-bit reference
+142 us from a 4 MHz clock, about 6.4 uW of analog power, with a production trim (a 6-bit reference
 gain and a signed offset) and the procedure that computes the trim codes. Circuits are hand-written
 SPICE on sky130 nfet_01v8, pfet_01v8, cap_mim_m3_1 and res_high_po; every leaf block and Cint is drawn
 by a klayout.db script of its own; the conversion control is
