@@ -277,9 +277,9 @@ the comparator's delay runs from 19.7 to 82.3 ns over them (see Sign-off).
 
 Layout pictures from `python3 layout/png.py CELL` on `make layout`.
 
-The CI run took 49 min 24 s on 8 cores, against an aim of 30 minutes: signoff reports 2,177 s for the
-adc configuration's spec checks and 163 s for its faults, and 547 s for the core configuration's
-checks. The new rows cost most of it: the power-up bench runs seven transients of up to 470 us at each
+The CI run took 45 min 52 s on 8 cores, against an aim of 30 minutes: signoff reports 2,004 s for the
+adc configuration's spec checks and 157 s for its faults, and 516 s for the core configuration's
+checks (a run before it, which stopped at the datasheet step, took 49 min 24 s with the same figures). The new rows cost most of it: the power-up bench runs seven transients of up to 470 us at each
 corner, and the over-range bench eleven conversions at each corner. No row was dropped to fit.
 
 ## Commands
