@@ -33,6 +33,7 @@ FIRST_EDGE = 250e-9         # clock rising edges at k * 250 ns, k >= 1 (d_osc be
 EDGE_LEAD = 0.1e-9          # the analog time point ahead of each rising edge (deck, check_count)
 VCM = 1.1
 CPD = 10e-12
+COSIM_DELAY = 2e-9          # the controller's outputs after each clock edge (deck)
 
 
 class SimError(RuntimeError):
@@ -114,7 +115,7 @@ class Scenario:
     conversions: int = 1           # DONE pulses to read
     t_end: float = 165e-6
     probes: list = field(default_factory=list)   # extra lines for the .control block (measures)
-    maxstep: float = 20e-9         # transient step limit
+    maxstep: float = TCLK          # transient step limit
     cpd: float = CPD               # capacitance at IPD (the photodiode's, or a tester's)
     vcm: float = VCM               # the OTA's reference input
     vdum: float = VCM              # the dummy node
@@ -176,9 +177,9 @@ def deck(scenario, header_text, netlist_path, vvp, save_waves=False):
               "dcomp dstart drstn dclk] "
               "[dg5 dg4 dg3 dg2 dg1 dg0 dphrn dphi dphd dbusy dunf dovf ddone dc7 dc6 dc5 dc4 dc3 dc2 dc1 dc0] ctrl",
               "* the compiled controller by a path without capitals: ngspice lowercases d_cosim's sim_args",
-              "* outputs come maxstep/10 (2 ns) after the edge, longer than the first step after an edge point,",
-              "* so d_cosim posts them at once and never cuts a step back",
-              f'.model ctrl d_cosim delay={s.maxstep / 10:.3g} simulation="ivlng" sim_args=["{vvp}"]',
+              "* outputs come 2 ns after the edge, longer than the first step after an edge point, so d_cosim",
+              "* posts them at once and never cuts a step back",
+              f'.model ctrl d_cosim delay={COSIM_DELAY:.3g} simulation="ivlng" sim_args=["{vvp}"]',
               "agq [dg0 dg1 dg2 dg3 dg4 dg5] [g0 g1 g2 g3 g4 g5] bridge_lo",
               "* phase lines to the analog top; PH_RST comes inverted (rtl/adc_cosim.sv) so that it is high at the",
               "* operating point, before the Verilog runs: the controller powers up in reset",

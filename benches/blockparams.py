@@ -27,7 +27,7 @@ from model.adc_model import CPD, Params, convert
 from trim.procedure import GAIN_READ, OFFSET_READ, Read, compute
 
 ROOT = Path(__file__).resolve().parent.parent
-WORKERS = 4
+WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
 
 
 def deck_text(name, header, netlist, extra=""):

@@ -1,8 +1,8 @@
 cmp_delay_slow: comparator delay on the slowest de-integration ramp, GAIN 0 into the largest Cint
-* As cmp_delay, but the ramp is the slowest the converter makes: Iref at GAIN 0, read from the deck's
-* own iref, into Cint at the MIM's high corner (23.54 pF, the charge bench at ss_cold), whatever the
-* corner's own capacitor. With the trip feedback too strong the comparator trips ahead of its static
-* threshold on such a ramp, and delay_slow_ns turns negative.
+* As cmp_delay, but the ramp is the slowest the converter makes at the corner: Iref at GAIN 0, read
+* from the deck's own iref, into the drawn Cint, read by one-point AC on its extraction at the same
+* corner. With the trip feedback too strong the comparator trips ahead of its static threshold on such
+* a ramp, and delay_slow_ns turns negative.
 VDD vdda 0 {vdd}
 VDUT vddc 0 {vdd}
 VMID mid 0 1.1
@@ -14,6 +14,12 @@ IIB vdda ibias 1u
 VSUM isum 0 1.1
 Xiref vdda 0 ibias pbias isum mid 0 0 0 0 0 0 vdda 0 0 vdda vg2 vcasc iref
 Xb vdda 0 pbias nbias vg2 vcasc rdy bias
+
+* CINT
+* plate to plate by one-point AC, as in cint_cap
+VCS csum 0 dc 1.1 ac 1
+VCO cout 0 dc 1.1 ac 0
+XCI csum cout cint
 
 * RAMP
 * INP = v(vst) + slope x (time - 1 us) after 1 us. Both levels are DC sources that the control section
@@ -31,11 +37,15 @@ BN compn 0 v=v(comp)/v(vddc)
 .control
 set num_threads=1
 
-* IREF AT GAIN 0 INTO THE LARGEST CINT
+* IREF AT GAIN 0 INTO THE DRAWN CINT
+ac lin 1 1k 1k
+let cint = imag(i(VCO))/(2*pi*1k)
+let cint_pf = cint*1e12
+print cint_pf
+set cint_f = $&cint
 op
 let iref = -i(VSUM)
-let cint = 23.54p
-let slope = iref/cint
+let slope = iref/$cint_f
 set slope_vs = $&slope
 let iref_na = iref*1e9
 print iref_na

@@ -17,7 +17,7 @@ import adcsim  # noqa: E402
 from model.adc_model import ideal_code  # noqa: E402
 from trim.procedure import GAIN_READ, OFFSET_READ  # noqa: E402
 
-WORKERS = 3            # ngspice runs at once in this bench, one thread each
+WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
 TRIM_CURRENTS = (20e-9, 180e-9)
 POINTS = (50e-9, 100e-9, 150e-9)
 SWING_POINT = 220e-9

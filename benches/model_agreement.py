@@ -20,7 +20,7 @@ import adcsim  # noqa: E402
 import blockparams  # noqa: E402
 from model.adc_model import LSB, convert  # noqa: E402
 
-WORKERS = 4
+WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
 IDEAL_CODES = (16, 48.5, 64, 101.25, 128, 163.75, 192, 236.4)
 MODEL_REPEATS = 20
 

@@ -1,6 +1,6 @@
 ota_loop: integrator loop gain, broken at the OTA's inverting gate; prints dc_gain_db and phase_margin_deg
 * Review R3. The loop is the one of INT: Cint = 21 pF from SUM to OUT, Cpd = 10 pF from SUM to ground,
-* the comparator's input at OUT, the reset switch open. The loop is broken at the OTA's INN gate, a
+* both comparators' inputs at OUT and SUM, the reset switch open. The loop is broken at the OTA's INN gate, a
 * high-impedance point, so that the OTA still drives its whole load (Cint in series with Cpd).
 *   - LDC, a DC-only path across Cint, holds the DC point: OUT = SUM = VCM + offset, as after reset.
 *   - LBRK closes the break at DC only; CINJ injects the test signal at the gate for AC only.
@@ -31,8 +31,9 @@ XCI sum out cint
 * photodiode (bench model: 10 pF) on SUM through its steering gate, as in INT
 Xpd vdda 0 ipd sum mid vdda 0 0 vdda pdsw
 CPD ipd 0 10p
-* the comparator in place: its INP on OUT and its INN on SUM, as in adc_top
+* both comparators in place, as in adc_top: the trip comparator (OUT against SUM) and SHI (SUM against VCM)
 Xcmp vdda 0 out sum comp nbias pbias cmp
+Xshi vdda 0 sum vcm shi nbias pbias cmp
 * DC-only path across Cint (resonance with Cint near 0.03 Hz, far below the band of interest)
 LDC out sum 1e12
 * the break: DC through LBRK, AC test signal through CINJ
@@ -49,6 +50,7 @@ XCIE sume oute cint
 Xpde vdda 0 ipde sume mid vdda 0 0 vdda pdsw
 CPDE ipde 0 10p
 Xcmpe vdda 0 oute sume compe nbiase pbiase cmp
+Xshie vdda 0 sume vcm shie nbiase pbiase cmp
 IPDE 0 ipde 220n
 VCIE sume ldce 0.8
 LDCE ldce oute 1e12
@@ -66,6 +68,7 @@ XCIF sumf outf cint
 Xpdf vdda 0 ipdf sumf mid 0 vdda vdda 0 pdsw
 CPDF ipdf 0 10p
 Xcmpf vdda 0 outf sumf compf nbiasf pbiasf cmp
+Xshif vdda 0 sumf vcm shif nbiasf pbiasf cmp
 IPDF sumf 0 200n
 VCIF sumf ldcf {1.4-vdd}
 LDCF ldcf outf 1e12

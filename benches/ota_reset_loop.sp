@@ -1,7 +1,7 @@
 ota_reset_loop: OTA loop gain in RESET, broken at the OTA's inverting gate; prints reset_pm_10p_deg and reset_max_cpd_pf
 * In RESET the OTA is a unity follower: OUT -> rst_sw (closed) -> SUM -> INN, with Cint shorted by the
 * switch. SUM carries the photodiode through the closed IPD-to-SUM gate of pdsw, the iref steering
-* gates (reference to VDUM), the SUM clamp and the comparator's INN; OUT carries the comparator's INP.
+* gates (reference to VDUM), the SUM clamp, the comparator's INN and SHI's INP; OUT carries the comparator's INP.
 * The loop is broken at the OTA's INN gate as in ota_loop: LBRK closes it at DC only, CINJ injects the
 * test signal for AC only. T = -v(SUM)/v(INNG), phase margin = 180 + phase(T) where |T| = 1.
 * The capacitance at IPD is stepped over 10 pF (the product's photodiode), 20 to 50 pF (a tester's, as
@@ -24,6 +24,7 @@ Xpd vdda 0 ipd sum vdum vdda 0 0 vdda pdsw
 CPD ipd 0 10p
 IPD 0 ipd 220n
 Xcmp vdda 0 out sum comp nbias pbias cmp
+Xshi vdda 0 sum vcm shi nbias pbias cmp
 Xclamp vdda 0 sum pbias nbias ovl clamp
 Cw_sum sum 0 60f
 Cw_out out 0 60f

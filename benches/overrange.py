@@ -16,7 +16,7 @@ import adcsim  # noqa: E402
 from adcsim import RESET_LONG, RESET_SHORT, SETTLE, T_START, TCLK, Scenario, error, pulses  # noqa: E402
 
 GAIN, OFFSET = 32, 0
-WORKERS = 3
+WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
 LEVELS = (1.2e-6, 1.5e-6, 2e-6)
 ENDS = (12, 4, 1.5)                 # clocks before INT
 

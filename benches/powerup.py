@@ -23,7 +23,7 @@ from adcsim import RESET_LONG, SETTLE, T_START, TCLK, Scenario  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 GAIN, OFFSET = 32, 0
 IIN = 150e-9
-WORKERS = 3
+WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
 AFTER_FAST = (10e-6, 50e-6, 100e-6, 150e-6, 300e-6)
 RAMPS = {"fast": 1e-6, "slow": 100e-6}
 PROBES = ["meas tran t_rdy when v(rdy)=0.8 rise=last"]

@@ -15,7 +15,7 @@ from adcsim import ROOT  # noqa: E402
 
 GAIN, OFFSET = 32, 0
 SEEDS = range(1, 51)
-WORKERS = 3
+WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
 THRESHOLD_DECK = """* comparator threshold in place
 {header}
 .include "{netlist}"

@@ -20,7 +20,7 @@ import adcsim  # noqa: E402
 from adcsim import RESET_LONG, RESET_SHORT, SETTLE, T_START, TCLK, Scenario, error, pulses  # noqa: E402
 
 GAIN, OFFSET = 32, 0
-WORKERS = 3
+WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
 SUM_PROBES = ["meas tran sum_max max v(xtop.sum)", "meas tran vdda_v find v(vdda) at=1u",
               "let sum_rise_mv = (sum_max - vdda_v)*1000", "print sum_rise_mv"]
 

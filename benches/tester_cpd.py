@@ -21,7 +21,7 @@ from trim.procedure import GAIN_READ, OFFSET_READ  # noqa: E402
 TESTER_CPDS = (30e-12, 50e-12)
 PRODUCT_CPD = 10e-12
 VOS = -0.006
-WORKERS = 3
+WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
 
 
 def main():
