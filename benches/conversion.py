@@ -24,9 +24,13 @@ SWING_POINT = 220e-9
 # Inputs whose ideal codes are not whole numbers (fractions 0.14 to 0.85), at the typical corner only:
 # at 50/100/150 nA the ideal codes are whole, so the half code of offset that the trim's reads leave
 # does not show there.
-# With --mismatch (one mismatch sample a run) only the trim and the three row points are converted.
+# With --mismatch (one mismatch sample a run) only the trim, the three row points and full scale are
+# converted.
 MISMATCH = "--mismatch" in sys.argv[1:]
 FRACTION_POINTS = (23.55e-9, 48.63e-9, 71.37e-9, 88.63e-9, 117.62e-9, 137.23e-9, 163.87e-9, 185.04e-9)
+# Full scale with no flag on every mismatch sample: GAIN 32 and OFFSET 15 keep its count inside the
+# range, so that a flag can only come from the overload watch.
+CLEAN_POINT, CLEAN_GAIN, CLEAN_OFFSET = 200e-9, 32, 15
 
 
 def main():
@@ -56,6 +60,8 @@ def main():
         else:
             points = (*POINTS, SWING_POINT)
         runs = list(pool.map(job, [(f"conv_{i * 1e9:g}n", i, trim.gain, trim.offset, header) for i in points]))
+        if MISMATCH:
+            full = job(("clean_200n", CLEAN_POINT, CLEAN_GAIN, CLEAN_OFFSET, header))
     errors, fraction_errors = [], []
     for name, iin, res, values, secs in runs:
         ideal = ideal_code(iin)
@@ -74,6 +80,10 @@ def main():
             print(f"swing_margin_v = {swing:.4f}")
             print(f"ovf_220na = {res.ovf}")
     print(f"code_error_lsb = {max(abs(e) for e in errors):g}")
+    if MISMATCH:
+        _, _, res, _, secs = full
+        print(f"200 nA at GAIN {CLEAN_GAIN}, OFFSET {CLEAN_OFFSET}: code {res.code}, ovf {res.ovf} unf {res.unf} ({secs:.0f} s)")
+        print(f"clean_200na_flags = {res.ovf + res.unf}")
     if fraction_errors:
         print(f"code_error_fraction_lsb = {max(abs(e) for e in fraction_errors):.3f}")
         print(f"code_error_fraction_mean_lsb = {sum(fraction_errors) / len(fraction_errors):+.3f}")

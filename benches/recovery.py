@@ -8,7 +8,8 @@ Every transient runs at GAIN 32 and OFFSET 0 (raw counts) with the controller in
   burst_held START held high with 10 uA for two conversions, then 50 nA; SUM's rise above VDDA
   burst_reset  10 uA ending inside RESET, while the photodiode is parked on VDUM, then 50 nA
   burst_settle 10 uA ending inside the settling window, the photodiode on SUM, then 50 nA
-A later code that differs from the clean one by more than 1 must carry OVF or UNF.
+A later code that differs from the clean one by more than 1 must carry OVF or UNF. Part faults runs clean,
+back2back, rst_n and burst_idle; part bursts runs clean and the three 10 uA bursts.
 """
 
 import sys
@@ -21,6 +22,8 @@ from adcsim import RESET_LONG, RESET_SHORT, SETTLE, T_START, TCLK, Scenario, err
 
 GAIN, OFFSET = 32, 0
 WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
+PARTS = {"faults": ("clean", "back2back", "rst_n", "burst_idle"),
+         "bursts": ("clean", "burst_held", "burst_reset", "burst_settle")}
 SUM_PROBES = ["meas tran sum_max max v(xtop.sum)", "meas tran vdda_v find v(vdda) at=1u",
               "let sum_rise_mv = (sum_max - vdda_v)*1000", "print sum_rise_mv"]
 
@@ -29,72 +32,76 @@ def held(t_end):
     return [(0, 0), (T_START, 1), (t_end, 1)]
 
 
-def scenarios():
+def scenarios(part):
     n50, n100 = adcsim.expected_count(50e-9, GAIN), adcsim.expected_count(100e-9, GAIN)
     idle = 20e-6
     out = []
 
     # clean
-    t1 = adcsim.int_start(T_START, RESET_LONG)
+    t1 = adcsim.first_int_start()
     s2 = adcsim.conversion_end(t1, n100) + idle
     t2 = adcsim.int_start(s2)
     s3 = adcsim.conversion_end(t2, n100) + idle
     t3 = adcsim.int_start(s3)
     out.append(Scenario("clean", ipd=[(0, 100e-9), (s3 - idle / 2, 50e-9)], gain=GAIN, offset=OFFSET,
-                        start=pulses(T_START, s2, s3), conversions=3,
+                        start=pulses(T_START, s2, s3), conversions=3, stop_after=s3,
                         t_end=adcsim.conversion_end(t3, n50) + 30 * TCLK))
 
     # back2back: the first conversion times out at 320 clocks
-    t1 = adcsim.int_start(T_START, RESET_LONG)
+    t1 = adcsim.first_int_start()
     t_deint1 = t1 + 256 * TCLK
     t2 = t_deint1 + (321 + 2 + RESET_LONG + SETTLE) * TCLK
     t3 = adcsim.conversion_end(t2, n100) + (1 + RESET_SHORT + SETTLE) * TCLK
     t_end = adcsim.conversion_end(t3, n100) + 30 * TCLK
     out.append(Scenario("back2back", ipd=[(0, 300e-9), (t_deint1 + 2 * TCLK, 100e-9)], gain=GAIN, offset=OFFSET,
-                        start=held(t_end), conversions=3, t_end=t_end))
+                        start=held(t_end), conversions=3, stop_after=t3, t_end=t_end))
 
     # rst_n at clock 200 of a 220 nA integration
-    t1 = adcsim.int_start(T_START, RESET_LONG)
+    t1 = adcsim.first_int_start()
     t_rst = t1 + 200.3 * TCLK
     s2 = t_rst + 4 * TCLK + 0.1e-6
-    t2 = adcsim.int_start(s2, RESET_LONG)
+    t2 = adcsim.int_start(s2, RESET_LONG, rst_n=t_rst + 2 * TCLK)
     s3 = adcsim.conversion_end(t2, n100) + 2e-6
     t3 = adcsim.int_start(s3)
     out.append(Scenario("rst_n", ipd=[(0, 220e-9), (t_rst, 100e-9)], gain=GAIN, offset=OFFSET,
                         rst_n=[(0, 0), (adcsim.RST_RELEASE, 1), (t_rst, 0), (t_rst + 2 * TCLK, 1)],
-                        start=pulses(T_START, s2, s3), conversions=2,
+                        start=pulses(T_START, s2, s3), conversions=2, stop_after=s3,
                         t_end=adcsim.conversion_end(t3, n100) + 30 * TCLK))
 
     # burst_idle: 1 uA for 30 us in IDLE, back to 50 nA 0.3 us before START
-    t1 = adcsim.int_start(T_START, RESET_LONG)
+    t1 = adcsim.first_int_start()
     s2 = adcsim.conversion_end(t1, n50) + 32e-6
     t2 = adcsim.int_start(s2)
     out.append(Scenario("burst_idle", ipd=[(0, 50e-9), (s2 - 30.3e-6, 1e-6), (s2 - 0.3e-6, 50e-9)],
-                        gain=GAIN, offset=OFFSET, start=pulses(T_START, s2), conversions=2,
+                        gain=GAIN, offset=OFFSET, start=pulses(T_START, s2), conversions=2, stop_after=s2,
                         t_end=adcsim.conversion_end(t2, 321) + 4 * TCLK))
 
     # burst_held: two timed-out conversions at 10 uA, then 50 nA
-    t1 = adcsim.int_start(T_START, RESET_LONG)
+    t1 = adcsim.first_int_start()
     t_deint2 = t1 + (256 + 321 + 2 + RESET_LONG + SETTLE + 256) * TCLK
     t3 = t_deint2 + (321 + 2 + RESET_LONG + SETTLE) * TCLK
     t_end = adcsim.conversion_end(t3, n50) + 30 * TCLK
     out.append(Scenario("burst_held", ipd=[(0, 10e-6), (t_deint2 + 2 * TCLK, 50e-9)], gain=GAIN, offset=OFFSET,
-                        start=held(t_end), conversions=3, t_end=t_end, probes=SUM_PROBES))
+                        start=held(t_end), conversions=3, stop_after=t3, t_end=t_end, probes=SUM_PROBES))
 
     # burst_reset and burst_settle: 10 uA from the first DONE into the next RESET
-    t1 = adcsim.int_start(T_START, RESET_LONG)
+    t1 = adcsim.first_int_start()
     done1 = adcsim.conversion_end(t1, n50)
     s2 = done1 + 10e-6
     t2 = adcsim.int_start(s2)
     t_reset2 = t2 - (RESET_SHORT + SETTLE) * TCLK
     for name, t_stop in (("burst_reset", t_reset2 + 4.3 * TCLK), ("burst_settle", t_reset2 + (RESET_SHORT + 4.3) * TCLK)):
         out.append(Scenario(name, ipd=[(0, 50e-9), (done1 + 2e-6, 10e-6), (t_stop, 50e-9)], gain=GAIN,
-                            offset=OFFSET, start=pulses(T_START, s2), conversions=2,
+                            offset=OFFSET, start=pulses(T_START, s2), conversions=2, stop_after=s2,
                             t_end=adcsim.conversion_end(t2, 321) + 4 * TCLK, probes=SUM_PROBES))
-    return out
+    return [s for s in out if s.name in PARTS[part]]
 
 
 def main():
+    part = sys.argv[1] if len(sys.argv) == 2 else ""
+    if part not in PARTS:
+        print("usage: recovery.py faults|bursts", file=sys.stderr)
+        return 2
     folder, header, netlist, vvp = adcsim.bench_setup()
 
     def job(s):
@@ -102,34 +109,38 @@ def main():
         return s.name, (adcsim.results(values, s), values)
 
     with ThreadPoolExecutor(WORKERS) as pool:
-        out = dict(pool.map(job, scenarios()))
+        out = dict(pool.map(job, scenarios(part)))
     for name, (results, values) in out.items():
         codes = ", ".join(f"{r.code} (ovf {r.ovf} unf {r.unf})" for r in results)
         print(f"{name}: {codes}")
 
     clean100, clean50 = out["clean"][0][1], out["clean"][0][2]
-    b2b = out["back2back"][0]
-    rst = out["rst_n"][0]
-    rows = {
-        "r6_back2back_diff": error(b2b[1], clean100),
-        "r6_rst_n_diff": error(rst[0], clean100),
-        "l8_back2back_diff": error(b2b[2], clean100),
-        "l8_idle_2us_diff": error(rst[1], clean100),
-        "r10_idle_burst_diff": error(out["burst_idle"][0][1], clean50),
-        "r10_held_burst_diff": error(out["burst_held"][0][2], clean50),
-        "r10_reset_burst_diff": error(out["burst_reset"][0][1], clean50),
-        "r10_settle_burst_diff": error(out["burst_settle"][0][1], clean50),
-    }
     print(f"code_clean_100na = {clean100.code}")
     print(f"code_clean_50na = {clean50.code}")
     print(f"code_power_up_100na = {out['clean'][0][0].code}")
-    print(f"ovf_300na = {b2b[0].ovf}")
+    if part == "faults":
+        b2b = out["back2back"][0]
+        rst = out["rst_n"][0]
+        rows = {
+            "r6_back2back_diff": error(b2b[1], clean100),
+            "r6_rst_n_diff": error(rst[0], clean100),
+            "l8_back2back_diff": error(b2b[2], clean100),
+            "l8_idle_2us_diff": error(rst[1], clean100),
+            "r10_idle_burst_diff": error(out["burst_idle"][0][1], clean50),
+        }
+        print(f"ovf_300na = {b2b[0].ovf}")
+    else:
+        rows = {
+            "r10_held_burst_diff": error(out["burst_held"][0][2], clean50),
+            "r10_reset_burst_diff": error(out["burst_reset"][0][1], clean50),
+            "r10_settle_burst_diff": error(out["burst_settle"][0][1], clean50),
+        }
+        rise = out["burst_held"][1]["sum_rise_mv"]
+        print(f"sum_above_vdda_mv = {max(0.0, rise):.1f}")
+        print(f"sum_rise_settle_burst_mv = {out['burst_settle'][1]['sum_rise_mv']:.1f}")
     for name, value in rows.items():
         print(f"{name} = {value}")
     print(f"recovery_worst_diff = {max(rows.values())}")
-    rise = out["burst_held"][1]["sum_rise_mv"]
-    print(f"sum_above_vdda_mv = {max(0.0, rise):.1f}")
-    print(f"sum_rise_settle_burst_mv = {out['burst_settle'][1]['sum_rise_mv']:.1f}")
     return 0
 
 
