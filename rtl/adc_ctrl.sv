@@ -40,8 +40,11 @@ module adc_ctrl #(
     logic       ovl_s1, ovl_s2;
     logic       high_s1, high_s2;
     logic       ready_s1, ready_s2;
-    logic       overload;   // SUM clamped or displaced while the photodiode was on it
-    logic [8:0] ready_cnt;  // clocks since the reference came up, up to READY_HOLD
+    logic       overload;   // over-range seen earlier in this conversion
+    logic       overload_now;
+    logic       flagged;
+    logic       sum_judged;
+    logic [8:0] ready_cnt;  // clocks since RDY rose or RST_N was released, up to READY_HOLD
     logic       ref_ok;
     logic signed [6:0] offset_q;
     logic [8:0] empty_last;
@@ -75,8 +78,8 @@ module adc_ctrl #(
             ovl_s2   <= 1'b0;
             high_s1  <= 1'b0;
             high_s2  <= 1'b0;
-            ready_s1 <= 1'b1;
-            ready_s2 <= 1'b1;
+            ready_s1 <= 1'b0;
+            ready_s2 <= 1'b0;
         end else begin
             comp_s1  <= comp;
             comp_s2  <= comp_s1;
@@ -93,15 +96,14 @@ module adc_ctrl #(
 
     // REFERENCE READY
     // The reference settles with a time constant of about 16 us once the start-up boost lets go, so
-    // the detector must have held for READY_HOLD clocks before a conversion may leave the empty reset.
-    // RST_N alone does not restart the hold: its synchroniser comes out of reset high, and a READY
-    // that is low clears the count two clocks later, before a START can reach RESET.
+    // RDY must have held for READY_HOLD clocks before a conversion may leave the empty reset. RST_N
+    // clears the synchroniser and the count as a fall of RDY would, so that a host can requalify the part.
     always_ff @(posedge clk or negedge reset_n) begin
-        if (!reset_n) ready_cnt <= 9'(READY_HOLD);
+        if (!reset_n) ready_cnt <= '0;
         else if (!ready_s2) ready_cnt <= '0;
         else if (!ref_ok) ready_cnt <= ready_cnt + 9'd1;
     end
-    assign ref_ok = ready_cnt == 9'(READY_HOLD);
+    assign ref_ok = ready_s2 && ready_cnt == 9'(READY_HOLD);
 
     // NEXT STATE
     always_comb begin
@@ -144,6 +146,24 @@ module adc_ctrl #(
     logic signed [10:0] diff;
     assign diff = $signed({2'b00, cnt}) - $signed({{4{offset_q[6]}}, offset_q});
 
+    // OVER-RANGE
+    // SUM displaced counts only where charge is gained or lost, because in INT SUM rides about 10 mV above
+    // VCM at full scale and a supply step moves it by tens of mV while the charge is conserved. high_s2
+    // lags SHI by two edges: in the first two clocks of INT it holds SHI from the last edge of the
+    // settling window and from the edge that starts INT, and in the first two clocks of DEINT SHI from
+    // the last edge of INT and the edge that starts DEINT (in DONE with cnt 0 when DEINT lasted one clock).
+    assign sum_judged = ((state == S_INT || state == S_DEINT) && cnt <= 9'd1)
+                     || (state == S_DONE && cnt == '0);
+
+    // The clamp and a lost reference count from the settling window to DONE, DONE included, so that an
+    // event the synchronisers report after the trip still reaches the result.
+    always_comb begin
+        overload_now = sum_judged && high_s2;
+        if ((ph_int || state == S_DEINT || state == S_DONE) && ovl_s2) overload_now = 1'b1;
+        if ((state == S_INT || state == S_DEINT || state == S_DONE) && !ref_ok) overload_now = 1'b1;
+    end
+    assign flagged = overload || overload_now;
+
     // SEQUENCER AND RESULT
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -167,17 +187,12 @@ module adc_ctrl #(
                 offset_q <= offset;
                 overload <= 1'b0;
             end
-            // An over-range current that ends in the settling window leaves charge the OTA cannot
-            // remove before INT, so a clamp or a displaced SUM seen there or in INT flags the
-            // conversion. The watch runs on through DEINT because the synchronisers report the last
-            // two clocks of INT after ph_int has dropped. A reference lost in the middle also flags it.
-            if ((ph_int || state == S_DEINT) && (ovl_s2 || high_s2)) overload <= 1'b1;
-            if ((state == S_INT || state == S_DEINT) && !ref_ok) overload <= 1'b1;
+            if (overload_now) overload <= 1'b1;
             if (state == S_RESET && state_next == S_INT) long_rst <= 1'b0;
             if (state == S_DEINT) timed_out <= !comp_s2 && cnt == 9'(DEINT_MAX);
             if (state == S_DONE) begin
                 done <= 1'b1;
-                if (timed_out || overload || diff > 11'sd256) begin
+                if (timed_out || flagged || diff > 11'sd256) begin
                     code <= 8'd255;
                     ovf  <= 1'b1;
                 end else begin
@@ -185,7 +200,7 @@ module adc_ctrl #(
                     ovf  <= 1'b0;
                 end
                 unf <= !timed_out && (cnt <= 9'(LATENCY + 3));
-                if (timed_out || overload || diff > 11'sd256 || cnt <= 9'(LATENCY + 3)) long_rst <= 1'b1;
+                if (timed_out || flagged || diff > 11'sd256 || cnt <= 9'(LATENCY + 3)) long_rst <= 1'b1;
             end
         end
     end

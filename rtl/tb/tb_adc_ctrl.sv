@@ -89,13 +89,58 @@ module tb_adc_ctrl;
         return n < 0 ? 0 : n > 255 ? 255 : n;
     endfunction
 
+    // Rising edges from now until INT starts (PH_RST falls)
+    task automatic clocks_to_int(output int n);
+        n = 0;
+        do begin @(posedge clk); #1 n++; end while (ph_rst);
+    endtask
+
+    // Waits out the hold that follows RST_N, so that the next START converts at once.
+    task automatic wait_ready_hold;
+        repeat (READY_HOLD + 4) @(posedge clk);
+    endtask
+
+    // PULSED FLAGS
+    // One conversion with SHI, OVL or RDY (low) pulsed in one phase: the pulse starts half a clock
+    // into the given clock of the phase, counted from the edge that starts it, and lasts the given
+    // number of clocks, so the synchroniser samples it on the edges clock + 1 to clock + clocks.
+    localparam int PULSE_SHI = 0, PULSE_OVL = 1, PULSE_RDY = 2;
+    localparam int IN_SETTLE = 0, IN_INT = 1, IN_DEINT = 2;
+
+    task automatic drive(input int which, input bit level);
+        if (which == PULSE_SHI) sum_high = level;
+        else if (which == PULSE_OVL) ovl = level;
+        else ready = !level;
+    endtask
+
+    task automatic pulse_case(input string name, input int which, input int phase, input int clock,
+                              input int clocks, input bit flag_expected);
+        int e;
+        e = expect_code(50.4, 11);
+        trip_clocks = 50.4;
+        pulse_start();
+        if (phase == IN_SETTLE) wait (ph_int);
+        else if (phase == IN_INT) wait (!ph_rst);
+        else wait (ph_deint);
+        repeat (clock) @(posedge clk);
+        @(negedge clk) drive(which, 1);
+        repeat (clocks) @(negedge clk);
+        drive(which, 0);
+        wait (done);
+        #1 if (flag_expected)
+            check(name, code == 255 && ovf, $sformatf("code %0d ovf %0b (flag expected)", code, ovf));
+        else
+            check(name, code == e && !ovf, $sformatf("code %0d (expected %0d) ovf %0b", code, e, ovf));
+        @(negedge clk);
+    endtask
+
     int rc; logic [7:0] c; logic o, u;
     logic [7:0] c_first;
     int edges_to_busy;
 
     initial begin
         #(3 * TCLK) rst_n = 1;
-        repeat (2) @(posedge clk);   // the reset synchroniser's release
+        wait_ready_hold();
 
         // 1. Power-up: the first conversion gets the long reset, then the settling window.
         offset = 7'sd11;
@@ -214,7 +259,7 @@ module tb_adc_ctrl;
         #1 check("rst_n_async", ph_rst && !ph_int && !ph_deint && !busy,
                  $sformatf("ph_rst %0b ph_int %0b busy %0b", ph_rst, ph_int, busy));
         #(2 * TCLK) rst_n = 1;
-        repeat (2) @(posedge clk);
+        wait_ready_hold();
         convert(60.3, rc, c, o, u);
         check("long_reset_after_rst_n", rc == 64 + SETTLE && c == expect_code(60.3, 11),
               $sformatf("reset clocks %0d code %0d", rc, c));
@@ -272,8 +317,7 @@ module tb_adc_ctrl;
         check("long_reset_after_late_clamp", rc == 64 + SETTLE && c == expect_code(50.4, 11) && !o,
               $sformatf("reset clocks %0d code %0d ovf %0b", rc, c, o));
 
-        // 15. SUM displaced from VCM: ignored in IDLE and in the empty reset, flagged in the
-        //     settling window and in the last clocks of INT.
+        // 15. SUM displaced from VCM: ignored in IDLE and in the empty reset.
         @(negedge clk) sum_high = 1;
         repeat (6) @(negedge clk);
         sum_high = 0;
@@ -290,23 +334,40 @@ module tb_adc_ctrl;
         #1 check("sum_high_in_empty_reset_ignored", code == expect_code(50.4, 11) && !ovf,
                  $sformatf("code %0d ovf %0b", code, ovf));
         @(negedge clk);
-        trip_clocks = 50.4;
-        pulse_start();
-        wait (ph_int);
-        repeat (SETTLE - 3) @(negedge clk);
-        sum_high = 1;
-        @(negedge clk) sum_high = 0;
-        wait (done);
-        #1 check("sum_high_in_settling_flagged", code == 255 && ovf, $sformatf("code %0d ovf %0b", code, ovf));
-        @(negedge clk);
-        trip_clocks = 50.4;
+
+        // 15b. SUM displaced is judged only on the last edge of the settling window and the edge that
+        //      starts INT, and on the last edge of INT and the edge that starts DEINT.
+        pulse_case("sum_high_in_middle_of_settling_ignored", PULSE_SHI, IN_SETTLE, 5, 20, 0);
+        pulse_case("sum_high_two_edges_before_int_ignored", PULSE_SHI, IN_SETTLE, SETTLE - 3, 1, 0);
+        pulse_case("sum_high_at_last_edge_of_settling_flagged", PULSE_SHI, IN_SETTLE, SETTLE - 2, 1, 1);
+        pulse_case("sum_high_at_start_of_int_flagged", PULSE_SHI, IN_SETTLE, SETTLE - 1, 1, 1);
+        pulse_case("sum_high_in_first_clock_of_int_ignored", PULSE_SHI, IN_INT, 0, 1, 0);
+        pulse_case("sum_high_in_middle_of_int_ignored", PULSE_SHI, IN_INT, 50, 150, 0);
+        pulse_case("sum_high_through_int_ignored", PULSE_SHI, IN_INT, 1, 252, 0);
+        pulse_case("sum_high_two_edges_before_deint_ignored", PULSE_SHI, IN_INT, 253, 1, 0);
+        pulse_case("sum_high_in_last_but_one_clock_of_int_flagged", PULSE_SHI, IN_INT, 254, 1, 1);
+        pulse_case("sum_high_in_last_clock_of_int_flagged", PULSE_SHI, IN_INT, 255, 1, 1);
+        pulse_case("sum_high_in_first_clock_of_deint_ignored", PULSE_SHI, IN_DEINT, 0, 1, 0);
+        pulse_case("sum_high_in_deint_after_second_clock_ignored", PULSE_SHI, IN_DEINT, 2, 50, 0);
+
+        // 15c. The clamp counts anywhere from the settling window to DONE.
+        pulse_case("clamp_at_start_of_settling_flagged", PULSE_OVL, IN_SETTLE, 0, 1, 1);
+        pulse_case("clamp_in_middle_of_int_flagged", PULSE_OVL, IN_INT, 120, 1, 1);
+        pulse_case("clamp_in_middle_of_deint_flagged", PULSE_OVL, IN_DEINT, 25, 1, 1);
+        pulse_case("clamp_at_trip_flagged", PULSE_OVL, IN_DEINT, 50, 1, 1);
+
+        // 15d. A DEINT of one clock (comparator already tripped) still reports the clamp in the last
+        //      clock of INT, in DONE.
+        trip_at_start = 1;
         pulse_start();
         wait (!ph_rst);
         repeat (255) @(posedge clk);
-        @(negedge clk) sum_high = 1;
-        @(negedge clk) sum_high = 0;
+        @(negedge clk) ovl = 1;
+        @(negedge clk) ovl = 0;
         wait (done);
-        #1 check("sum_high_in_last_clock_of_int_flagged", code == 255 && ovf, $sformatf("code %0d ovf %0b", code, ovf));
+        trip_at_start = 0;
+        #1 check("clamp_in_last_clock_of_int_one_clock_deint_flagged", code == 255 && ovf && unf,
+                 $sformatf("code %0d ovf %0b unf %0b", code, ovf, unf));
         @(negedge clk);
 
         // 16. Reference not ready: a START is taken (BUSY) but the conversion waits in the empty
@@ -321,8 +382,7 @@ module tb_adc_ctrl;
         #1 check("held_until_ready", busy && ph_rst && !ph_int && !ph_deint,
                  $sformatf("busy %0b ph_rst %0b ph_int %0b after 300 clocks without READY", busy, ph_rst, ph_int));
         @(negedge clk) ready = 1;
-        rc = 0;
-        while (ph_rst) begin @(posedge clk); #1 rc++; end
+        clocks_to_int(rc);
         wait (done);
         #1 check("converts_after_ready", rc == 2 + READY_HOLD + 64 + SETTLE && code == expect_code(70.2, 11) && !ovf,
                  $sformatf("clocks from READY to INT %0d (%0d expected), code %0d ovf %0b",
@@ -342,6 +402,78 @@ module tb_adc_ctrl;
         @(negedge clk);
         convert(70.2, rc, c, o, u);
         check("hold_again_after_ready_drop", rc >= 64 + SETTLE && c == expect_code(70.2, 11) && !o,
+              $sformatf("reset clocks %0d code %0d ovf %0b", rc, c, o));
+
+        // 18. RST_N restarts the hold: a START just after it is taken, and INT starts once READY has
+        //     held READY_HOLD clocks behind the reset and READY synchronisers (2 clocks each).
+        trip_clocks = 60.3;
+        @(negedge clk) rst_n = 0;
+        @(negedge clk) rst_n = 1;
+        fork
+            clocks_to_int(rc);
+            begin
+                repeat (2) @(posedge clk);
+                pulse_start();
+                repeat (150) @(posedge clk);
+                #1 check("held_after_rst_n", busy && ph_rst && !ph_int,
+                         $sformatf("busy %0b ph_rst %0b ph_int %0b 150 clocks after START", busy, ph_rst, ph_int));
+            end
+        join
+        wait (done);
+        #1 check("hold_after_rst_n", rc == 4 + READY_HOLD + 64 + SETTLE && code == expect_code(60.3, 11) && !ovf,
+                 $sformatf("clocks from RST_N to INT %0d (%0d expected), code %0d ovf %0b",
+                           rc, 4 + READY_HOLD + 64 + SETTLE, code, ovf));
+        @(negedge clk);
+
+        // 19. READY falling between conversions restarts the hold: the next START waits it.
+        trip_clocks = 60.3;
+        @(negedge clk) ready = 0;
+        repeat (2) @(negedge clk);
+        ready = 1;
+        fork
+            clocks_to_int(rc);
+            pulse_start();
+        join
+        wait (done);
+        #1 check("hold_after_ready_drop_in_idle", rc == 2 + READY_HOLD + 8 + SETTLE && code == expect_code(60.3, 11) && !ovf,
+                 $sformatf("clocks from READY to INT %0d (%0d expected), code %0d ovf %0b",
+                           rc, 2 + READY_HOLD + 8 + SETTLE, code, ovf));
+        @(negedge clk);
+
+        // 20. READY low in the settling window parks the photodiode again, in the empty reset, until
+        //     the hold has run out; the conversion then reads right.
+        trip_clocks = 60.3;
+        pulse_start();
+        wait (ph_int);
+        repeat (10) @(negedge clk);
+        ready = 0;
+        repeat (3) @(posedge clk);
+        #1 check("ready_low_in_settling_parks", busy && ph_rst && !ph_int,
+                 $sformatf("busy %0b ph_rst %0b ph_int %0b", busy, ph_rst, ph_int));
+        @(negedge clk) ready = 1;
+        clocks_to_int(rc);
+        wait (done);
+        #1 check("converts_after_ready_low_in_settling",
+                 rc == 2 + READY_HOLD + 8 + SETTLE && code == expect_code(60.3, 11) && !ovf,
+                 $sformatf("clocks from READY to INT %0d (%0d expected), code %0d ovf %0b",
+                           rc, 2 + READY_HOLD + 8 + SETTLE, code, ovf));
+        @(negedge clk);
+
+        // 21. READY lost in DEINT, and lost as the comparator trips, flags the conversion.
+        pulse_case("ready_lost_in_deint_flagged", PULSE_RDY, IN_DEINT, 20, 2, 1);
+        wait_ready_hold();
+        trip_clocks = 50.4;
+        pulse_start();
+        wait (comp);
+        ready = 0;
+        repeat (2) @(negedge clk);
+        ready = 1;
+        wait (done);
+        #1 check("ready_lost_at_trip_flagged", code == 255 && ovf, $sformatf("code %0d ovf %0b", code, ovf));
+        @(negedge clk);
+        wait_ready_hold();
+        convert(50.4, rc, c, o, u);
+        check("long_reset_after_ready_lost", rc == 64 + SETTLE && c == expect_code(50.4, 11) && !o,
               $sformatf("reset clocks %0d code %0d ovf %0b", rc, c, o));
 
         check("phase_lines_from_flops", phase_glitches == 0, $sformatf("%0d phase-line changes away from a clock edge", phase_glitches));
