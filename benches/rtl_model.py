@@ -8,10 +8,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).parent.parent))
 sys.path.insert(0, str(Path(__file__).parent))
-from adcsim import RESET_LONG, RESET_SHORT  # noqa: E402
-from model.adc_model import DEINT_MAX, Params, convert, crossing  # noqa: E402
+from adcsim import RESET_LONG, RESET_SHORT, SETTLE  # noqa: E402
+from model.adc_model import DEINT_MAX, M_INT, Params, convert, crossing  # noqa: E402
 
 RTL = "rtl/adc_ctrl.sv"
+READY_HOLD = re.compile(r"parameter int READY_HOLD\s*=\s*(\d+)")
 NEVER = 1.0e9
 NOT_SET = -99
 
@@ -37,11 +38,48 @@ class Line:
     change_after: int = -1
     new_gain: int = NOT_SET
     new_offset: int = NOT_SET
+    event: tuple = ("none", "idle", 0, 0)
 
     def text(self):
         return (f"{self.name} {self.op} {self.gain} {self.offset} {self.x:.6f} {self.n} {self.code} "
                 f"{int(self.ovf)} {int(self.unf)} {self.empty} {int(self.hold)} {self.change_after} "
-                f"{self.new_gain} {self.new_offset}")
+                f"{self.new_gain} {self.new_offset} {' '.join(map(str, self.event))}")
+
+
+def flagged(event, n, empty):
+    """Whether a pulse of SHI, OVL or RDY (low) must flag the conversion.
+
+    The pulse starts half a clock into clock `clock` of its phase, so the controller samples it on the
+    edges clock + 1 to clock + clocks of that phase. Edges are counted from the one that starts the
+    settling window: INT starts on edge SETTLE, DEINT on SETTLE + M_INT, and DONE n + 1 edges later.
+    SHI counts on the last edge of the settling window and the edge that starts INT, and on the last
+    edge of INT and the edge that starts DEINT. OVL counts on every edge from the one before the
+    settling window to the last one before DONE, and RDY low on every edge of INT and DEINT up to that
+    same one.
+    """
+    signal, phase, clock, clocks = event
+    if signal == "none" or phase == "idle":
+        return False
+    if phase == "busy":
+        # The pulse must end two clocks before the empty reset can, so that RDY low keeps the conversion
+        # there and SHI or OVL meet no window.
+        if clock + clocks > empty - 2:
+            raise ValueError(f"a pulse at clock {clock} for {clocks} clocks reaches the settling window")
+        return False
+    begin = {"settle": 0, "int": SETTLE, "deint": SETTLE + M_INT}[phase]
+    deint, done = SETTLE + M_INT, SETTLE + M_INT + n + 1
+    if phase == "deint" and clock + clocks > n + 1:
+        raise ValueError(f"a pulse at DEINT clock {clock} for {clocks} clocks outlasts DONE")
+    edges = range(begin + clock + 1, begin + clock + clocks + 1)
+    if signal == "shi":
+        return any(e in (SETTLE - 1, SETTLE, deint - 1, deint) for e in edges)
+    if signal == "ovl":
+        return any(-1 <= e <= done - 1 for e in edges)
+    if signal == "rdy":
+        if phase == "settle":
+            raise ValueError("RDY low in the settling window restarts it; no case here")
+        return edges[0] <= done - 1
+    raise ValueError(f"unknown signal {signal}")
 
 
 class Plan:
@@ -51,7 +89,7 @@ class Plan:
         self.lines = []
         self.long_next = True    # power-up
 
-    def conv(self, name, p, iin, gain, offset, hold=False, change=None):
+    def conv(self, name, p, iin, gain, offset, hold=False, change=None, event=None):
         # A trip within a picosecond or so of a clock edge races the synchroniser's sample, so such an
         # input is moved by 10 pA.
         x = crossing(p, iin, gain)
@@ -61,13 +99,18 @@ class Plan:
         if x < 0:
             raise ValueError(f"{name}: the model trips {x:.3f} clocks before DEINT starts")
         r = convert(p, iin, gain, offset)
+        empty = RESET_LONG if self.long_next else RESET_SHORT
+        event = event or ("none", "idle", 0, 0)
+        held = self.lines and self.lines[-1].op == "conv" and self.lines[-1].hold
+        if held and event[1] == "idle" and (event[0] != "none" or event[2] > 0):
+            raise ValueError(f"{name}: START is still held, so nothing can come before it")
+        flag = flagged(event, r.n, empty)
         line = Line(f"{len(self.lines):03d}_{name}_{iin * 1e9:.2f}nA_g{gain}_o{offset}", "conv", gain, offset,
-                    min(x, NEVER), r.n, r.code, r.ovf, r.unf,
-                    RESET_LONG if self.long_next else RESET_SHORT, hold)
+                    min(x, NEVER), r.n, 255 if flag else r.code, r.ovf or flag, r.unf, empty, hold, event=event)
         if change:
             line.change_after, line.new_gain, line.new_offset = change
         self.lines.append(line)
-        self.long_next = r.ovf or r.unf
+        self.long_next = r.ovf or r.unf or flag
         return r
 
     def conv_at(self, name, p, x, gain, offset, **kw):
@@ -163,6 +206,40 @@ def cases():
     plan.conv("write_held", NOMINAL, 100 * nA, 17, 11, hold=True, change=(20, 60, 30))
     plan.conv("written_held", NOMINAL, 100 * nA, 60, 30, change=(20, 32, 11))
     plan.conv("written_back", NOMINAL, 100 * nA, 32, 11)
+
+    # START AT POINTS OF THE HOLD AFTER RST_N
+    for idle in (0, 100, 186, 187, 188, 189, 190, 250):
+        plan.abort("idle", iin=80 * nA)
+        plan.conv(f"start_{idle}_after_rst_n", NOMINAL, 80 * nA, 32, 11, event=("none", "idle", idle, 0))
+
+    # RDY DROPS
+    for idle in (0, 150, 188, 189, 190, 191, 192, 300):
+        plan.conv(f"start_{idle}_after_ready_drop", NOMINAL, 120 * nA, 32, 11, event=("rdy", "idle", idle, 3))
+    plan.conv("ready_drop_in_empty_reset", NOMINAL, 120 * nA, 32, 11, event=("rdy", "busy", 2, 2))
+    plan.conv("ready_drop_in_int", NOMINAL, 120 * nA, 32, 11, event=("rdy", "int", 100, 2))
+    plan.conv("after_ready_drop", NOMINAL, 120 * nA, 32, 11)
+    plan.conv("ready_drop_in_first_clock_of_int", NOMINAL, 120 * nA, 32, 11, event=("rdy", "int", 0, 1))
+    plan.conv("after_ready_drop", NOMINAL, 120 * nA, 32, 11)
+    for clock in (10, 150, 151, 152):                   # the trip 150.x clocks into DEINT
+        plan.conv_at(f"ready_drop_in_deint_{clock}", NOMINAL, 150.5, 32, 11, event=("rdy", "deint", clock, 1))
+        plan.conv("after_ready_drop", NOMINAL, 120 * nA, 32, 11)
+
+    # SHI AND OVL WINDOWS
+    pulses = [("shi", "busy", 1, 3), ("shi", "settle", 0, 20), ("shi", "settle", SETTLE - 3, 1),
+              ("shi", "settle", SETTLE - 2, 1), ("shi", "settle", SETTLE - 1, 1), ("shi", "int", 0, 1),
+              ("shi", "int", 1, M_INT - 4), ("shi", "int", M_INT - 3, 1), ("shi", "int", M_INT - 2, 1),
+              ("shi", "int", M_INT - 1, 1), ("shi", "deint", 0, 1), ("shi", "deint", 2, 60),
+              ("ovl", "busy", 1, 3), ("ovl", "settle", 0, 1), ("ovl", "int", 128, 1), ("ovl", "int", M_INT - 1, 1),
+              ("ovl", "deint", 0, 1), ("ovl", "deint", 40, 1)]
+    for signal, phase, clock, clocks in pulses:
+        plan.conv_at(f"{signal}_in_{phase}_{clock}", NOMINAL, 80.5, 32, 11, event=(signal, phase, clock, clocks))
+        plan.conv("after", NOMINAL, 60 * nA, 32, 11)
+    for clock in (80, 81, 82):                          # the trip 80.x clocks into DEINT
+        plan.conv_at(f"ovl_in_deint_{clock}", NOMINAL, 80.5, 32, 11, event=("ovl", "deint", clock, 1))
+        plan.conv("after", NOMINAL, 60 * nA, 32, 11)
+    plan.conv("shi_low_threshold", LOW_THRESHOLD, 0.0, 32, 0, event=("shi", "int", M_INT - 1, 1))
+    plan.conv("shi_timeout", NOMINAL, 260 * nA, 32, 11, event=("shi", "int", 100, 100))
+    plan.conv("after", NOMINAL, 60 * nA, 32, 11)
     return plan.lines
 
 
@@ -189,7 +266,10 @@ def model_bench(folder):
     lines = cases()
     case_file = folder / "cases.txt"
     case_file.write_text("".join(line.text() + "\n" for line in lines))
-    out = compile_and_run(folder, "tb_model", f"+cases={case_file}")
+    found = READY_HOLD.search(Path(RTL).read_text())
+    if not found:
+        raise RuntimeError(f"{RTL} has no READY_HOLD parameter")
+    out = compile_and_run(folder, "tb_model", f"+cases={case_file}", f"+ready_hold={found.group(1)}")
 
     passed = failed = 0
     summary = None

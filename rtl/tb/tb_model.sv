@@ -6,6 +6,8 @@ module tb_model;
     localparam int INT_CLOCKS = 256;
     localparam int MAX_CLOCKS = 400000;
     localparam real NEVER = 1.0e9;     // no trip in this conversion
+    localparam int READY_SYNC = 2;     // clocks of RDY's synchroniser
+    localparam int RESET_SYNC = 2;     // clocks of the reset synchroniser
 
     logic clk = 0, rst_n = 0, start = 0, comp = 0, ovl = 0;
     logic ready = 1, sum_high = 0;
@@ -47,6 +49,24 @@ module tb_model;
     always @(posedge ph_rst) comp = 1'b0;
     always @(negedge rst_n) epoch++;
 
+    // READY HOLD
+    // A conversion may leave its empty reset only once RDY has been high for READY_HOLD clocks behind
+    // its synchroniser, and RST_N released for as long again behind the reset synchroniser. The hold
+    // length comes from the case writer (+ready_hold).
+    int  ready_hold;
+    int  clock_index = 0;
+    int  ready_edges = 0, release_edges = 0;
+    bit  qualified = 0, qualified_prev = 0;
+
+    always @(posedge clk) begin
+        clock_index++;
+        release_edges = rst_n ? release_edges + 1 : 0;
+        ready_edges = (rst_n && ready) ? ready_edges + 1 : 0;
+        qualified_prev = qualified;
+        qualified = release_edges >= RESET_SYNC + READY_SYNC + ready_hold
+                    && ready_edges >= READY_SYNC + ready_hold;
+    end
+
     // EXPECTED CONVERSION
     // Set by the driver before the conversion starts, copied by the monitor when BUSY rises.
     string next_name;
@@ -62,6 +82,7 @@ module tb_model;
     bit    cur_abort, cur_held, recording = 0, finishing = 0;
     int    cur_gain, cur_n, cur_code, cur_empty;
     bit    cur_ovf, cur_unf;
+    int    cur_start, cur_hold_end;
     byte   run_kind[0:15];
     int    run_len[0:15];
     int    runs, busy_clocks, gain_wrong, done_clocks, cur_idle_gap;
@@ -91,9 +112,12 @@ module tb_model;
     task automatic finish_conversion();
         string expected, seen;
         int    busy_expected;
-        expected = $sformatf("R%0d S%0d I%0d D%0d R1", cur_empty, SETTLE, INT_CLOCKS, cur_n + 1);
+        int    empty;
+        // The empty reset is counted from where the hold ran out, if that was after BUSY rose.
+        empty = cur_empty + (cur_hold_end > cur_start ? cur_hold_end - cur_start : 0);
+        expected = $sformatf("R%0d S%0d I%0d D%0d R1", empty, SETTLE, INT_CLOCKS, cur_n + 1);
         seen = runs_text();
-        busy_expected = cur_empty + SETTLE + INT_CLOCKS + cur_n + 2;
+        busy_expected = empty + SETTLE + INT_CLOCKS + cur_n + 2;
         if (cur_held)
             check({cur_name, ".start"}, cur_idle_gap == 1,
                   $sformatf("START held, %0d idle clock(s) before BUSY (1 expected)", cur_idle_gap));
@@ -147,6 +171,8 @@ module tb_model;
             cur_unf = next_unf;
             cur_empty = next_empty;
             cur_idle_gap = idle_gap;
+            cur_start = clock_index;
+            cur_hold_end = qualified ? -1 : 1 << 30;
             runs = 0;
             busy_clocks = 0;
             gain_wrong = 0;
@@ -156,6 +182,7 @@ module tb_model;
 
         if (recording) begin
             kind = phase_kind();
+            if (qualified && !qualified_prev && kind == "R" && runs <= 1) cur_hold_end = clock_index;
             busy_clocks++;
             if (done) done_clocks++;
             if (gain_q !== 6'(cur_gain)) gain_wrong++;
@@ -187,6 +214,28 @@ module tb_model;
             end
         end
         if (!hold) @(negedge clk) start = 0;
+    endtask
+
+    // SHI, OVL or RDY (low) pulsed for the given number of clocks, starting half a clock into the
+    // given clock of a phase, counted from the edge that starts it.
+    task automatic drive(input string signal, input bit level);
+        if (signal == "shi") sum_high = level;
+        else if (signal == "ovl") ovl = level;
+        else if (signal == "rdy") ready = !level;
+    endtask
+
+    task automatic pulse_in_phase(input string signal, input string phase, input int clock, input int clocks);
+        if (phase == "settle") @(posedge ph_int);
+        else if (phase == "int") @(negedge ph_rst);
+        else if (phase == "deint") @(posedge ph_deint);
+        else if (phase != "busy") begin
+            $display("ERROR unknown event phase %s", phase);
+            $finish;
+        end
+        repeat (clock) @(posedge clk);
+        @(negedge clk) drive(signal, 1);
+        repeat (clocks) @(negedge clk);
+        drive(signal, 0);
     endtask
 
     // The caller places RST_N 60 ns after a rising edge; it is held for three clocks.
@@ -252,6 +301,8 @@ module tb_model;
     int    fd, fields, line_count = 0;
     string name, op;
     int    g, o, n, c, e, hold, change_after, new_gain, new_offset;
+    string signal, phase;
+    int    clock, clocks;
     int    ov, un;
     real   x;
     bit    held_before = 0;
@@ -259,6 +310,10 @@ module tb_model;
 
     initial begin
         if (!$value$plusargs("cases=%s", case_file)) case_file = "cases.txt";
+        if (!$value$plusargs("ready_hold=%d", ready_hold)) begin
+            $display("ERROR no +ready_hold");
+            $finish;
+        end
         fd = $fopen(case_file, "r");
         if (fd == 0) begin
             $display("ERROR cannot open %s", case_file);
@@ -268,9 +323,10 @@ module tb_model;
         #(3 * TCLK) rst_n = 1;
 
         while (!$feof(fd)) begin
-            fields = $fscanf(fd, "%s %s %d %d %f %d %d %d %d %d %d %d %d %d\n",
-                             name, op, g, o, x, n, c, ov, un, e, hold, change_after, new_gain, new_offset);
-            if (fields != 14) begin
+            fields = $fscanf(fd, "%s %s %d %d %f %d %d %d %d %d %d %d %d %d %s %s %d %d\n",
+                             name, op, g, o, x, n, c, ov, un, e, hold, change_after, new_gain, new_offset,
+                             signal, phase, clock, clocks);
+            if (fields != 18) begin
                 $display("ERROR case file line %0d has %0d fields", line_count + 1, fields);
                 $finish;
             end
@@ -283,6 +339,14 @@ module tb_model;
             end
 
             if (!held_before) repeat (2) @(negedge clk);
+            if (phase == "idle") begin
+                if (signal != "none") begin
+                    @(negedge clk) drive(signal, 1);
+                    repeat (clocks) @(negedge clk);
+                    drive(signal, 0);
+                end
+                repeat (clock) @(negedge clk);
+            end
             next_name = name;
             next_abort = 0;
             next_held = held_before;
@@ -296,6 +360,10 @@ module tb_model;
             gain = 6'(g);
             offset = 7'(o);
             pulse_or_hold(held_before, hold);
+            if (phase != "idle" && signal != "none")
+                fork
+                    pulse_in_phase(signal, phase, clock, clocks);
+                join_none
 
             if (change_after >= 0) begin
                 repeat (change_after) @(negedge clk);
