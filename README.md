@@ -48,7 +48,7 @@ CODE = clamp(N - OFFSET, 0, 255). doc/design.md holds the design notes of each b
 | Phase | Clocks | Reset switch | Photodiode to | Reference to |
 |---|---|---|---|---|
 | IDLE | any | closed | VDUM | VDUM |
-| RESET, empty | 8; 64 after OVF, UNF, a time-out, RST_N or power-up; held until RDY has been high for 192 clocks | closed | VDUM | VDUM |
+| RESET, empty | 8; 64 after OVF, UNF, a time-out, RST_N or power-up; held until RDY has been high for 192 clocks since it last rose or since RST_N | closed | VDUM | VDUM |
 | RESET, settling | 32 | closed | SUM | VDUM |
 | INT | exactly 256 | open | SUM | VDUM |
 | DEINT | until the synchronised comparator trips; at most 320 | open | VDUM | SUM |
@@ -61,13 +61,17 @@ within two clocks of its release is not taken. DEINT counts 0 to N, so BUSY last
 follower through the reset switch, settles the photodiode's capacitance to SUM's level, so that the
 capacitance carries no OTA-offset charge onto Cint when INT starts.
 
-A conversion is flagged (OVF, code 255, long reset next) when the SUM clamp conducts (OVL) or SUM
-stands above VCM by the second comparator's pedestal (SHI, about 30 mV) at any time from the settling
-window to DONE, or when RDY falls during INT or DEINT. After power-up the reference's gate line (some
-48 pF) charges through a 300 nA boost into VCASC until the ready detector in the bias block sees the
-unit current pass about 60 % of its settled value; the controller then waits 192 clocks (48 us) before
-a conversion leaves its empty reset, so that de-integration meets a settled reference. A START taken
-earlier waits with BUSY high.
+A conversion is flagged (OVF, code 255, long reset next) when the SUM clamp conducts (OVL) at any time
+from the settling window to DONE, when SUM stands above VCM by the second comparator's pedestal (SHI,
+about 30 mV) in the last two clocks of the settling window or of INT, where charge is gained or lost,
+or when RDY falls during INT or DEINT. SHI elsewhere is ignored, because in INT SUM rides the ramp
+error and follows a supply step while the charge is conserved.
+
+After power-up the reference's gate line (some 48 pF) charges through a 300 nA boost into VCASC until
+the ready detector in the bias block sees the unit current pass about 60 % of its settled value; the
+controller then waits 192 clocks (48 us) before a conversion leaves its empty reset, so that
+de-integration meets a settled reference. A START taken earlier waits with BUSY high. RDY falling, or
+RST_N, restarts the hold, so a host can requalify the part with RST_N.
 
 ## Results
 
@@ -118,7 +122,7 @@ The project's own rows, all met in the same CI run:
 | model_iref_table (the model's reference table, end-point line) | <= 0.3 unit | model | 0.0025 | 0.0032 | 0.0019 |
 | model_trip_position (model against transistors, eight inputs) | <= 0.25 clock | model, extraction | 0.037 | | |
 | trim_case_code_error (model, given parameters) | <= 1.5 LSB | model | 0 | | |
-| rtl_model_failures / _checks (controller against the model) | 0 / >= 800 | RTL | 0 / 829 | | |
+| rtl_model_failures / _checks (controller against the model) | 0 / >= 800 | RTL | 0 / 1,297 | | |
 | rtl_reset_unknown_outputs (X or Z after RST_N) | 0 | RTL | 0 | | |
 | flow_route_violations, flow_antenna_nets (routed controller) | 0 | flow | 0, 0 | | |
 | flow setup / hold slack, slow Liberty (ss, -40 C, 1.60 V), 4 MHz, 5 % derate | >= 0 ns | flow | 4.27 / 0.126 | | |
@@ -207,16 +211,19 @@ the corner's own supply.
 
 ## Controller
 
-`rtl/adc_ctrl.sv` is checked by two benches. The RTL bench (`make rtl-test`, 47 cases with a behavioural
-comparator, among them the clamp and SUM-high flags in the last clocks of INT, the hold until the
-reference is ready and a ready signal lost in INT) and the bench around the model (rtl_model: 829 checks over 141 conversions and RST_N cases,
-the comparator tripped at the model's times for inputs from 0 to 300 nA, OFFSET from -64 to 63, START
-held high, RST_N in every phase, GAIN and OFFSET written while BUSY) found 0 failures; a reset test in
-Icarus found 0 unknown outputs. The flow (`flow/`, `make flow`) takes the controller through the stock
-OpenROAD-flow-scripts on sky130hd with the slow and fast Liberty corners: 384 cells, 4,288 um2 of cells
-on a 9,328 um2 core, routed with no DRC or antenna violation; worst setup / hold slack at 4 MHz with a
-5% derate, re-extracted per corner, 4.27 / 0.126 ns at the slow corner and 4.81 / 0.080 ns at the fast
-one (CI run). The ready and SUM-high inputs join the two-flop synchronisers of the other asynchronous
+`rtl/adc_ctrl.sv` is checked by two benches. The RTL bench (`make rtl-test`, 70 cases with a behavioural
+comparator, among them SHI on either side of the two edges that end the settling window and INT, the
+clamp from the settling window to DONE, the hold after power-up, after RST_N and after a fall of RDY,
+and RDY lost in INT, in DEINT and as the comparator trips) and the bench around the model (rtl_model:
+1,297 checks over 223 conversions and RST_N cases, the comparator tripped at the model's times for
+inputs from 0 to 300 nA, OFFSET from -64 to 63, START held high, RST_N in every phase, START at points
+of the hold after RST_N and after RDY drops, SHI, OVL and RDY pulses around the edges of each window,
+GAIN and OFFSET written while BUSY) found 0 failures; a reset test in Icarus found 0 unknown outputs.
+The flow (`flow/`, `make flow`) takes the controller through the stock OpenROAD-flow-scripts on sky130hd
+with the slow and fast Liberty corners: 383 cells, 4,204 um2 of cells on a 9,328 um2 core, routed with
+no DRC or antenna violation; worst setup / hold slack at 4 MHz with a 5% derate, re-extracted per
+corner, 4.27 / 0.126 ns at the slow corner and 4.81 / 0.080 ns at the fast one (make flow on this
+controller). The ready and SUM-high inputs join the two-flop synchronisers of the other asynchronous
 inputs.
 
 ## Planted faults

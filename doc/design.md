@@ -150,7 +150,7 @@ has three parts.
 The controller holds a conversion in its empty reset until RDY has stayed high for 192 clocks (48 us), so
 that de-integration, which starts at least 88 us after that, meets a reference within 0.35 % of its
 settled value. A conversion started earlier is taken (BUSY rises) and waits. RDY falling during INT or
-DEINT flags the conversion.
+DEINT flags the conversion, and RST_N restarts the hold (see adc_ctrl).
 
 | Ramp | Corner | RDY rises (us from the ramp's start) | within 0.35 % (us) |
 |---|---|---|---|
@@ -183,8 +183,51 @@ capacitors sit over the PMOS region (PBIAS) and under the NBIAS diode (NBIAS).
 The analog top joins the leaf blocks. A second instance of the comparator cell (Xshi) compares SUM with
 VCM and raises SHI once SUM is about 30 mV above VCM. An over-range current between what the OTA can
 sink (1 uA) and what reaches the clamp lifts SUM without the clamp's OVL, and the charge it leaves on the
-photodiode's capacitance lands on Cint when INT starts. The controller flags a conversion in whose
-settling window, INT or DEINT it sees SHI or OVL.
+photodiode's capacitance lands on Cint when INT starts. The controller flags a conversion on OVL from
+the settling window to DONE, and on SHI only at the end of the settling window and of INT (see
+adc_ctrl).
+
+## adc_ctrl
+
+The controller sequences RESET, INT, DEINT and DONE, counts N and raises the flags. Every asynchronous
+input (COMP, START, OVL, SHI, RDY) passes a two-flop synchroniser, and the phase lines come straight
+from flops.
+
+We judge SHI only where charge is gained or lost. In INT, SUM sits about I/(GBW*Cint) above VCM (8 to
+10 mV at full scale) against SHI's threshold of 27 to 34 mV, and a supply step of 100 mV in 1 us inside
+the supply range moves SUM by tens of mV while the charge on Cint is conserved. Such a displacement is
+no over-range. What does matter is SUM displaced when the reset switch opens, because the photodiode's
+capacitance then carries its charge onto Cint, and when the photodiode leaves SUM at the end of INT.
+SHI therefore counts only as sampled on these edges:
+
+| Window | Edges at which SHI is sampled | Seen by the controller (high_s2) |
+|---|---|---|
+| end of the settling window | the last edge of the window and the edge that starts INT | INT clocks 0 and 1 |
+| end of INT | the last edge of INT and the edge that starts DEINT | DEINT clocks 0 and 1, or DONE after a one-clock DEINT |
+
+In other words SHI high in the last two clocks of the settling window or of INT flags the conversion,
+and SHI anywhere else does not. A supply step that lands on those two clocks can still flag a clean
+conversion, which is a safe outcome.
+
+OVL stays sticky from the settling window to DONE, because a clamp removes charge wherever it
+conducts. DONE takes that clock's evidence as well as the sticky register, so a clamp in the last
+clock of INT is reported even when the comparator was already tripped and DEINT lasts one clock.
+
+The reference counts as ready once RDY, after its synchroniser, has been high for READY_HOLD (192)
+clocks. A conversion does not leave its empty reset before that, and a START taken meanwhile waits with
+BUSY high. RDY falling at any time restarts the hold, RDY low in RESET sends the conversion back to its
+empty reset with the photodiode on VDUM, and RDY low in INT, DEINT or DONE flags the conversion. RST_N
+clears the hold count and RDY's synchroniser, so the hold restarts after RST_N as it does after a fall
+of RDY, and a host can requalify the part. A START right after RST_N therefore reaches INT 2 + 2 +
+192 + 64 + 32 clocks after the release (reset synchroniser, RDY synchroniser, hold, long empty reset,
+settling window).
+
+| Flag (OVF, code 255, long reset next) | Taken when |
+|---|---|
+| SHI | sampled high on the last edge of the settling window or of INT, or on the edge after either |
+| OVL | sampled high from the edge before the settling window to the last edge before DONE |
+| RDY lost | the synchronised RDY low, or the hold not yet run out again, in INT, DEINT or DONE |
+| count | N - OFFSET above 256, or DEINT at 320 clocks with no trip |
 
 ## cint
 

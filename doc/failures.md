@@ -450,3 +450,33 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Cause:** the resistor and its heads, 34 um long, are about five times the height of the gate block.
 - **Fix:** the resistor is turned to lie along the channel, PDI end first (layout/pdsw.py). The cell
   is 38.17 x 7.05 um and its picture 600 x 111 px, 3.9 kB.
+
+## SUM displaced flagged clean conversions (controller)
+- **Failed:** review R17: a supply step inside 1.7 to 1.9 V during INT lifted SUM above SHI's
+  threshold and the controller flagged a clean conversion (OVF, code 255).
+- **Cause:** SHI was counted at any clock from the settling window to DONE, while in INT SUM rides the
+  ramp error and follows the supply with the charge conserved.
+- **Fix:** SHI counts only on the last edge of the settling window and the edge that starts INT, and on
+  the last edge of INT and the edge that starts DEINT (rtl/adc_ctrl.sv, OVER-RANGE).
+
+## RST_N did not restart the ready hold (controller)
+- **Failed:** review R18: a START just after RST_N left its empty reset at once, so a host could not
+  requalify the part (RTL case hold_after_rst_n: 101 clocks from RST_N to INT against 292).
+- **Cause:** the hold count and RDY's synchroniser came out of reset as if RDY had held all along.
+- **Fix:** both come out of reset low, so RST_N restarts the hold as a fall of RDY does.
+
+## Clamp in the last clock of INT lost when DEINT lasts one clock (controller)
+- **Failed:** RTL case clamp_in_last_clock_of_int_one_clock_deint_flagged on the previous controller:
+  code 0, OVF 0, UNF 1 with OVL high only in the last clock of INT and the comparator already tripped.
+- **Cause:** the synchronisers report that clock one clock into DEINT, and a one-clock DEINT was then
+  already in DONE, where OVL was not watched; DONE also latched the result from the register alone.
+- **Fix:** OVL counts in DONE as well, and DONE reads this clock's evidence together with the register.
+  The same fix reaches an OVL in the last clocks of a longer DEINT (rtl_model case ovl_in_deint_81).
+
+## Ready lost as the comparator trips left unflagged (controller)
+- **Failed:** RTL case ready_lost_at_trip_flagged on the previous controller: code 41, OVF 0 with RDY
+  falling as the comparator tripped.
+- **Cause:** the ready flag took the hold count, which drops a clock after the synchronised RDY, and
+  was not watched in DONE, so a fall in the last three clocks of DEINT reached no conversion.
+- **Fix:** the reference counts as ready only while the synchronised RDY is high as well, and a lost
+  reference counts in DONE.
