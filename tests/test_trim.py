@@ -11,7 +11,7 @@ import numpy as np
 import pytest
 
 from model.adc_model import LSB, Params, convert, ideal_code, nominal_weights, I_UNIT, WU_OTA
-from trim.procedure import GAIN_READ, OFFSET_READ, Read, TrimError, compute
+from trim.procedure import GAIN_READ, OFFSET_READ, Read, TrimError, check_currents, compute, min_span
 
 CASES = Path(__file__).parent / "cases"
 KNOWN_MISSES = {line.split()[0] for line in (CASES / "known_misses.txt").read_text().splitlines()
@@ -260,7 +260,6 @@ def test_latency_subtracted_before_scaling():
 @pytest.mark.parametrize("pair", [(100e-9, 101e-9), (90e-9, 110e-9), (110e-9, 90e-9)])
 def test_reject_close_currents(pair):
     """R15: a pair whose span can't fix the slope is refused with its reason, whatever the reads."""
-    from trim.procedure import check_currents
     with pytest.raises(TrimError) as err:
         check_currents(*pair)
     print(f"close_currents {pair[0] * 1e9:g}n,{pair[1] * 1e9:g}n: {err.value}")
@@ -269,14 +268,35 @@ def test_reject_close_currents(pair):
         compute(Read(pair[0], 100), Read(pair[1], 120))
 
 
+def test_narrowest_span_known():
+    """L20: the narrowest span by hand. Two reads can differ by one count from the true difference, which
+    leaves Iref(63) / (2 span) codes at 0 and 200 nA. The reads may take 1.5 - 0.5 - 20/77 = 57/77 code
+    (the line's 1.5 codes at a whole-number ideal, less OFFSET' rounding and half a GAIN step at the
+    ends, 128 * (62.5/77 nA) / 400 nA). Iref(63) is 281 units, so the span is 281 * 62.5 nA / 114."""
+    span = 281 * 62.5e-9 / 114
+    print(f"narrowest_span_known: {span * 1e9:.3f} nA by hand, {min_span() * 1e9:.3f} nA from the procedure")
+    assert min_span() == pytest.approx(span, abs=1e-12)
+    assert span == pytest.approx(154.057e-9, abs=1e-12)
+    for low, high in ((20e-9, 180e-9), (22.95e-9, 177.05e-9)):
+        check_currents(low, high)
+        check_currents(high, low)
+    for low, high in ((23.0e-9, 177.0e-9), (30e-9, 180e-9)):
+        for pair in ((low, high), (high, low)):
+            with pytest.raises(TrimError) as err:
+                check_currents(*pair)
+            print(f"narrowest_span_known {pair[0] * 1e9:g}n,{pair[1] * 1e9:g}n: {err.value}")
+            assert "at least 155 nA, such as 20n,180n" in str(err.value)
+
+
 def test_narrowest_span_sweep():
-    """R15: at the narrowest span accepted, over a sweep of parts, every code within 1 at 50/100/150 nA;
-    each part that misses is listed."""
-    from trim.procedure import check_currents, min_span
-    low = 100e-9 - (min_span() + 1e-9) / 2
-    high = low + min_span() + 1e-9
+    """R15, L20: at the narrowest span accepted (1 pA over the bound), over a sweep of parts, every code
+    within 1 at 50/100/150 nA; each part that misses is listed."""
+    low = 100e-9 - (min_span() + 1e-12) / 2
+    high = low + min_span() + 1e-12
     check_currents(low, high)
+    check_currents(high, low)
     misses, parts = [], 0
+    spread = [[] for _ in POINTS]
     for e in np.linspace(-0.10, 0.12, 23):
         for ped in np.linspace(4.0, 23.0, 12):
             parts += 1
@@ -286,9 +306,13 @@ def test_narrowest_span_sweep():
             except TrimError as err:
                 misses.append(f"ref {e * 100:+.1f} % pedestal {ped:.1f}: trim refused: {err}")
                 continue
+            for seen, x in zip(spread, errors):
+                seen.append(x)
             if max(abs(x) for x in errors) > 1:
                 misses.append(f"ref {e * 100:+.1f} % pedestal {ped:.1f}: errors {errors}")
     for m in misses:
         print(f"narrowest_span_sweep miss: {m}")
+    print("narrowest_span_sweep errors: " + ", ".join(f"{min(x):+.0f}..{max(x):+.0f} at {i * 1e9:g} nA"
+                                                       for x, i in zip(spread, POINTS)))
     judge("narrowest_span_sweep", not misses,
-          f"{low * 1e9:.1f} and {high * 1e9:.1f} nA, {len(misses)} of {parts} parts beyond 1 code")
+          f"{low * 1e9:.3f} and {high * 1e9:.3f} nA, {len(misses)} of {parts} parts beyond 1 code")

@@ -58,13 +58,15 @@ def test_rejects_cpd(text, says):
     assert says in str(err.value)
 
 
-@pytest.mark.parametrize("code_in", ["100n,101n", "90n,110n"])
+@pytest.mark.parametrize("code_in", ["100n,101n", "90n,110n", "23n,177n", "177n,23n"])
 def test_cli_refuses_close_currents(code_in):
-    """R15: a pair too close to fix the slope stops before any read, says why, and writes nothing."""
+    """R15, L20: a pair too close to fix the slope stops before any read, says why, and writes nothing.
+    23n,177n lies just inside the narrowest span accepted, 154.06 nA."""
     out = ROOT / "build/trim.txt"
     before = out.stat().st_mtime_ns if out.exists() else None
     done = subprocess.run([sys.executable, "-m", "trim.cli", code_in], cwd=ROOT, capture_output=True, text=True)
     print(done.stderr.strip())
     after = out.stat().st_mtime_ns if out.exists() else None
     assert done.returncode == 2 and "apart" in done.stderr and "signoff" not in done.stdout
+    assert "at least 155 nA, such as 20n,180n" in done.stderr
     assert after == before

@@ -31,13 +31,23 @@ wu is the OTA's unity-gain frequency at the trim's conditions (L11). The tester'
 allowed from 0 to 50 pF. The photodiode's offset charge needs no term: the controller settles the
 capacitance at IPD to SUM's level in the last clocks of RESET.
 
-Before any read, a pair of currents too close to fix the slope is refused (R15). The difference of two
-reads, each quantized to one count, is uncertain by about half a count (0.41 rms); spread over the
-span it tilts the trimmed line about the mid-scale point where OFFSET' is set, by
+Before any read, a pair of currents too close to fix the slope is refused (R15). Each read is
+quantized to one count and can lie up to half a count from its mean, so the difference of two reads
+can be off by up to one count. Spread over the span it tilts the trimmed line about the mid-scale point
+where OFFSET' is set. For a pair centred on 100 nA the reads also shift that point by their mean error,
+and at 0 and at 200 nA the shift and the tilt together stay within (spans up to 200 nA)
 
-    e = 1/2 * Iref(63) / (2 * |I_2 - I_1|)     codes at 0 and at 200 nA
+    e = 1 * Iref(63) / (2 * |I_2 - I_1|)     codes
 
-and the pair is refused when e exceeds half a code, which asks for a span of at least 114 nA.
+Half a code would ask for a span of Iref(63), 228 nA, wider than the input range. The reads' share is
+taken from the 1 LSB the trim must land within instead. At a whole-number ideal (0, 64, ... 256) the
+code is within 1 while the trimmed line is within 1.5 codes. OFFSET' rounding takes half a code of
+that (L6) and GAIN' rounding half a step, I_unit / 2 of 200 nA or 20/77 code at the ends, which leaves
+
+    e_max = 1.5 - 0.5 - 128 * I_unit / 400 nA = 57/77 = 0.74 code
+
+and a span of at least Iref(63) / (2 * e_max) = 154.06 nA. The figures are for the nominal reference
+and a GAIN' within the array. A pair off centre that still straddles 100 nA adds up to half a count.
 
 Rejections (each says why): a read without DONE, with OVF or UNF, or pinned at 0 or 255; equal
 currents; a non-monotonic pair (the larger current must give the larger code); an intercept under
@@ -46,6 +56,7 @@ currents; a non-monotonic pair (the larger current must give the larger code); a
 there); OFFSET' outside -64..63.
 """
 
+import math
 from dataclasses import dataclass
 
 from model.adc_model import CINT, CPD, I_FIXED, I_UNIT, LATENCY, M_INT, TCLK, TD_CMP, WU_OTA
@@ -57,7 +68,9 @@ I_MID = 100e-9
 CODE_MID = 128
 MIN_INTERCEPT = 4.0
 MAX_TESTER_CPD = 50e-12
-MAX_SLOPE_ERROR = 0.5     # codes at 0 and 200 nA from the reads' quantization
+READ_DIFFERENCE = 1.0     # counts, the worst error in the difference of two reads
+GAIN_ROUNDING = 128 * (I_UNIT / 2) / 200e-9     # codes at 0 and 200 nA, half a GAIN step
+MAX_SLOPE_ERROR = 1.5 - 0.5 - GAIN_ROUNDING     # codes at 0 and 200 nA from the reads' quantization
 
 
 def gain_loss_per_farad(wu):
@@ -94,24 +107,24 @@ def iref_nominal(gain):
 
 def slope_error_codes(i_a, i_b):
     """The trimmed error at 0 and 200 nA that the reads' quantization can leave, in codes (R15)."""
-    return 0.5 * iref_nominal(GAIN_READ) / (2 * abs(i_b - i_a))
+    return READ_DIFFERENCE * iref_nominal(GAIN_READ) / (2 * abs(i_b - i_a))
 
 
 def min_span():
     """The narrowest span of trim currents that check_currents accepts, in amperes."""
-    return 0.5 * iref_nominal(GAIN_READ) / (2 * MAX_SLOPE_ERROR)
+    return READ_DIFFERENCE * iref_nominal(GAIN_READ) / (2 * MAX_SLOPE_ERROR)
 
 
 def check_currents(i_a, i_b):
-    """Refuses, before anything is read, a pair of trim currents whose span can't hold the trimmed
-    error at 0 and 200 nA within half a code under the reads' quantization."""
+    """Refuses, before anything is read, a pair of trim currents whose span lets the reads'
+    quantization leave more than MAX_SLOPE_ERROR codes at 0 and 200 nA."""
     if i_a == i_b:
         raise TrimError("the two trim currents are equal: no slope can be fitted")
     error = slope_error_codes(i_a, i_b)
     if error > MAX_SLOPE_ERROR:
         raise TrimError(f"the trim currents {i_a * 1e9:g} nA and {i_b * 1e9:g} nA are {abs(i_b - i_a) * 1e9:g} nA "
-                        f"apart: the reads' quantization could leave {error:.2f} codes of error at 0 and 200 nA, "
-                        f"more than {MAX_SLOPE_ERROR:g}; use a span of at least {min_span() * 1e9:.0f} nA, "
+                        f"apart: the reads' quantization could leave {error:.3f} codes of error at 0 and 200 nA, "
+                        f"more than {MAX_SLOPE_ERROR:.3f}; use a span of at least {math.ceil(min_span() * 1e9)} nA, "
                         "such as 20n,180n")
 
 
