@@ -1,4 +1,4 @@
-"""Trim procedure tests on instances of the equation model (review findings R1, R2, R4, L1, C1, C2).
+"""Trim procedure tests on instances of the equation model (review findings R1, R2, R4, L1, L20, C1, C2).
 
 Every case prints its result. A case listed in tests/cases/known_misses.txt that misses is reported
 as a listed miss (xfail) and does not fail CI; any other miss fails.
@@ -16,7 +16,7 @@ from trim.procedure import GAIN_READ, OFFSET_READ, Read, TrimError, check_curren
 CASES = Path(__file__).parent / "cases"
 KNOWN_MISSES = {line.split()[0] for line in (CASES / "known_misses.txt").read_text().splitlines()
                 if line.strip() and not line.startswith("#")}
-POINTS = (50e-9, 100e-9, 150e-9)
+POINTS = (0.0, 50e-9, 100e-9, 150e-9, 200e-9)
 ARRAY_BUDGET = 0.3   # units: integral error of the GAIN array against codes 0 and 63
 
 
@@ -25,11 +25,21 @@ def read(p, current):
     return Read(current, c.code, c.done, c.ovf, c.unf)
 
 
+def trimmed_count(p, current, gain, offset):
+    """The code before its clamp to 0..255, that is the count less OFFSET.
+
+    The ideal codes at 0 and 200 nA are the whole numbers 0 and 256. A code of 256 reads as 255 with
+    OVF and one under 0 reads as 0, so the clamped code can't show an error there; the count can, and
+    at 50, 100 and 150 nA it equals the code."""
+    c = convert(p, current, gain, offset)
+    return c.n - offset
+
+
 def trimmed_errors(p, i1=20e-9, i2=180e-9, trim_params=None, **trim_args):
-    """Trim on trim_params (default p), then convert 50/100/150 nA on p. Returns trim and errors."""
+    """Trim on trim_params (default p), then convert 0/50/100/150/200 nA on p. Returns trim and errors."""
     tp = trim_params or p
     t = compute(read(tp, i1), read(tp, i2), **trim_args)
-    errors = [convert(p, i, t.gain, t.offset).code - ideal_code(i) for i in POINTS]
+    errors = [trimmed_count(p, i, t.gain, t.offset) - ideal_code(i) for i in POINTS]
     return t, errors
 
 
@@ -41,7 +51,8 @@ def judge(case_id, ok, detail):
         pytest.fail(detail)
 
 
-# R1 grid: reference error by pedestal (clocks at GAIN 63) by order, each within 1 code at 64/128/192.
+# R1 grid: reference error by pedestal (clocks at GAIN 63) by order, each within 1 code at 0, 64, 128,
+# 192 and 256. The ends are held to the same 1 code because the span check budgets the reads for it.
 REF_ERRORS = (-0.12, -0.08, -0.05, -0.035, 0.0, 0.06, 0.12)
 PEDESTALS = (4, 13, 23)
 
@@ -77,7 +88,8 @@ def test_reads_never_clip():
 
 def test_dense_sweep_mean_error():
     """R2: over a dense sweep of reference error and pedestal, every code within 1 and the mean error
-    within +-0.1 LSB (no half LSB counted twice)."""
+    within +-0.1 LSB (no half LSB counted twice). 0 and 200 nA are held to the same limits, since the
+    trimmed line must be right over the whole range and the half counted twice shows there as well."""
     errors = []
     for e in np.linspace(-0.10, 0.12, 45):
         for ped in np.linspace(4.0, 23.0, 39):
@@ -98,7 +110,8 @@ def integral_error_units(weights):
 def test_gain_array_pattern_r4():
     """R4's pattern (MSB +0.5 unit, bits 0-4 -0.5 each) has a 2-unit integral error against code 63,
     four times the array's budget of 0.5 unit: it is printed, with the codes it gives, as the reason
-    for the budget. Within the budget the trim must land within 1 code (next test)."""
+    for the budget. Within the budget the trim must land within 1 code (next test). The ends count
+    here like 50..150 nA: this case must show codes beyond 1 somewhere in 0..200 nA."""
     w = list(nominal_weights())
     w = [wk - 0.5 * I_UNIT for wk in w[:5]] + [w[5] + 0.5 * I_UNIT]
     ie = integral_error_units(w)
@@ -113,7 +126,7 @@ def test_gain_array_pattern_r4():
 
 def test_gain_array_pattern_r4_sweep():
     """The same pattern over reference errors of -5 % to +5 % in 0.25 % steps and three pedestals: some
-    instances read 2 codes off."""
+    instances read 2 codes off anywhere in 0..200 nA (the ends included, as in the other tests)."""
     w = list(nominal_weights())
     w = [wk - 0.5 * I_UNIT for wk in w[:5]] + [w[5] + 0.5 * I_UNIT]
     beyond = 0
@@ -127,8 +140,9 @@ def test_gain_array_pattern_r4_sweep():
 
 def test_gain_array_within_budget():
     """Random GAIN-array errors scaled to the budget, over reference error and pedestal: every code
-    within 1 at 64/128/192 (R4, C2). At 0.5 unit, 8 of 900 instances read 2 codes off; the array's
-    budget is 0.3 unit (ARRAY_BUDGET)."""
+    within 1 at 0/64/128/192/256 (R4, C2). At 0.5 unit, 8 of 900 instances read 2 codes off at
+    64/128/192; the array's budget is 0.3 unit (ARRAY_BUDGET). The ends are held to 1 code too. The
+    trim takes the array as nominal, so its error moves the count in proportion and shows most at 256."""
     rng = np.random.default_rng(20261220)
     worst, misses, count = 0, 0, 0
     for _ in range(60):
@@ -147,7 +161,8 @@ def test_gain_array_within_budget():
 
 
 def test_c2_offset_after_rounding():
-    """Case 2: Iref(63) 2.2 % low, 22.5 mV threshold, GAIN-array error -0.49 unit at code 37."""
+    """Case 2: Iref(63) 2.2 % low, 22.5 mV threshold, GAIN-array error -0.49 unit at code 37, within 1
+    code at 0..200 nA. The ends are where GAIN's rounding error, which C2 is about, is largest."""
     w = list(nominal_weights())
     # code 37 = 32 + 4 + 1: put the -0.49 unit on bit 2 (weight 4)
     w[2] -= 0.49 * I_UNIT
@@ -163,7 +178,8 @@ def test_c1_tester_capacitance():
     and the trim's slope corrected from the tester's capacitance to the product's, the codes stay
     within 1, also with the OTA's bandwidth 15 % away from the value the trim assumes: the trim runs at
     27 C, where the MIM's corners move Cc by +-11 % (ota_loop's crossover moves only 119..125 kHz over
-    the three corners, where temperature partly compensates)."""
+    the three corners, where temperature partly compensates). 0 and 200 nA are held to the same 1 code,
+    because a slope error from the tester's capacitance shows most at the ends."""
     worst, worst_uncorrected = 0, 0
     for wu_error in (0.85, 1.0, 1.15):
         for e in (-0.08, 0.0, 0.06):
@@ -193,7 +209,8 @@ def test_reject_tester_capacitance():
 def test_corner_budget_sweep():
     """Architecture error budget: trim at 27 C, then the analog drift terms at their bounds (reference
     ratio drift 0.3 %, pedestal +-1 mV, comparator delay +-40 ns, OTA gain down to 60 dB, injection
-    0.1 LSB) must stay within 3 codes at 64/128/192 (code_error_corners)."""
+    0.1 LSB) must stay within 3 codes at 64/128/192 (code_error_corners), and at 0 and 256 as well.
+    The drift of the reference ratio moves the count in proportion, so it shows most at 256."""
     worst = 0
     for e in np.linspace(-0.10, 0.12, 12):
         for ped in (4.0, 11.0, 23.0):
@@ -204,7 +221,7 @@ def test_corner_budget_sweep():
                     for dtd in (-40e-9, 40e-9):
                         p = replace(base, scale=base.scale * (1 + drift), pedestal=base.pedestal + dped,
                                     td=base.td + dtd, a0=1000.0, q0=base.q0 + 0.1 * LSB * 256 * 250e-9)
-                        errs = [convert(p, i, t.gain, t.offset).code - ideal_code(i) for i in POINTS]
+                        errs = [trimmed_count(p, i, t.gain, t.offset) - ideal_code(i) for i in POINTS]
                         worst = max(worst, max(abs(x) for x in errs))
     judge("corner_budget_sweep", worst <= 3, f"worst corner error {worst:.0f} codes")
 
@@ -251,7 +268,8 @@ def test_reject_small_intercept():
 
 
 def test_latency_subtracted_before_scaling():
-    """L1: the latency is subtracted before the intercept is scaled to GAIN'."""
+    """L1: the latency is subtracted before the intercept is scaled to GAIN'. 0 and 200 nA are held to
+    the same 1 code as 50..150 nA, since the whole range must land within 1 LSB."""
     p = Params(scale=0.93).with_pedestal_clocks(8)
     t, errors = trimmed_errors(p)
     judge("latency_before_scaling", max(abs(x) for x in errors) <= 1, f"GAIN' {t.gain} errors {errors}")
@@ -290,7 +308,8 @@ def test_narrowest_span_known():
 
 def test_narrowest_span_sweep():
     """R15, L20: at the narrowest span accepted (1 pA over the bound), over a sweep of parts, every code
-    within 1 at 50/100/150 nA; each part that misses is listed."""
+    within 1 at 0, 50, 100, 150 and 200 nA; each part that misses is listed. The span check budgets the
+    reads for the ends, so 0 and 200 nA (taken as counts, see trimmed_count) are held to the same 1 code."""
     low = 100e-9 - (min_span() + 1e-12) / 2
     high = low + min_span() + 1e-12
     check_currents(low, high)
