@@ -450,3 +450,29 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Cause:** the resistor and its heads, 34 um long, are about five times the height of the gate block.
 - **Fix:** the resistor is turned to lie along the channel, PDI end first (layout/pdsw.py). The cell
   is 38.17 x 7.05 um and its picture 600 x 111 px, 3.9 kB.
+
+## Span check assumed half a count between two reads (trim)
+- **Failed:** the span check took the difference of two reads to be off by half a count. Each read
+  can lie half a count from its mean in either direction, so the difference can be off by a whole
+  count, and at the narrowest span it accepted (114 nA) the reads could leave 1.0 code at 0 and
+  200 nA against the half code it claimed. Half a code with a whole count needs a span of Iref(63),
+  228 nA, which is wider than the 220 nA input range, so no pair would be accepted.
+- **Cause:** the bound took the rms-like half count of one read for the worst case of two.
+- **Fix:** the bound carries one count, and the reads' share comes from the 1 LSB the trim must land
+  within. A code is within 1 of a whole-number ideal while the trimmed line is within 1.5 codes, and
+  OFFSET' rounding (0.5) and half a GAIN step (20/77 code at the ends) leave 57/77 = 0.74 code for the
+  reads. The narrowest accepted span is 154.06 nA (trim/procedure.py). 20n,180n is accepted and
+  23n,177n is refused. At 22.971 and 177.029 nA the sweep of 276 parts lands within 1 code at 0, 50,
+  100, 150 and 200 nA (tests/test_trim.py::test_narrowest_span_sweep).
+
+## Array error at its budget two codes high at 200 nA (trim)
+- **Failed:** with 0 and 200 nA judged, tests/test_trim.py::test_gain_array_within_budget has one
+  instance of 900 beyond 1 code (reference +11 %, pedestal 5 clocks, the eighth array draw). It counts
+  258 at 200 nA, and the trimmed line sits 1.55 codes high there.
+- **Cause:** at 20n,180n the reads move GAIN' from 3.63, which reads at their mean would give, to
+  2.90, so GAIN 3 is set where 4 was due. The trim takes the array as nominal, and the 0.3 unit of
+  array error moves the count in proportion, so it adds most at 200 nA. The span check's 0.74 code
+  leaves no room at the ends for the array's error.
+- **Still open:** the case is a listed miss (tests/cases/known_misses.txt). Possible fixes are a tighter
+  array budget, an allowance for the array in the span check (which 20n,180n cannot meet), or reads with
+  finer resolution in the 10-bit mode.
