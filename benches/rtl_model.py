@@ -52,8 +52,8 @@ def flagged(event, n, empty):
     The pulse starts half a clock into clock `clock` of its phase, so the controller samples it on the
     edges clock + 1 to clock + clocks of that phase. Edges are counted from the one that starts the
     settling window: INT starts on edge SETTLE, DEINT on SETTLE + M_INT, and DONE n + 1 edges later.
-    SHI counts on the last edge of the settling window and the edge that starts INT, and on the last
-    edge of INT and the edge that starts DEINT. OVL counts on every edge from the one before the
+    SHI counts on every edge from the one before the settling window to the one that starts INT, and on
+    the last edge of INT and the edge that starts DEINT. OVL counts on every edge from the one before the
     settling window to the last one before DONE, and RDY low on every edge of INT and DEINT up to that
     same one.
     """
@@ -72,7 +72,7 @@ def flagged(event, n, empty):
         raise ValueError(f"a pulse at DEINT clock {clock} for {clocks} clocks outlasts DONE")
     edges = range(begin + clock + 1, begin + clock + clocks + 1)
     if signal == "shi":
-        return any(e in (SETTLE - 1, SETTLE, deint - 1, deint) for e in edges)
+        return any(-1 <= e <= SETTLE or e in (deint - 1, deint) for e in edges)
     if signal == "ovl":
         return any(-1 <= e <= done - 1 for e in edges)
     if signal == "rdy":

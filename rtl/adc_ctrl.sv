@@ -147,12 +147,17 @@ module adc_ctrl #(
     assign diff = $signed({2'b00, cnt}) - $signed({{4{offset_q[6]}}, offset_q});
 
     // OVER-RANGE
-    // SUM displaced counts only where charge is gained or lost, because in INT SUM rides about 10 mV above
-    // VCM at full scale and a supply step moves it by tens of mV while the charge is conserved. high_s2
-    // lags SHI by two edges: in the first two clocks of INT it holds SHI from the last edge of the
-    // settling window and from the edge that starts INT, and in the first two clocks of DEINT SHI from
-    // the last edge of INT and the edge that starts DEINT (in DONE with cnt 0 when DEINT lasted one clock).
-    assign sum_judged = ((state == S_INT || state == S_DEINT) && cnt <= 9'd1)
+    // SUM displaced counts where charge is gained or lost: through the settling window, where the
+    // photodiode's capacitance takes SUM's level, and at the end of INT. It does not count in the middle
+    // of INT or in DEINT, because there SUM rides about 10 mV above VCM at full scale and a supply step
+    // moves it by tens of mV while the charge is conserved. A burst in the settling window must be seen
+    // while SUM is high, because SUM undershoots VCM as it recovers. high_s2 lags SHI by two edges:
+    // through the window it holds SHI from the last edge of the empty reset on, in the first two clocks
+    // of INT SHI from the last edge of the window and the edge that starts INT, and in the first two
+    // clocks of DEINT SHI from the last edge of INT and the edge that starts DEINT (in DONE with cnt 0
+    // when DEINT lasted one clock).
+    assign sum_judged = (state == S_RESET && ph_int)
+                     || ((state == S_INT || state == S_DEINT) && cnt <= 9'd1)
                      || (state == S_DONE && cnt == '0);
 
     // The clamp and a lost reference count from the settling window to DONE, DONE included, so that an

@@ -335,10 +335,11 @@ module tb_adc_ctrl;
                  $sformatf("code %0d ovf %0b", code, ovf));
         @(negedge clk);
 
-        // 15b. SUM displaced is judged only on the last edge of the settling window and the edge that
-        //      starts INT, and on the last edge of INT and the edge that starts DEINT.
-        pulse_case("sum_high_in_middle_of_settling_ignored", PULSE_SHI, IN_SETTLE, 5, 20, 0);
-        pulse_case("sum_high_two_edges_before_int_ignored", PULSE_SHI, IN_SETTLE, SETTLE - 3, 1, 0);
+        // 15b. SUM displaced is judged through the settling window up to the edge that starts INT, and
+        //      on the last edge of INT and the edge that starts DEINT.
+        pulse_case("sum_high_in_middle_of_settling_flagged", PULSE_SHI, IN_SETTLE, 5, 20, 1);
+        pulse_case("sum_high_two_edges_before_int_flagged", PULSE_SHI, IN_SETTLE, SETTLE - 3, 1, 1);
+        pulse_case("sum_high_in_first_clock_of_settling_flagged", PULSE_SHI, IN_SETTLE, 0, 1, 1);
         pulse_case("sum_high_at_last_edge_of_settling_flagged", PULSE_SHI, IN_SETTLE, SETTLE - 2, 1, 1);
         pulse_case("sum_high_at_start_of_int_flagged", PULSE_SHI, IN_SETTLE, SETTLE - 1, 1, 1);
         pulse_case("sum_high_in_first_clock_of_int_ignored", PULSE_SHI, IN_INT, 0, 1, 0);
