@@ -73,10 +73,15 @@ rtl-lint:
 pytest: deps
 	$(PYTHON) -m pytest -q -rxX -s tests
 
-# CI's command: every configuration in signoff/, then the datasheet from the adc run (into the clone)
+# CI's command: every configuration in signoff/, side by side (each hands out the machine's cores to
+# its own runs), then the datasheet from the adc run (into the clone)
 test: deps rtl layout pytest rtl-test rtl-lint
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/core.toml
+	mkdir -p build
+	$(SIGNOFF) run signoff/core.toml > build/signoff-core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run $(CONFIG); adc=$$?; \
+	wait $$core; status=$$?; \
+	echo "== signoff run signoff/core.toml"; cat build/signoff-core.log; \
+	test $$adc -eq 0 && test $$status -eq 0
 	$(PYTHON) tools/datasheet.py
 
 # The model against transistor conversions at eight inputs at every corner, each corner's model

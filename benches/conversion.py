@@ -28,9 +28,9 @@ SWING_POINT = 220e-9
 # converted.
 MISMATCH = "--mismatch" in sys.argv[1:]
 FRACTION_POINTS = (23.55e-9, 48.63e-9, 71.37e-9, 88.63e-9, 117.62e-9, 137.23e-9, 163.87e-9, 185.04e-9)
-# Full scale with no flag on every mismatch sample: GAIN 32 and OFFSET 15 keep its count inside the
+# Full scale with no flag on every mismatch sample: GAIN 32 and OFFSET 31 keep its count inside the
 # range, so that a flag can only come from the overload watch.
-CLEAN_POINT, CLEAN_GAIN, CLEAN_OFFSET = 200e-9, 32, 15
+CLEAN_POINT, CLEAN_GAIN, CLEAN_OFFSET = 200e-9, 32, 31
 
 
 def main():

@@ -7,7 +7,7 @@
                         stall must not convert before the supply is up, and its code is judged
   brownout_deint        VDDA down to 1.1 V for 5 us inside the DEINT of a conversion, and the next one
   brownout_idle         the same between two conversions
-The conversions run at GAIN 32 with an OFFSET that keeps the count of 200 nA inside the range (15); the
+The conversions run at GAIN 32 with an OFFSET that keeps the count of 200 nA well inside the range (31); the
 supply events at 150 nA, as the power-up bench. A code more than 1 off the clean code must carry a flag
 wherever a flag is allowed (stall, brown-outs); after a supply step none is allowed.
 """
@@ -46,7 +46,7 @@ def dip(vdd, begin, level, hold):
 
 
 def step_scenarios(iin, vdd):
-    offset = 15
+    offset = 31
     t1 = adcsim.first_int_start()
     t_deint = t1 + 256 * TCLK
     t_end = adcsim.conversion_end(t1, 321) + 4 * TCLK
@@ -128,14 +128,21 @@ def main_step(iin, vdd):
     tag = f"{iin * 1e9:.0f}"
     print(f"code_clean = {clean.code}")
     print(f"clean_flags = {flags(clean)}")
-    diffs, flagged = [], 0
-    for name in ("step_settle", "step_int", "step_deint"):
-        _, (r,), values = out[name]
-        flagged += flags(r)
-        diffs.append(FLAGGED if flags(r) else abs(r.code - clean.code))
-        print(f"sum_peak_{name}_mv = {(values['sum_peak_v'] - adcsim.VCM) * 1e3:.1f}")
-    print(f"step_{tag}na_code_diff = {max(diffs)}")
-    print(f"step_{tag}na_flags = {flagged}")
+    judged = {}
+    for phase in ("settle", "int", "deint"):
+        _, (r,), values = out[f"step_{phase}"]
+        judged[phase] = r
+        print(f"sum_peak_step_{phase}_mv = {(values['sum_peak_v'] - adcsim.VCM) * 1e3:.1f}")
+        print(f"step_{phase}_code_off = {r.code - clean.code}")
+        print(f"step_{phase}_flags = {flags(r)}")
+    # INT and DEINT conserve the charge a step moves; in the settling window SUM must also have
+    # settled again before INT, so that step is judged on its own
+    steady = [judged["int"], judged["deint"]]
+    print(f"step_{tag}na_code_diff = {max(FLAGGED if flags(r) else abs(r.code - clean.code) for r in steady)}")
+    print(f"step_{tag}na_flags = {sum(flags(r) for r in steady)}")
+    settle = judged["settle"]
+    print(f"step_settle_{tag}na_code_diff = {FLAGGED if flags(settle) else abs(settle.code - clean.code)}")
+    print(f"step_settle_{tag}na_right_or_flagged = {error(settle, clean)}")
     return 0
 
 

@@ -566,9 +566,11 @@ def document(inputs, context):
     out.append("")
     out.append(
         f"- OVF is asserted, with CODE 255, when N - OFFSET exceeds 256, when DEINT reaches "
-        f"{rtl['DEINT_MAX']} clocks (a time-out), when the SUM clamp conducted or SUM stood above VCM "
-        "from the settling window to DONE (an over-range current the OTA could not sink), or when the "
-        "reference's ready signal fell during INT or DEINT.")
+        f"{rtl['DEINT_MAX']} clocks (a time-out), when the SUM clamp conducted from the settling window "
+        "to DONE, when SUM stood above VCM by SHI's threshold in the settling window or at the end of "
+        "INT (an over-range current the OTA could not sink), or when RDY was low during INT, DEINT or "
+        "DONE. SUM displaced in the middle of INT or in DEINT is not judged, because there the charge "
+        "is conserved.")
     out.append(
         f"- UNF is asserted when N is at most {rtl['LATENCY'] + 3}, that is, when the comparator trips "
         "within the first 3 clocks of DEINT.")

@@ -195,19 +195,26 @@ from flops.
 
 We judge SHI only where charge is gained or lost. In INT, SUM sits about I/(GBW*Cint) above VCM (8 to
 10 mV at full scale) against SHI's threshold of 27 to 34 mV, and a supply step of 100 mV in 1 us inside
-the supply range moves SUM by tens of mV while the charge on Cint is conserved. Such a displacement is
-no over-range. What does matter is SUM displaced when the reset switch opens, because the photodiode's
-capacitance then carries its charge onto Cint, and when the photodiode leaves SUM at the end of INT.
-SHI therefore counts only as sampled on these edges:
+the supply range moves SUM by 40 to 46 mV while the charge on Cint is conserved (bench supply, steps in
+INT and DEINT: codes unchanged). Such a displacement is no over-range. What does matter is SUM
+displaced while the photodiode's capacitance takes SUM's level in the settling window, because that
+capacitance carries its charge onto Cint when the reset switch opens, and SUM displaced when the
+photodiode leaves SUM at the end of INT. SHI therefore counts through the whole settling window and at
+the end of INT:
 
 | Window | Edges at which SHI is sampled | Seen by the controller (high_s2) |
 |---|---|---|
-| end of the settling window | the last edge of the window and the edge that starts INT | INT clocks 0 and 1 |
+| settling window | from the last edge of the empty reset to the edge that starts INT | through the window and INT clocks 0 and 1 |
 | end of INT | the last edge of INT and the edge that starts DEINT | DEINT clocks 0 and 1, or DONE after a one-clock DEINT |
 
-In other words SHI high in the last two clocks of the settling window or of INT flags the conversion,
-and SHI anywhere else does not. A supply step that lands on those two clocks can still flag a clean
-conversion, which is a safe outcome.
+A first cut judged SHI only on the last two edges of the settling window. A burst of 1.2 uA that ends
+3 us before INT then went unflagged and read 9 codes low (bench overrange, tt): SUM rises about 160 mV
+during the burst and undershoots VCM by 90 mV as the OTA recovers, so SUM is below VCM, where SHI cannot
+see it, when the reset switch opens. SHI must see such a burst while SUM is high. The same holds for a
+supply step in the settling window: the OTA, a follower through the reset switch, settles SUM with a
+time constant of about 1.5 us, and a 100 mV step that ends 3 us before INT leaves 7 mV on the
+photodiode's capacitance, 2 to 3 codes (tt and ff_hot). Such a step lifts SUM past SHI's threshold and
+flags the conversion, which is right, because its code would be wrong.
 
 OVL stays sticky from the settling window to DONE, because a clamp removes charge wherever it
 conducts. DONE takes that clock's evidence as well as the sticky register, so a clamp in the last
@@ -224,7 +231,7 @@ settling window).
 
 | Flag (OVF, code 255, long reset next) | Taken when |
 |---|---|
-| SHI | sampled high on the last edge of the settling window or of INT, or on the edge after either |
+| SHI | sampled high from the last edge of the empty reset to the edge that starts INT, or on the last edge of INT or the edge after it |
 | OVL | sampled high from the edge before the settling window to the last edge before DONE |
 | RDY lost | the synchronised RDY low, or the hold not yet run out again, in INT, DEINT or DONE |
 | count | N - OFFSET above 256, or DEINT at 320 clocks with no trip |

@@ -456,8 +456,23 @@ Each failure met while building the design: what failed, its cause, its fix. New
   threshold and the controller flagged a clean conversion (OVF, code 255).
 - **Cause:** SHI was counted at any clock from the settling window to DONE, while in INT SUM rides the
   ramp error and follows the supply with the charge conserved.
-- **Fix:** SHI counts only on the last edge of the settling window and the edge that starts INT, and on
-  the last edge of INT and the edge that starts DEINT (rtl/adc_ctrl.sv, OVER-RANGE).
+- **Fix:** SHI counts only through the settling window and on the last edge of INT and the edge that
+  starts DEINT (rtl/adc_ctrl.sv, OVER-RANGE). Steps of 100 mV in INT and in DEINT leave the code as it
+  was and unflagged (bench supply, every corner).
+
+## SUM displaced judged only at the end of the settling window (controller)
+- **Failed:** with SHI judged only on the last two edges of the settling window, a 1.2 uA burst ending
+  3 us before INT read 69 against the clean 78, unflagged (bench overrange, tt), and a 100 mV supply
+  step in the window read 2 to 3 codes off, unflagged (bench supply, 200 nA at tt and ff_hot, 50 nA
+  at ff_hot).
+- **Cause:** SUM rises about 160 mV during the burst and undershoots VCM by 90 mV as the OTA recovers,
+  so at the window's end it is below VCM, where SHI cannot see it. A supply step moves SUM by 38 to
+  43 mV, and the OTA, a follower through the reset switch, settles it with a time constant of about
+  1.5 us, so 7 mV is left on the photodiode's capacitance when the reset switch opens 3 us later.
+- **Fix:** SHI counts through the whole settling window, where it sees both while SUM is high. A supply
+  step in the window is flagged, because its code would be wrong. The row that asks such a step to be
+  unflagged and right stays open (signoff/pending): it needs the reset loop to settle SUM about three
+  times faster, or the OTA to move SUM far less with its supply.
 
 ## RST_N did not restart the ready hold (controller)
 - **Failed:** review R18: a START just after RST_N left its empty reset at once, so a host could not
