@@ -4,7 +4,8 @@ Design review
 The architecture was reviewed before any design work, and the first built design was reviewed again; a
 review of the trim procedure added the cases C1 and C2, and the review of the controller's flow and
 its bench around the model added M1 and M2. The finished specification was reviewed once more for
-faults of the part in use that no row reached (R12 to R16, L14 to L18). Every finding is kept in the table below with
+faults of the part in use that no row reached (R12 to R16, L14 to L18), and the drawn design once more
+(R17, R18, L19 to L23). Every finding is kept in the table below with
 its failing case, its severity, the fix (or the reason there is none) and the test or run that shows
 it. "CI run" is ``make test`` run by ``.ci/run`` on a clean clone. Transistor figures of the rows
 R1 to R11 and L1 to L13 were first taken on the schematic; since every leaf block and Cint is drawn,
@@ -136,11 +137,12 @@ controller.
        off; 90 and 110 nA left 2.8 LSB.
      - serious
      - trim/procedure.py refuses, before any read and with its reason, a pair whose span cannot hold
-       the error at 0 and 200 nA within half a code under the reads' quantization (a span of at least
-       114 nA); ``make trim`` exits with status 2 and writes nothing.
+       the error at 0 and 200 nA under the reads' quantization (since L20 a whole count in the
+       difference of the reads, a span of at least 154.06 nA); ``make trim`` exits with status 2 and
+       writes nothing.
      - ``make pytest``: test_reject_close_currents, test_cli_refuses_close_currents (100n,101n and
-       90n,110n), test_narrowest_span_sweep (276 parts at 42.5 and 157.5 nA; its one miss, a part at the
-       4-clock pedestal floor that the trim refuses, is listed in tests/cases/known_misses.txt).
+       90n,110n, and 23n,177n since L20), test_narrowest_span_sweep (276 parts at the narrowest
+       accepted span).
    * - R16
      - The controller counted OVL only while ph_int was high, which drops at the edge into DEINT, so a
        clamp in the last two clocks of INT, reported two clocks late by the synchroniser, was never
@@ -150,6 +152,34 @@ controller.
      - ``make rtl-test``: clamp_in_last_1_of_int_flagged, clamp_in_last_2_of_int_flagged (both fail on
        the old controller), sum_high_in_last_clock_of_int_flagged; project row overrange_int_end (10 uA
        in the last two clocks of INT, that conversion and the next) at every corner.
+   * - R17
+     - The SUM-high comparator flagged clean conversions: in INT SUM rides I/(GBW*Cint) above VCM (8 to
+       10 mV at full scale) against a threshold of 27 to 34 mV, and a 100 mV supply step inside 1.7 to
+       1.9 V lifted SUM to +41 mV, so a clean conversion read 255 with OVF.
+     - serious
+     - SHI is judged only where charge is gained or lost: through the settling window and on the last
+       edge of INT and the one after it, never in the middle of INT or in DEINT. Judging only the
+       window's end missed a 1.2 uA burst whose recovery leaves SUM under VCM (9 codes off), so the
+       whole window is watched. A supply step in the settling window stays flagged, because the reset
+       loop settles SUM with about 1.5 us and such a step leaves 2 to 3 codes; the row that asks it to
+       be unflagged stays open in signoff/pending.
+     - Project rows supply_step_code_50, supply_step_code_200, supply_step_flags_50,
+       supply_step_flags_200 (steps in INT and DEINT), supply_step_settle_flagged_50 and _200,
+       clean_200na_flags at every corner, clean_200na_flags_mismatch (8 samples);
+       supply_step_settle_50 and _200 open; ``make rtl-test`` sum_high cases; rtl_model_failures.
+   * - R18
+     - RDY was a start-up threshold only: a supply stalled at 1.3 V left the reference at 62 % with RDY
+       high, and a brown-out to 1.1 V for 5 us left it 17.5 % low for tens of microseconds while RDY
+       stayed high (26 codes off, unflagged, bench brownout_deint on the previous design at tt). RST_N
+       could not restart the controller's hold.
+     - serious
+     - A supervisor block (sup) drives RDY: a brown-out detector against VCM and a sense of the
+       reference's unit current near its settled value, ANDed with the start-up detector. RDY falling
+       restarts the controller's hold and flags a conversion in INT, DEINT or DONE; RST_N clears the
+       hold and RDY's synchroniser.
+     - Project rows supply_stall_no_conversion, supply_stall_code, brownout_deint_code,
+       brownout_idle_code and brownout_level at every corner; ``make rtl-test`` hold and ready cases;
+       rtl_model_failures.
    * - L1
      - The trim scaled the synchroniser latency with GAIN (up to 1.3 LSB).
      - lesser
@@ -274,6 +304,39 @@ controller.
        position (clocks from the edge that starts de-integration) between model and transistors.
      - Project row model_trip_position (at most 0.25 clock); ``make model-check`` gives the column at
        every corner.
+   * - L19
+     - cmp_delay_slow fixed Cint at 23.54 pF while the drawn Cint reads 25.39 pF at ss_cold.
+     - lesser
+     - The deck reads Cint by one-point AC on the drawn block's extraction at the corner.
+     - Project row cmp_slow_ramp_no_early_trip (bench cmp_delay_slow prints cint_pf).
+   * - L20
+     - The trim's span check took half a count for the difference of two reads, which can be off by a
+       whole count, and the tests judged 50, 100 and 150 nA only.
+     - lesser
+     - The check carries one count. Half a code at 0 and 200 nA would then need a span of 228 nA, wider
+       than the input range, so the reads' share comes from the 1 LSB the trim must land within: 0.74
+       code, a span of at least 154.06 nA (20n,180n is accepted, 23n,177n refused).
+     - ``make pytest``: test_narrowest_span_known, test_narrowest_span_sweep (0, 50, 100, 150 and 200 nA
+       within 1 code); test_gain_array_within_budget has one part of 900 two codes high at 200 nA, a
+       listed miss (tests/cases/known_misses.txt).
+   * - L21
+     - powerup_code counted a flagged conversion as a pass, so a part that flagged every power-up
+       conversion passed.
+     - lesser
+     - Conversions started after the wake-up time must read within 1 of the settled code with no flag.
+     - Project row powerup_after_wakeup (bench powerup_late) at every corner.
+   * - L22
+     - ota_loop and ota_reset_loop loaded SUM with one comparator; the product has SHI's input there too.
+     - lesser
+     - Both decks place the second comparator on SUM, as adc_top does.
+     - Rows ota_dc_gain, ota_phase_margin, ota_reset_phase_margin.
+   * - L23
+     - The reference's tail after the boost was taken as 16 us; it is nearer 25 us, and the first
+       conversion's margin was not shown.
+     - lesser
+     - The power-up bench prints the reference's error at the first de-integration after wake-up, from
+       OUT's slope against the settled conversion's.
+     - Bench powerup: iref_error_first_deint_fast_pct and _slow_pct at every corner (README).
    * - C1
      - A 30 pF tester with a -6 mV OTA offset trimmed 2.4 LSB of offset charge that the 10 pF product
        does not carry.

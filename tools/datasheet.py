@@ -577,32 +577,41 @@ def document(inputs, context):
     out.append(f"- Either flag makes the next RESET the long one ({rtl['RESET_LONG']} empty clocks).")
     out.append("")
 
-    out.append("## Power-up")
+    out.append("## Power-up and supply supervision")
     out.append("")
     hold = rtl["READY_HOLD"]
     out.append(
         "After power-up the reference's gate line charges through a start-up boost, which a detector in "
-        "the bias block switches off once the reference current passes about 60 % of its settled value; "
-        f"its output RDY goes to the controller. A conversion leaves its empty reset only after RDY has "
-        f"held for {hold} clocks ({hold * TCLK * 1e6:.0f} us), so that de-integration meets a settled "
-        "reference. A START taken earlier waits with BUSY high, and no code is read from a rising "
-        "reference. RST_N may be released before VDDA and IBIAS are valid.")
+        "the bias block switches off once the reference current passes about 60 % of its settled value. "
+        "The supervisor (sup) drives RDY to the controller: RDY is high only while VDDA is above the "
+        "brown-out level, the reference current is near its settled value and the start-up detector has "
+        f"let go. A conversion leaves its empty reset only after RDY has held for {hold} clocks "
+        f"({hold * TCLK * 1e6:.0f} us), so that de-integration meets a settled reference. RDY falling "
+        "restarts that hold and flags a conversion in INT or DEINT, and RST_N restarts the hold too, so "
+        "that a host can requalify the part. A START taken while the hold runs waits with BUSY high, and "
+        "no code is read from a rising reference. RST_N may be released before VDDA and IBIAS are valid.")
     out.append("")
     out.append(
         "The wake-up time runs from VDDA and IBIAS valid (the end of their ramp from 0 V) to the first "
         "clock at which a START is converted without waiting. The first code is the DONE of a START "
-        "issued 10 us after the ramp, 150 nA in, GAIN 32 and OFFSET 0.")
+        "issued 10 us after the ramp, 150 nA in, GAIN 32 and OFFSET 0. The brown-out level is the VDDA "
+        "at which the supervisor's detector lets RDY fall as VDDA falls, and rises again.")
     out.append("")
     out.append(markdown_table(
         ["Corner", "Wake-up, 1 us ramp (us)", "First code, 1 us ramp (us)", "Wake-up, 100 us ramp (us)",
-         "First code, 100 us ramp (us)"],
+         "First code, 100 us ramp (us)", "Brown-out level, falling / rising (V)"],
         [(corner, *(f"{w[name]:.1f}" for name in ("wakeup_fast_us", "first_code_fast_us", "wakeup_slow_us",
-                                                    "first_code_slow_us")))
+                                                    "first_code_slow_us")),
+          f"{context['brownout'][corner]['bod_fall_v']:.3f} / {context['brownout'][corner]['bod_rise_v']:.3f}")
          for corner, w in context["wakeup"].items()]))
     out.append("")
-    out.append(f"The figures are from {run}, bench powerup, which also checks that every conversion "
-               "started 10, 50, 100, 150 and 300 us after the 1 us ramp, and 10 us after the 100 us ramp, "
-               "reads within 1 code of the settled code.")
+    out.append(f"The figures are from {run}, benches powerup and sup_levels. The power-up benches also check "
+               "that every conversion started 10, 50, 100, 150 and 300 us after the 1 us ramp, and 10 us "
+               "after the 100 us ramp, reads within 1 code of the settled code or is flagged, and that "
+               "those started after the wake-up time read within 1 code and carry no flag. The supply "
+               "benches check a supply that stalls at 1.3 V for 100 us (no conversion runs before the "
+               "supply is up) and a brown-out to 1.1 V for 5 us in a de-integration and between two "
+               "conversions (each conversion within 1 code of the clean one, or flagged).")
     out.append("")
 
     out.append("## Trim")
@@ -731,6 +740,8 @@ def build(signoff):
     wakeup = {corner: log_figures(spec_dir / "powerup" / corner / "command.log",
                                   ("wakeup_fast_us", "first_code_fast_us", "wakeup_slow_us", "first_code_slow_us"))
               for corner in corner_names}
+    brownout = {corner: log_figures(spec_dir / "sup_levels" / corner / "run.log", ("bod_fall_v", "bod_rise_v"))
+                for corner in corner_names}
     supply = read_supply(spec_dir / "power" / "tt" / "supply.txt", power_log["t_done1"])
     for cell in LAYOUT_CELLS:
         need(DOC / f"layout_{cell}.png")
@@ -749,13 +760,14 @@ def build(signoff):
     else:
         run = f"the sign-off results in {where}"
     inputs = (f"{where} (report.json, spec/table.md, spec/values.csv and the run folders of the "
-              f"conversion, model_inl, model_agreement, power and powerup benches), {CONFIG}, README.md, "
+              f"conversion, model_inl, model_agreement, power, powerup and sup_levels benches), {CONFIG}, README.md, "
               "rtl/adc_ctrl.sv, model/adc_model.py and trim/procedure.py")
     context = {
         "rtl": read_rtl(), "diagram": read_diagram(), "trims": trims, "corners": corners,
         "corner_names": corner_names, "extracted": extracted, "electrical": electrical,
         "verdict": verdict, "figures": figures, "run": run, "flagged": flagged,
         "power_uw": power_log["power_uw"], "vdda_v": power_log["vdda_v"], "wakeup": wakeup,
+        "brownout": brownout,
     }
     (DOC / "datasheet.md").write_text(document(inputs, context))
 
