@@ -1,8 +1,8 @@
 """range_ends: 0 nA and 0.5 nA must still de-integrate several clocks with neither flag, and 220 nA must
 raise OVF, at GAIN 32 and OFFSET 0 (each code is the raw count N). 0 nA and 0.5 nA run again on the
 mismatch sample, of seeds 1 to 50, whose comparator threshold is lowest; the threshold of each sample is
-read on the whole analog top with SUM and OUT forced, so that its devices draw their mismatch in the same
-order as in the conversion.
+read on the whole analog top with SUM forced and OUT rising slowly, so that its devices draw their
+mismatch in the same order as in the conversion.
 """
 
 import sys
@@ -37,15 +37,13 @@ VG4 g4 0 0
 VG5 g5 0 {{vdd}}
 Xtop vdda 0 vcm vdum ibias ipd phr phi phd g0 g1 g2 g3 g4 g5 comp ovl rdy shi adc_top
 VSUM xtop.sum 0 1.1
-VOUT xtop.out 0 1.1
+* OUT rises 1 mV/us through the threshold, as in de-integration but slow enough for the comparator's
+* delay to add under 0.1 mV. A DC sweep needed gmin stepping at every point, 24 s a sample
+VOUT xtop.out 0 PWL(0 1.1 5u 1.1 75u 1.17)
 .control
 set num_threads=1
-dc VOUT 1.1 1.17 2.5m
-meas dc vtc when v(comp)=0.9 rise=1
-let lo = vtc - 2.5m
-let hi = vtc + 2.5m
-dc VOUT $&lo $&hi 0.2m
-meas dc vtrip when v(comp)=0.9 rise=1
+tran 100n 75u 0 250n
+meas tran vtrip find v(xtop.out) when v(comp)=0.9 rise=1
 let threshold_mv = (vtrip - 1.1)*1000
 print threshold_mv
 .endc

@@ -521,3 +521,13 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Still open:** the case is a listed miss (tests/cases/known_misses.txt). Possible fixes are a tighter
   array budget, an allowance for the array in the span check (which 20n,180n cannot meet), or reads with
   finer resolution in the 10-bit mode.
+
+## Comparator thresholds of the mismatch samples too slow by DC sweep (range_ends bench)
+- **Failed:** range_ends read the comparator threshold of each of its 50 mismatch samples by a DC
+  sweep of OUT on the whole analog top: 24 s a sample, 20 minutes of one core at tt, the longest job of
+  the sign-off run.
+- **Cause:** near the trip every DC point needed gmin stepping. The sweep also read 2 to 4 mV below the
+  rising trip of a slow ramp (seeds 1 to 3), since each point restarts from gmin stepping and the trip
+  feedback makes the comparator bistable there.
+- **Fix:** OUT rises at 1 mV/us through the threshold in a transient, the rising trip that
+  de-integration meets, with under 0.1 mV from the comparator's delay: 4.5 s a sample.
