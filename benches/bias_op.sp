@@ -1,7 +1,7 @@
-bias_op: bias block with an ideal 100 nA sink at PBIAS; prints the two gate voltages, the copies and RDY
+bias_op: bias block with an ideal 100 nA sink at PBIAS; prints the two gate voltages, the copies and UP
 VDD vdda 0 {vdd}
 IBX pbias 0 100n
-Xb vdda 0 pbias nbias vg2 vcasc rdy bias
+Xb vdda 0 pbias nbias vg2 vcasc up bias
 * the reference's gate lines at their settled levels, so that the start-up boost is off
 VVG2 vg2 0 0.4
 VVCASC vcasc 0 0.85
@@ -20,7 +20,7 @@ print vnbias vpbias
 let itail_na = -i(VT)*1e9
 let isrc_na = i(VS)*1e9
 print itail_na isrc_na
-let rdy_v = v(rdy)
-print rdy_v
+let up_v = v(up)
+print up_v
 .endc
 .end

@@ -1,5 +1,6 @@
 .subckt adc_top VDDA VSSA VCM VDUM IBIAS IPD PH_RST PH_INT PH_DEINT G0 G1 G2 G3 G4 G5 COMP OVL RDY SHI
-Xbias VDDA VSSA PBIAS NBIAS VG2 VCASC RDY bias
+Xbias VDDA VSSA PBIAS NBIAS VG2 VCASC UP bias
+Xsup VDDA VSSA VCM VG2 PBIAS NBIAS UP RDY sup
 Xota VDDA VSSA VCM SUM OUT NBIAS PBIAS ota
 Xcmp VDDA VSSA OUT SUM COMP NBIAS PBIAS cmp
 * SUM displaced: the comparator cell again, SUM against VCM. An over-range current the OTA cannot sink

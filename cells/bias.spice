@@ -1,4 +1,4 @@
-.subckt bias VDDA VSSA PBIAS NBIAS VG2 VCASC RDY
+.subckt bias VDDA VSSA PBIAS NBIAS VG2 VCASC UP
 * BIAS
 * 100 nA from iref; W=1 puts it in moderate inversion (Vsg about 0.6 V), so it keeps headroom at ss_cold
 XMP0 PBIAS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -28,19 +28,19 @@ XML11 L10 PBIAS L11 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd
 XML12 L11 PBIAS L12 VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XML13 L12 PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * 50 fF from VDDA holds H high while PBIAS is still at VDDA after power-up; without it the sense's
-* leakage left H low and RDY high for the first 17 us at ff_hot
+* leakage left H low and UP high for the first 17 us at ff_hot
 XCH VDDA H sky130_fd_pr__cap_mim_m3_1 w=5 l=5 mult=1
 * boost: 3 PBIAS units (300 nA) into VCASC, which feeds VG2 through the reference's cascode diode;
 * 500 nA overshot the settled current by 140 % at tt before the sense let go
 XMBS BS PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=3
-* switch, off once RDY is high; L=2 keeps its leakage into VCASC in the pA range at 70 C
-XMBW VCASC RDY BS VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* to logic, RDY high once H is low; the first inverter is long so that its crowbar current stays
+* switch, off once UP is high; L=2 keeps its leakage into VCASC in the pA range at 70 C
+XMBW VCASC UP BS VDDA sky130_fd_pr__pfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* to logic, UP high once H is low; the first inverter is long so that its crowbar current stays
 * small while H moves slowly
 XI1P HB H VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI1N HB H VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI2P RDYB HB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XI2N RDYB HB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI3P RDY RDYB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XI3N RDY RDYB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2P UPB HB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI2N UPB HB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3P UP UPB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI3N UP UPB VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends bias

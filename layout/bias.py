@@ -147,11 +147,11 @@ def draw_pmos(cell, x, y):
 
 
 # START-UP LOGIC
-# The boost switch, then the three inverters to RDY, NMOS over a substrate tap and PMOS under a well tap.
+# The boost switch, then the three inverters to UP, NMOS over a substrate tap and PMOS under a well tap.
 def draw_logic(cell, x, y):
     yn = y + 400 + 700
     yp = yn + 420 + 2000
-    middle = yp - 1150                      # inverter inputs; RDY runs at the switch's gate bar
+    middle = yp - 1150                      # inverter inputs; UP runs at the switch's gate bar
     switch = mosfet(cell, "p", x + 800, yp, 1, 2, gate="bottom")
     column = switch["diff"].right + 1200
     stages = []
@@ -184,20 +184,20 @@ def draw_logic(cell, x, y):
             rect(cell, M2, db.Box(low.left, middle - 150, following - 200, middle + 150))
     h = pad(cell, stages[0][0]["diff"].left - 400, middle, "m1", "m3", 400, 400)
 
-    # RDY to the switch's gate
+    # UP to the switch's gate
     last = stages[2][0]["sd"][1]
     gate = switch["gate"]
     pad(cell, last.center().x, gate.center().y, "m2", "m3", 400, 400)
     pad(cell, gate.center().x, gate.center().y, "m1", "m3", 400, 400)
     hline(cell, "m3", gate.center().x, last.center().x, gate.center().y, 300)
-    rdy = db.Box(last.left, stages[2][0]["sd"][1].bottom, last.right, stages[2][1]["sd"][1].top)
+    up = db.Box(last.left, stages[2][0]["sd"][1].bottom, last.right, stages[2][1]["sd"][1].top)
 
     # BS in, VCASC out
     bs, vcasc = switch["sd"]
     via(cell, bs, "m1", "m2")
     via(cell, vcasc, "m1", "m2")
     out = rect(cell, M2, db.Box(vcasc.left, vcasc.bottom, vcasc.right, supply.top + 1200))
-    return {"ground": ground, "supply": supply, "h": h, "bs": bs, "vcasc": out, "rdy": rdy}
+    return {"ground": ground, "supply": supply, "h": h, "bs": bs, "vcasc": out, "up": up}
 
 
 def draw_bias(layout):
@@ -288,7 +288,7 @@ def draw_bias(layout):
     vg2, vcasc = sense["vg2"], logic["vcasc"]
     label(cell, "m2", db.Box(vg2.left, vg2.bottom, vg2.right, vg2.bottom + 600), "VG2")
     label(cell, "m2", db.Box(vcasc.left, vcasc.top - 600, vcasc.right, vcasc.top), "VCASC")
-    label(cell, "m2", logic["rdy"], "RDY")
+    label(cell, "m2", logic["up"], "UP")
     return cell
 
 
