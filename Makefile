@@ -4,7 +4,7 @@ CONFIG := signoff/adc.toml
 CODE_IN ?= 20n,180n
 CPD_TESTER ?= 10p
 CORNERS := tt ss_cold ff_hot
-CELLS := ota iref rst_sw pdsw clamp cmp bias phase cint
+CELLS := ota iref rst_sw pdsw clamp cmp bias phase cint sup
 
 .PHONY: deps layout typ corners crossings trim test pytest rtl rtl-test rtl-lint model-check flow datasheet clean
 
@@ -14,7 +14,7 @@ deps:
 
 # The drawn blocks: one GDS a block in build/layout (never committed), its extraction, and the
 # extraction with its parallel unit devices merged that the conversion benches simulate
-DRAWN := ota iref rst_sw phase cint cmp bias clamp pdsw
+DRAWN := ota iref rst_sw phase cint cmp bias clamp pdsw sup
 layout: deps
 	$(PYTHON) layout/core.py
 	$(PYTHON) layout/phase.py
@@ -23,6 +23,7 @@ layout: deps
 	$(PYTHON) layout/bias.py
 	$(PYTHON) layout/clamp.py
 	$(PYTHON) layout/pdsw.py
+	$(PYTHON) layout/sup.py
 	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
 	$(PYTHON) layout/merge_parallel.py $(DRAWN)
 
