@@ -14,9 +14,11 @@ The reference current is never gated: it is steered between the integrator node 
 VDUM held at the virtual-ground level (charge-pump-style steering). The photodiode is steered the
 same way. It sits on SUM only where the OTA bounds SUM, in a settling window at the end of RESET and
 in INT, and on VDUM otherwise, so that an over-range current outside a conversion never reaches SUM.
-An over-range current inside a conversion (SUM clamped, or SUM lifted above VCM) flags it, and after
-power-up a start-up boost brings the reference up while the controller holds every conversion until
-the reference is ready, so the part can be left unattended.
+An over-range current inside a conversion (SUM clamped, or SUM lifted above VCM where charge is gained
+or lost) flags it. After power-up a start-up boost brings the reference up, and a supervisor keeps the
+ready signal RDY low while VDDA is under its brown-out level or the reference is away from its settled
+value; the controller holds every conversion until RDY has held for 48 us, and flags one that RDY
+leaves, so the part can be left unattended.
 
 ## Block diagram
 
@@ -32,7 +34,8 @@ the reference is ready, so the part can be left unattended.
         |                     +-[rst_sw]---+     pedestal, OUT vs SUM]  |     | overload flags (OVL,    |
         |                                      [shi: cmp, SUM vs VCM]--SHI--->| SHI), ready hold (RDY)  |
         |                                      [bias: PBIAS, NBIAS,     |     +-------------------------+
-        |                                       start-up boost]--RDY------>   PH_RST PH_INT PH_DEINT GAIN_Q
+        |                                       start-up boost]--UP-+     PH_RST PH_INT PH_DEINT GAIN_Q
+        |                                      [sup: brown-out, VG2 sense]--RDY-->
         |                                      [phase: make-before-break drives]
 ```
 
@@ -40,8 +43,9 @@ Cells (one block a file, `cells/`): `ota` (two-stage Miller, NMOS pair, Cc with 
 (reference sink, GAIN array, steering gates), `cmp` (continuous-time comparator with the I*R pedestal
 and a trip feedback), `rst_sw` (reset switch), `pdsw` (photodiode steering with a 30 kOhm isolation
 resistor), `clamp` (holds SUM near VDDA under an over-range current), `bias` (bias lines and the
-reference's start-up boost and ready detector), `phase` (gate drives), `cint` (the 21 pF integrating
-MIM, 16 plates), and `adc_top` (the analog top, which also places a second comparator, SUM against
+reference's start-up boost and its detector UP), `sup` (the supervisor: a brown-out detector against
+VCM and a sense of the reference's unit current, which with UP make RDY), `phase` (gate drives), `cint`
+(the 21 pF integrating MIM, 16 plates), and `adc_top` (the analog top, which also places a second comparator, SUM against
 VCM). The controller is `rtl/adc_ctrl.sv`. Conversion: N = 256 Iin / Iref + pedestal + latency,
 CODE = clamp(N - OFFSET, 0, 255). doc/design.md holds the design notes of each block.
 
@@ -63,15 +67,17 @@ capacitance carries no OTA-offset charge onto Cint when INT starts.
 
 A conversion is flagged (OVF, code 255, long reset next) when the SUM clamp conducts (OVL) at any time
 from the settling window to DONE, when SUM stands above VCM by the second comparator's pedestal (SHI,
-about 30 mV) in the last two clocks of the settling window or of INT, where charge is gained or lost,
-or when RDY falls during INT or DEINT. SHI elsewhere is ignored, because in INT SUM rides the ramp
-error and follows a supply step while the charge is conserved.
+about 30 mV) in the settling window or in the last clock of INT, where charge is gained or lost, or
+when RDY is low during INT, DEINT or DONE. SHI in the middle of INT or in DEINT is ignored, because
+there SUM rides the ramp error and follows a supply step while the charge is conserved.
 
 After power-up the reference's gate line (some 48 pF) charges through a 300 nA boost into VCASC until
-the ready detector in the bias block sees the unit current pass about 60 % of its settled value; the
-controller then waits 192 clocks (48 us) before a conversion leaves its empty reset, so that
-de-integration meets a settled reference. A START taken earlier waits with BUSY high. RDY falling, or
-RST_N, restarts the hold, so a host can requalify the part with RST_N.
+the start-up detector in the bias block (UP) sees the unit current pass about 60 % of its settled
+value. The supervisor (sup) drives RDY: it is high only while UP is, while VDDA is above the brown-out
+level (about 1.55 V, against VCM) and while the reference's unit current is above about 78 % of its
+settled value. The controller waits until RDY has held for 192 clocks (48 us) before a conversion
+leaves its empty reset, so that de-integration meets a settled reference; a START taken earlier waits
+with BUSY high. RDY falling, or RST_N, restarts the hold, so a host can requalify the part with RST_N.
 
 ## Results
 
