@@ -32,7 +32,9 @@ the reference is ready, so the part can be left unattended.
         |                     +-[rst_sw]---+     pedestal, OUT vs SUM]  |     | overload flags (OVL,    |
         |                                      [shi: cmp, SUM vs VCM]--SHI--->| SHI), ready hold (RDY)  |
         |                                      [bias: PBIAS, NBIAS,     |     +-------------------------+
-        |                                       start-up boost]--RDY------>   PH_RST PH_INT PH_DEINT GAIN_Q
+        |                                       start-up boost]--UP--+  |     PH_RST PH_INT PH_DEINT GAIN_Q
+        |                                      [sup: brown-out,  <---+  |
+        |                                       VG2 sense]--RDY------------> to the ready hold
         |                                      [phase: make-before-break drives]
 ```
 
@@ -40,9 +42,10 @@ Cells (one block a file, `cells/`): `ota` (two-stage Miller, NMOS pair, Cc with 
 (reference sink, GAIN array, steering gates), `cmp` (continuous-time comparator with the I*R pedestal
 and a trip feedback), `rst_sw` (reset switch), `pdsw` (photodiode steering with a 30 kOhm isolation
 resistor), `clamp` (holds SUM near VDDA under an over-range current), `bias` (bias lines and the
-reference's start-up boost and ready detector), `phase` (gate drives), `cint` (the 21 pF integrating
-MIM, 16 plates), and `adc_top` (the analog top, which also places a second comparator, SUM against
-VCM). The controller is `rtl/adc_ctrl.sv`. Conversion: N = 256 Iin / Iref + pedestal + latency,
+reference's start-up boost and its detector UP), `sup` (the supervisor: RDY from UP, a brown-out
+detector on VCM and a sense of the reference near its settled value), `phase` (gate drives), `cint`
+(the 21 pF integrating MIM, 16 plates), and `adc_top` (the analog top, which also places a second
+comparator, SUM against VCM). The controller is `rtl/adc_ctrl.sv`. Conversion: N = 256 Iin / Iref + pedestal + latency,
 CODE = clamp(N - OFFSET, 0, 255). doc/design.md holds the design notes of each block.
 
 | Phase | Clocks | Reset switch | Photodiode to | Reference to |
@@ -64,10 +67,12 @@ capacitance carries no OTA-offset charge onto Cint when INT starts.
 A conversion is flagged (OVF, code 255, long reset next) when the SUM clamp conducts (OVL) or SUM
 stands above VCM by the second comparator's pedestal (SHI, about 30 mV) at any time from the settling
 window to DONE, or when RDY falls during INT or DEINT. After power-up the reference's gate line (some
-48 pF) charges through a 300 nA boost into VCASC until the ready detector in the bias block sees the
-unit current pass about 60 % of its settled value; the controller then waits 192 clocks (48 us) before
-a conversion leaves its empty reset, so that de-integration meets a settled reference. A START taken
-earlier waits with BUSY high.
+48 pF) charges through a 300 nA boost into VCASC until the start-up detector in the bias block (UP)
+sees the unit current pass about 60 % of its settled value. RDY, from the supervisor, is high while
+UP is, VDDA is above the brown-out level (1.53 to 1.57 V falling, 1.58 to 1.62 V rising) and the
+reference is above about 80 % of its settled value; the controller waits until RDY has held for 192
+clocks (48 us) before a conversion leaves its empty reset, so that de-integration meets a settled
+reference. A START taken earlier waits with BUSY high.
 
 ## Results
 

@@ -141,18 +141,18 @@ has three parts.
   must go into VCASC and not VG2, because the cascodes' 6 pF on VCASC, charged by the 62.5 nA copy
   alone, held the output at zero for 80 us after a boost into VG2.
 - A sense of 16 unit cells on VG2 against 13 PBIAS units in series (about 7.7 nA). Node H falls once the
-  unit current passes about 60 % of its settled value, and RDY rises. The boost stops at RDY. Its
+  unit current passes about 60 % of its settled value, and UP rises. The boost stops at UP. Its
   charge still overshoots VG2, and with it the reference, by up to about 150 % for a few microseconds,
   after which the reference settles with a time constant of about 16 us (C of VG2 over D's gm).
 - A 50 fF MIM from VDDA to H holds H high while PBIAS is still at VDDA after power-up. Without it the
-  sense's leakage pulled H low and RDY read high during the first 17 us at ff_hot.
+  sense's leakage pulled H low and UP read high during the first 17 us at ff_hot.
 
-The controller holds a conversion in its empty reset until RDY has stayed high for 192 clocks (48 us), so
-that de-integration, which starts at least 88 us after that, meets a reference within 0.35 % of its
-settled value. A conversion started earlier is taken (BUSY rises) and waits. RDY falling during INT or
+UP is one of the three inputs of the supervisor's RDY (see sup). The controller holds a conversion in
+its empty reset until RDY has stayed high for 192 clocks (48 us), so that de-integration, which starts
+at least 88 us after that, meets a reference within 0.35 % of its settled value. A conversion started earlier is taken (BUSY rises) and waits. RDY falling during INT or
 DEINT flags the conversion.
 
-| Ramp | Corner | RDY rises (us from the ramp's start) | within 0.35 % (us) |
+| Ramp | Corner | UP rises (us from the ramp's start) | within 0.35 % (us) |
 |---|---|---|---|
 | 1 us | tt | 47 to 48 | 153 to 156 |
 | 1 us | ss_cold | 51 | 152 |
@@ -174,13 +174,96 @@ the units' bars, and the two gate contacts are joined on m1. The 16 sense cells 
 W=2 L=8 fingers with a dummy row above and below and a dummy at each row's end.
 
 The inverters and the boost switch sit over the right end of the sense ring, outside the PMOS ring,
-so that RDY, HB and RDYB stay at least 4 um from the PBIAS, NBIAS and VG2 lines. H reaches the
+so that UP, HB and UPB stay at least 4 um from the PBIAS, NBIAS and VG2 lines. H reaches the
 inverters and its 50 fF capacitor on an m3 trunk between the PMOS ring and the inverters. The 0.5 pF
 capacitors sit over the PMOS region (PBIAS) and under the NBIAS diode (NBIAS).
 
+## sup
+
+The supervisor makes RDY, the signal the controller reads before it lets a conversion through. RDY
+is high only while three things hold: bias's start-up detector has seen the reference come up (UP),
+VDDA is above the brown-out level, and the reference's unit current is above about 80 % of its
+settled value. A fall of RDY restarts the controller's 192-clock hold and flags the conversion it
+overlaps.
+
+| Port | Dir | Use |
+|---|---|---|
+| VDDA, VSSA | supply | |
+| VCM | in | the brown-out level's reference; gate only, no DC current |
+| VG2 | in | the reference's unit-cell gate line; gates only |
+| PBIAS, NBIAS | in | the sense's load and the detector's sinks |
+| UP | in | bias's start-up detector |
+| RDY | out | to the controller |
+
+### Brown-out detector
+
+A PMOS with its gate on VCM would trip at VCM + Vsg, near 2 V here: a W=1 L=4 unit needs 1.04 V of
+Vsg for 100 nA at tt, and a PMOS unit with its gate on VCM passes only 0.3 nA at VDDA = 1.8 V. We
+therefore take VCM down by one NMOS Vgs first. MF (two units) is a follower from VCM on a sink of 8
+NBIAS units in series (12 nA), which puts F near 0.55 V. The detector MB, four PMOS units in series
+on F, works against 4 NBIAS units in series (25 nA), so B falls at VCM - Vgs(MF) + Vsg(MB). The NMOS
+and PMOS thresholds move the same way with process and temperature, and the level moves by 48 mV over
+the corners. While B is low a second sink of 8 units is switched onto it, which gives about 45 mV of
+hysteresis.
+
+### Reference sense
+
+16 of the reference's unit cells (W=2 L=8) on VG2 sink 13 nA once the reference has settled, against
+a load of 10 PBIAS units in series (about 10 nA). S rises once the unit current falls under about
+80 % of its settled value. The load copies bias's single PBIAS diode, whose 4 mV of mismatch moves
+the threshold by about 3 % (sigma), so the threshold is kept well under the settled current. Near
+its threshold the sense node moves on a fraction of a nanoampere, so it is slow. It is there for a
+reference that stays low, and the brown-out detector catches the supply events themselves.
+
+### Start-up boost
+
+The boost stays on UP, bias's own 60 % sense. We also ran it switched by RDY (tt, schematic): the
+power-up is the same, because UP and RDY rise together there, but through a 1.3 V stall RDY is low
+throughout, so the boost ran for the whole stall and the reference stood 448 % above its settled
+value when the supply completed, and after the 5 us brown-out it overshot by 165 %. On UP neither
+event overshoots, and the reference still meets 0.3 % at its first use.
+
+### Results
+
+From the benches sup_levels, sup_sense, sup_brownout, sup_stall and sup_powerup (signoff/adc.toml,
+sup, bias and iref from their extractions). The reference is first used 136 us after RDY's last rise
+(the 192-clock hold, 96 clocks of reset and 256 of integration); its error is the largest over the
+80 us of a de-integration from there.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| brown-out level, VDDA falling at 0.5 mV/us (V) | 1.557 | 1.574 | 1.526 |
+| brown-out level, VDDA rising (V) | 1.603 | 1.618 | 1.576 |
+| sense threshold (% of the settled reference) | 79.5 | 80.6 | 78.7 |
+| sense threshold, 20 mismatch samples (%) | 71.2 to 83.5 | 71.6 to 84.9 | 71.2 to 82.6 |
+| supervisor current (nA) | 49.0 | 49.5 | 54.1 |
+| 5 us brown-out to 1.1 V: RDY falls after VDDA starts to fall (us) | 1.73 | 1.86 | 1.49 |
+| same: RDY rises after VDDA is back (us) | 2.8 | 3.4 | 2.4 |
+| same: reference error at first use (%) | 0.043 | 0.039 | 0.051 |
+| 100 us stall at 1.3 V: RDY rises after the supply completes (us) | 36.7 | 49.8 | 1.0 |
+| same: reference error at first use (%) | 0.008 | 0.004 | 0.054 |
+| 1 us power-up ramp: RDY rises after the ramp (us) | 50.5 | 54.0 | 45.3 |
+| same: boost overshoot (%) | 174 | 191 | 153 |
+| same: reference error at first use (%) | 0.045 | 0.024 | 0.112 |
+
+Note that at ff_hot the stalled reference reaches 76 % of its settled value, close to the sense's
+threshold, so the sense has not flipped by the end of the stall and RDY rises as soon as the supply
+is back. The reference still settles in time. RDY stays low through the whole stall at every corner.
+The supervisor's 49 nA adds about 0.09 uW to the analog power.
+
+### Layout
+
+The block is drawn by `layout/sup.py` (3,831 um2). The 16 sense cells are bias's 4 x 4 group of W=2
+L=8 fingers with a dummy row above and below and a dummy at each row's end, in their own ring under
+the rows. The other devices sit in two rows as in the clamp, nfets top-aligned over a VSSA tap and
+pfets bottom-aligned under a VDDA tap, with their gate bars facing across a channel: the follower,
+the two NBIAS strings (16 and 4 units) and the dummies below, the sense's load and the detector
+strings above, and the logic to the right. F, B, S, HY and SOK cross the channel on m3 tracks.
+
 ## adc_top
 
-The analog top joins the leaf blocks. A second instance of the comparator cell (Xshi) compares SUM with
+The analog top joins the leaf blocks. Its RDY is the supervisor's, and bias's own detector (UP)
+feeds the supervisor. A second instance of the comparator cell (Xshi) compares SUM with
 VCM and raises SHI once SUM is about 30 mV above VCM. An over-range current between what the OTA can
 sink (1 uA) and what reaches the clamp lifts SUM without the clamp's OVL, and the charge it leaves on the
 photodiode's capacitance lands on Cint when INT starts. The controller flags a conversion in whose

@@ -450,3 +450,64 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Cause:** the resistor and its heads, 34 um long, are about five times the height of the gate block.
 - **Fix:** the resistor is turned to lie along the channel, PDI end first (layout/pdsw.py). The cell
   is 38.17 x 7.05 um and its picture 600 x 111 px, 3.9 kB.
+
+## PMOS on VCM trips near 2 V (sup)
+- **Failed:** the first brown-out detector, a PMOS unit with its source on VDDA and its gate on VCM
+  against an NBIAS sink, passed 0.3 nA at VDDA = 1.8 V and 2 nA at 1.9 V (tt), so it would trip near
+  VCM + Vsg, about 2 V, above the supply range.
+- **Cause:** a long PMOS here needs a large Vsg even at a few nA (1.04 V for a W=1 L=4 unit at
+  100 nA, the bias block's PBIAS).
+- **Fix:** MB's gate is on F, an NMOS follower's output one Vgs under VCM (cells/sup.spice). The trip
+  is VCM - Vgs(MF) + Vsg(MB), and the two thresholds move together over the corners.
+
+## Follower detector tripped at 1.38 V (sup)
+- **Failed:** with one follower unit on 4 sink units (25 nA), one PMOS unit as the detector and
+  8 sink units under it, B fell at 1.38 V and rose at 1.42 V (tt), close to the 1.35 V floor and far
+  from the 1.6 V aimed at.
+- **Cause:** F sat at 0.48 V, and one PMOS unit at 12 nA needs only about 0.9 V of Vsg.
+- **Fix:** four PMOS units in series on 25 nA, two follower units on a 12 nA sink: 1.557 V falling and
+  1.603 V rising at tt, 1.526 to 1.618 V over the corners.
+
+## Sense threshold at 86 % left too little room for mismatch (sup)
+- **Failed:** the first reference sense (16 unit cells against 9 PBIAS units in series) tripped at
+  86 % of the settled reference, and 20 mismatch samples at tt spread from 75 % to 92 % (sigma
+  4.4 %), which puts the threshold at the settled value near 3 sigma.
+- **Cause:** the load copies bias's PBIAS diode, a single W=1 L=4 unit with 4 mV of Vsg mismatch;
+  4 mV moves the threshold by 4.7 %.
+- **Fix:** a load of 10 units: 79.5 % at tt, and 71 to 85 % over 20 samples at each corner on the
+  extraction. A larger diode would move every PMOS tail of the design, so it stays as it is.
+
+## Brown-out level read on a .dc sweep (sup_levels bench)
+- **Failed:** a .dc of VDDA gave 1.598 V falling and 1.585 V rising (tt), a negative hysteresis,
+  where a run of the same deck by hand gave 1.563 V falling.
+- **Cause:** signoff runs ngspice with ngbehavior=hsa, under which the sweep needed gmin stepping at
+  most of its points (several hundred times), and gmin stepping can settle the detector on either
+  side of its hysteresis.
+- **Fix:** the level is read on a transient, VDDA down to 1.3 V and back at 0.5 mV/us (12 s a
+  corner). At 2 mV/us each level lay about 5 mV further out. Scratch runs take signoff's start-up
+  file too.
+
+## Reference-sense sweep took 7 minutes (sup_sense bench)
+- **Failed:** the .dc of the current drawn from VG2, in 0.02 nA steps, ran for 7 minutes at tt.
+- **Cause:** every point near the threshold needs many Newton iterations, because the sense node is
+  a high-gain node on a few nanoamperes.
+- **Fix:** 0.25 nA steps over 0 to 25 nA: 15 s, and 79.47 % against 79.51 %.
+
+## RDY low at the operating point on its own row (sup_alone bench, ss_cold)
+- **Failed:** the core row's deck, with VG2 held at 0.4 V as in bias_op, read RDY low at ss_cold.
+- **Cause:** the reference's VG2 settles at 0.414 V at ss_cold; at 0.4 V the 16 sense cells sank
+  less than the 10 nA load, so S was high.
+- **Fix:** VG2 at 0.45 V, above its settled level at every corner.
+
+## Sense drain column left open (sup layout)
+- **Failed:** `signoff run --only drc,lvs` on the first drawing: 31 nfets in the layout against 30,
+  with one net of eight sense cells' drains unmatched.
+- **Cause:** the m2 bar that joins the sense's two drain columns stopped at the S riser, which lay
+  left of the second column.
+- **Fix:** the bar spans both columns and the riser (layout/sup.py).
+
+## m3 tracks 0.2 um apart (sup layout)
+- **Failed:** the same run: KLayout m3.2 (5 places) and Magic met3.2 (35 edges).
+- **Cause:** the channel's m3 tracks were 600 nm apart, and their 400 nm via landings left 200 nm
+  between neighbours.
+- **Fix:** a 700 nm track pitch. DRC in KLayout and Magic is then clean.
