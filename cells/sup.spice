@@ -23,7 +23,7 @@ XMBS1 B NBIAS BS1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2
 XMBS2 BS1 NBIAS BS2 VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBS3 BS2 NBIAS BS3 VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBS4 BS3 NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* a second sink of 8 units is switched in while B is low, so that B rises about 35 mV above
+* a second sink of 8 units is switched in while B is low, so that B rises about 45 mV above
 * the level at which it fell
 XMHW B BL HY VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHS1 HY NBIAS HS1 VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,7 +36,7 @@ XMHS7 HS6 NBIAS HS7 VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd
 XMHS8 HS7 NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * REFERENCE SENSE
-* 16 of the reference's unit cells on VG2, 13 nA once the reference is settled
+* 16 of the reference's unit cells on VG2, 13 nA in saturation once the reference is settled
 XMS S VG2 VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=16 m=16
 * load, 10 PBIAS units in series (about 10 nA): S rises once the unit current is under about 78 %
 * of its settled value. The load copies bias's single PBIAS diode, whose 4 mV of mismatch moves the

@@ -200,16 +200,16 @@ overlaps.
 A PMOS with its gate on VCM would trip at VCM + Vsg, near 2 V here: a W=1 L=4 unit needs 1.04 V of
 Vsg for 100 nA at tt, and a PMOS unit with its gate on VCM passes only 0.3 nA at VDDA = 1.8 V. We
 therefore take VCM down by one NMOS Vgs first. MF (two units) is a follower from VCM on a sink of 8
-NBIAS units in series (12 nA), which puts F near 0.55 V. The detector MB, four PMOS units in series
-on F, works against 4 NBIAS units in series (25 nA), so B falls at VCM - Vgs(MF) + Vsg(MB). The NMOS
-and PMOS thresholds move the same way with process and temperature, and the level moves by 48 mV over
-the corners. While B is low a second sink of 8 units is switched onto it, which gives about 45 mV of
-hysteresis.
+NBIAS units in series (12.6 nA), which puts F at 0.49 to 0.58 V over the corners. The detector MB,
+four PMOS units in series on F, works against 4 NBIAS units in series (25.6 nA), so B falls at
+VCM - Vgs(MF) + Vsg(MB). The NMOS and PMOS thresholds move the same way with process and temperature,
+and the level moves by 48 mV over the corners. While B is low a second sink of 8 units is switched
+onto it, which gives about 45 mV of hysteresis.
 
 ### Reference sense
 
-16 of the reference's unit cells (W=2 L=8) on VG2 sink 13 nA once the reference has settled, against
-a load of 10 PBIAS units in series (about 10 nA). S rises once the unit current falls under about
+16 of the reference's unit cells (W=2 L=8) on VG2 can sink 13 nA once the reference has settled,
+against a load of 10 PBIAS units in series (10.7 nA). S rises once the unit current falls under about
 80 % of its settled value. The load copies bias's single PBIAS diode, whose 4 mV of mismatch moves
 the threshold by about 3 % (sigma), so the threshold is kept well under the settled current. Near
 its threshold the sense node moves on a fraction of a nanoampere, so it is slow. It is there for a
