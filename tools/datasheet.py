@@ -26,7 +26,7 @@ DOC = ROOT / "doc"
 
 MODEL_BENCHES = ("model_inl", "trim_case")
 FLOW_BENCHES = ("flow",)
-LAYOUT_CELLS = ("ota", "iref", "rst_sw", "cmp", "bias", "pdsw", "clamp", "phase", "cint")
+LAYOUT_CELLS = ("ota", "iref", "rst_sw", "cmp", "bias", "pdsw", "clamp", "phase", "cint", "sup")
 TABLE_COLUMNS = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_COLUMNS = ["row", "where", "value", "unit", "netlist"]
 TRANSFER_COLUMNS = ["code", "level_na", "inl_lsb", "dnl_lsb"]
@@ -515,7 +515,8 @@ def document(inputs, context):
     out.append(
         "The analog macro adc_top (SPICE) and the controller adc_ctrl (SystemVerilog) are joined by "
         "PH_RST, PH_INT, PH_DEINT, the latched GAIN, COMP, OVL (the SUM clamp conducting), SHI (SUM "
-        "above VCM) and RDY (the reference ready).")
+        "above VCM) and RDY (the supervisor's ready: supply above the brown-out level and the reference "
+        "settled).")
     out.append("")
 
     out.append("## Pins")
