@@ -74,12 +74,13 @@ rtl-lint:
 pytest: deps
 	$(PYTHON) -m pytest -q -rxX -s tests
 
-# CI's command: every configuration in signoff/, side by side (each hands out the machine's cores to
-# its own runs), then the datasheet from the adc run (into the clone)
+# CI's command: every configuration in signoff/, side by side (the core configuration on two cores), then
+# the datasheet from the adc run (into the clone)
+CORES := $(shell nproc)
 test: deps rtl layout pytest rtl-test rtl-lint
 	mkdir -p build
-	$(SIGNOFF) run signoff/core.toml > build/signoff-core.log 2>&1 & core=$$!; \
-	$(SIGNOFF) run $(CONFIG); adc=$$?; \
+	$(SIGNOFF) run -j 2 signoff/core.toml > build/signoff-core.log 2>&1 & core=$$!; \
+	$(SIGNOFF) run -j $(CORES) $(CONFIG); adc=$$?; \
 	wait $$core; status=$$?; \
 	echo "== signoff run signoff/core.toml"; cat build/signoff-core.log; \
 	test $$adc -eq 0 && test $$status -eq 0

@@ -123,7 +123,8 @@ class Scenario:
     vdum: float = VCM              # the dummy node
     ramp: float = 0.0              # > 0: VDDA, IBIAS, VCM and VDUM rise from 0 V over this time (uic)
     vdda: list = None              # [(t, volts)], VDDA as straight segments; default the corner's supply
-    stop_after: float = None       # several conversions: the run stops at the first DONE after this time
+    stop_after: float = None       # several conversions: the run stops at the first DONE after this time,
+                                   # which must fall after the DONE before it (the last INT's start)
 
     def pwl(self, points, scale=1.0, edge=1e-9):
         out, last = [], None

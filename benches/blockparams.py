@@ -149,6 +149,15 @@ def conditions(header, netlist, folder):
     return p_trim, params_from(figures["corner"]) if "corner" in figures else p_trim
 
 
+def iref_table(header, netlist, folder):
+    """The model's reference table at the header's conditions alone: the iref_gain deck at the 64 codes."""
+    extra, needs = BENCHES["iref_gain"]
+    values = adcsim.simulate(Path(folder) / "iref_gain", deck_text("iref_gain", header, netlist, extra),
+                             needs + ["vdda_v"])
+    check_supply(values["vdda_v"], header, "iref_gain")
+    return tuple(values[f"iref_g{g:02d}_na"] * 1e-9 for g in range(64))
+
+
 def model_trim(p_trim, currents=(20e-9, 180e-9)):
     """The production trim on the model: two reads at GAIN 63, OFFSET +8, then trim/procedure.py with
     the design's constants only, as on the tester."""

@@ -58,15 +58,24 @@ print iref_na cint_pf
 * Crossings here are found with vector operations rather than measures, so that none can fail. Each
 * is the first point at or above 0.5, interpolated against the point before it. The coarse sweep starts
 * close to the trip because below it nearly every point needs a gmin stepping (see cmp_threshold).
-dc VST 1.08 1.20 1m
+dc VST 1.105 1.165 2.5m
 let y = v(compn)
 let x = v(inp)
 let n = length(y)
 let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
 let k1 = k1 + (k1 lt 1)
 let k0 = k1 - 1
-let lo = x[k0] - 0.2m
-let hi = x[k1] + 0.2m
+let lo = x[k0] - 0.25m
+let hi = x[k1] + 0.25m
+dc VST $&lo $&hi 250u
+let y = v(compn)
+let x = v(inp)
+let n = length(y)
+let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
+let k1 = k1 + (k1 lt 1)
+let k0 = k1 - 1
+let lo = x[k0] - 0.02m
+let hi = x[k1] + 0.02m
 dc VST $&lo $&hi 20u
 let y = v(compn)
 let x = v(inp)

@@ -24,21 +24,28 @@ set num_threads=1
 
 * Both crossings are found with vector operations rather than measures, so that none can fail. Each
 * is the first point at or above 0.5, interpolated against the point before it.
-* coarse sweep, 1 mV steps
+* coarse sweep, 2.5 mV steps
 * Below the trip the clamp loop of cmp defeats Newton at almost every sweep point, and each such point
-* costs a gmin stepping through the whole bias chain, so the sweeps start only about 35 mV under the
-* lowest threshold expected and use no more points than the 20 uV resolution needs.
-dc VINP 1.08 1.20 1m
+* costs a gmin stepping through the whole bias chain, so the coarse sweep spans only 5 to 65 mV (the
+* row's 15 to 45 mV and more), and two finer sweeps, 250 uV and then 20 uV, close in on the crossing.
+dc VINP 1.105 1.165 2.5m
 let y = v(compn)
 let x = v(inp)
 let n = length(y)
 let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
 let k1 = k1 + (k1 lt 1)
 let k0 = k1 - 1
-let lo = x[k0] - 0.2m
-let hi = x[k1] + 0.2m
-
-* fine sweep, 20 uV steps, over the coarse interval that holds the crossing
+let lo = x[k0] - 0.25m
+let hi = x[k1] + 0.25m
+dc VINP $&lo $&hi 250u
+let y = v(compn)
+let x = v(inp)
+let n = length(y)
+let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
+let k1 = k1 + (k1 lt 1)
+let k0 = k1 - 1
+let lo = x[k0] - 0.02m
+let hi = x[k1] + 0.02m
 dc VINP $&lo $&hi 20u
 let y = v(compn)
 let x = v(inp)

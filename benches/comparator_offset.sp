@@ -1,7 +1,7 @@
 comparator_offset: threshold deviation of cmp from its nominal (one mismatch sample a run)
-* The trip point is found by a rising .dc sweep of INP against INN = 1.1 V (COMP = VDDA/2).
-* offset_mv is the whole threshold's deviation, trip - 1.1 V minus the nominal pedestal of 29.650 mV
-* (cmp_threshold at tt without mismatch). Pair, load, gain stage, the pedestal's own current copies and
+* The trip point is found on a slow rising ramp of INP against INN = 1.1 V (COMP = VDDA/2).
+* offset_mv is the whole threshold's deviation, trip - 1.1 V minus the nominal pedestal of 29.581 mV
+* (this deck at tt without mismatch). Pair, load, gain stage, the pedestal's own current copies and
 * resistors, and the bias chain all carry mismatch here, so the sigma over samples is the random part
 * of the threshold that the trim's OFFSET has to absorb.
 * PBIAS and NBIAS come from iref and bias as in adc_top: 1 uA into IBIAS, GAIN 32, the reference
@@ -17,7 +17,7 @@ Xb vdda 0 pbias nbias vg2 vcasc rdy bias
 
 * COMPARATOR
 VINN inn 0 1.1
-VINP inp 0 1.1
+VINP inp 0 PWL(0 1.08 5u 1.08 125u 1.2)
 Xdut vddc 0 inp inn comp nbias pbias cmp
 BN compn 0 v=v(comp)/v(vddc)
 
@@ -30,27 +30,12 @@ set num_threads=1
 * Below the trip the clamp loop of cmp defeats Newton at almost every sweep point, and each such point
 * costs a gmin stepping through the whole bias chain, so the sweeps start only about 35 mV under the
 * lowest threshold expected and use no more points than the 20 uV resolution needs.
-dc VINP 1.08 1.20 1m
-let y = v(compn)
-let x = v(inp)
-let n = length(y)
-let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
-let k1 = k1 + (k1 lt 1)
-let k0 = k1 - 1
-let lo = x[k0] - 0.2m
-let hi = x[k1] + 0.2m
-
-* fine sweep, 20 uV steps, over the coarse interval that holds the crossing
-dc VINP $&lo $&hi 20u
-let y = v(compn)
-let x = v(inp)
-let n = length(y)
-let k1 = vecmin(vector(n)*(y ge 0.5) + (n-1)*(y lt 0.5))
-let k1 = k1 + (k1 lt 1)
-let k0 = k1 - 1
-let vtrip = x[k0] + (0.5 - y[k0])*(x[k1] - x[k0])/(y[k1] - y[k0] + 1e-12)
+* INP rises 1 mV/us through the threshold: the rising trip that de-integration meets, with under
+* 0.1 mV from the comparator's delay. A DC sweep needed gmin stepping at every point, 25 s a sample
+tran 100n 125u 0 250n
+meas tran vtrip find v(inp) when v(compn)=0.5 rise=1
 let threshold_mv = (vtrip - 1.1)*1000
-let offset_mv = threshold_mv - 29.650
+let offset_mv = threshold_mv - 29.581
 let vdda_v = v(vdda)[0]
 print threshold_mv offset_mv vdda_v
 .endc

@@ -39,7 +39,7 @@ def scenarios():
     s2 = adcsim.conversion_end(t1, 321) + 2e-6
     t2 = adcsim.int_start(s2, RESET_LONG)
     out.append(Scenario("int_end", ipd=[(0, 50e-9), (t_deint - 2 * TCLK, 10e-6), (t_deint, 50e-9)], gain=GAIN,
-                        offset=OFFSET, start=pulses(T_START, s2), conversions=2, stop_after=s2,
+                        offset=OFFSET, start=pulses(T_START, s2), conversions=2, stop_after=t2,
                         t_end=adcsim.conversion_end(t2, n50) + 30 * TCLK))
     return out
 

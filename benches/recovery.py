@@ -9,7 +9,8 @@ Every transient runs at GAIN 32 and OFFSET 0 (raw counts) with the controller in
   burst_reset  10 uA ending inside RESET, while the photodiode is parked on VDUM, then 50 nA
   burst_settle 10 uA ending inside the settling window, the photodiode on SUM, then 50 nA
 A later code that differs from the clean one by more than 1 must carry OVF or UNF. Part faults runs clean,
-back2back, rst_n and burst_idle; part bursts runs clean and the three 10 uA bursts.
+back2back, rst_n and burst_idle; part bursts runs the three 10 uA bursts against clean_50, one 50 nA
+conversion after power-up.
 """
 
 import sys
@@ -23,7 +24,7 @@ from adcsim import RESET_LONG, RESET_SHORT, SETTLE, T_START, TCLK, Scenario, err
 GAIN, OFFSET = 32, 0
 WORKERS = 1            # one ngspice run at a time: signoff runs the benches and corners side by side
 PARTS = {"faults": ("clean", "back2back", "rst_n", "burst_idle"),
-         "bursts": ("clean", "burst_held", "burst_reset", "burst_settle")}
+         "bursts": ("clean_50", "burst_held", "burst_reset", "burst_settle")}
 SUM_PROBES = ["meas tran sum_max max v(xtop.sum)", "meas tran vdda_v find v(vdda) at=1u",
               "let sum_rise_mv = (sum_max - vdda_v)*1000", "print sum_rise_mv"]
 
@@ -44,8 +45,11 @@ def scenarios(part):
     s3 = adcsim.conversion_end(t2, n100) + idle
     t3 = adcsim.int_start(s3)
     out.append(Scenario("clean", ipd=[(0, 100e-9), (s3 - idle / 2, 50e-9)], gain=GAIN, offset=OFFSET,
-                        start=pulses(T_START, s2, s3), conversions=3, stop_after=s3,
+                        start=pulses(T_START, s2, s3), conversions=3, stop_after=t3,
                         t_end=adcsim.conversion_end(t3, n50) + 30 * TCLK))
+
+    # clean_50: the reference of the bursts, one 50 nA conversion after power-up
+    out.append(adcsim.single("clean_50", 50e-9, GAIN, OFFSET))
 
     # back2back: the first conversion times out at 320 clocks
     t1 = adcsim.first_int_start()
@@ -65,7 +69,7 @@ def scenarios(part):
     t3 = adcsim.int_start(s3)
     out.append(Scenario("rst_n", ipd=[(0, 220e-9), (t_rst, 100e-9)], gain=GAIN, offset=OFFSET,
                         rst_n=[(0, 0), (adcsim.RST_RELEASE, 1), (t_rst, 0), (t_rst + 2 * TCLK, 1)],
-                        start=pulses(T_START, s2, s3), conversions=2, stop_after=s3,
+                        start=pulses(T_START, s2, s3), conversions=2, stop_after=t3,
                         t_end=adcsim.conversion_end(t3, n100) + 30 * TCLK))
 
     # burst_idle: 1 uA for 30 us in IDLE, back to 50 nA 0.3 us before START
@@ -73,7 +77,7 @@ def scenarios(part):
     s2 = adcsim.conversion_end(t1, n50) + 32e-6
     t2 = adcsim.int_start(s2)
     out.append(Scenario("burst_idle", ipd=[(0, 50e-9), (s2 - 30.3e-6, 1e-6), (s2 - 0.3e-6, 50e-9)],
-                        gain=GAIN, offset=OFFSET, start=pulses(T_START, s2), conversions=2, stop_after=s2,
+                        gain=GAIN, offset=OFFSET, start=pulses(T_START, s2), conversions=2, stop_after=t2,
                         t_end=adcsim.conversion_end(t2, 321) + 4 * TCLK))
 
     # burst_held: two timed-out conversions at 10 uA, then 50 nA
@@ -92,7 +96,7 @@ def scenarios(part):
     t_reset2 = t2 - (RESET_SHORT + SETTLE) * TCLK
     for name, t_stop in (("burst_reset", t_reset2 + 4.3 * TCLK), ("burst_settle", t_reset2 + (RESET_SHORT + 4.3) * TCLK)):
         out.append(Scenario(name, ipd=[(0, 50e-9), (done1 + 2e-6, 10e-6), (t_stop, 50e-9)], gain=GAIN,
-                            offset=OFFSET, start=pulses(T_START, s2), conversions=2, stop_after=s2,
+                            offset=OFFSET, start=pulses(T_START, s2), conversions=2, stop_after=t2,
                             t_end=adcsim.conversion_end(t2, 321) + 4 * TCLK, probes=SUM_PROBES))
     return [s for s in out if s.name in PARTS[part]]
 
@@ -114,11 +118,11 @@ def main():
         codes = ", ".join(f"{r.code} (ovf {r.ovf} unf {r.unf})" for r in results)
         print(f"{name}: {codes}")
 
-    clean100, clean50 = out["clean"][0][1], out["clean"][0][2]
-    print(f"code_clean_100na = {clean100.code}")
-    print(f"code_clean_50na = {clean50.code}")
-    print(f"code_power_up_100na = {out['clean'][0][0].code}")
     if part == "faults":
+        clean100, clean50 = out["clean"][0][1], out["clean"][0][2]
+        print(f"code_clean_100na = {clean100.code}")
+        print(f"code_clean_50na = {clean50.code}")
+        print(f"code_power_up_100na = {out['clean'][0][0].code}")
         b2b = out["back2back"][0]
         rst = out["rst_n"][0]
         rows = {
@@ -130,6 +134,8 @@ def main():
         }
         print(f"ovf_300na = {b2b[0].ovf}")
     else:
+        clean50 = out["clean_50"][0][0]
+        print(f"code_clean_50na = {clean50.code}")
         rows = {
             "r10_held_burst_diff": error(out["burst_held"][0][2], clean50),
             "r10_reset_burst_diff": error(out["burst_reset"][0][1], clean50),

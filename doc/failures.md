@@ -526,11 +526,13 @@ Each failure met while building the design: what failed, its cause, its fix. New
 - **Failed:** range_ends read the comparator threshold of each of its 50 mismatch samples by a DC
   sweep of OUT on the whole analog top: 24 s a sample, 20 minutes of one core at tt, the longest job of
   the sign-off run.
-- **Cause:** near the trip every DC point needed gmin stepping. The sweep also read 2 to 4 mV below the
-  rising trip of a slow ramp (seeds 1 to 3), since each point restarts from gmin stepping and the trip
-  feedback makes the comparator bistable there.
+- **Cause:** near the trip every DC point needed gmin stepping, because the trip feedback makes the
+  comparator bistable there.
 - **Fix:** OUT rises at 1 mV/us through the threshold in a transient, the rising trip that
-  de-integration meets, with under 0.1 mV from the comparator's delay: 4.5 s a sample.
+  de-integration meets, with under 0.1 mV from the comparator's delay: 4.5 s a sample. The
+  comparator_offset deck had the same sweep (50 samples, 25 to 60 s each) and reads its trip the same
+  way now, 6 s a sample: at tt without mismatch 29.58 mV against the sweep's 29.65 mV, and 0.7 to 1.0 mV
+  below the sweep's value on seeds 1 to 3, so the spread over samples is the same.
 
 ## PMOS on VCM trips near 2 V (sup)
 - **Failed:** the first brown-out detector, a PMOS unit with its source on VDDA and its gate on VCM
