@@ -24,7 +24,7 @@ layout: deps
 	$(PYTHON) layout/clamp.py
 	$(PYTHON) layout/pdsw.py
 	$(PYTHON) layout/sup.py
-	$(SIGNOFF) extract signoff/core.toml $(DRAWN)
+	$(SIGNOFF) extract layout/extract.toml $(DRAWN)
 	$(PYTHON) layout/merge_parallel.py $(DRAWN)
 
 # The controller compiled for the plain decks that co-simulate it (power); command benches compile
