@@ -122,7 +122,7 @@ def read_table(path, specs):
         if entry["Row"] not in by_about:
             raise DatasheetError(f"{path}:{number}: no row of {CONFIG} reads '{entry['Row']}'; "
                                  "the configuration changed after the run")
-        if not re.fullmatch(r"at (most|least) " + NUMBER, entry["Limit"]):
+        if not re.fullmatch(r"at (most|least) " + NUMBER + r"(, at most " + NUMBER + ")?", entry["Limit"]):
             raise DatasheetError(f"{path}:{number}: cannot read the limit '{entry['Limit']}'")
         entry["name"] = by_about[entry["Row"]]
         rows.append(entry)
@@ -182,6 +182,9 @@ def corner_cell(spec, entries):
         value, _, text = max(entries)
     elif "min" in spec and "max" not in spec:
         value, _, text = min(entries)
+    elif "min" in spec and "max" in spec and all(detail.startswith("sample") for _, detail, _ in entries):
+        (low, _, low_text), (high, _, high_text) = min(entries), max(entries)
+        return f"{figure_text(low, low_text)} to {figure_text(high, high_text)} ({len(entries)} samples)"
     else:
         raise DatasheetError(f"row {spec['name']}: several values at one corner, and no single limit "
                              "that says which is the worst")
