@@ -178,7 +178,9 @@ controller.
        restarts the controller's hold and flags a conversion in INT, DEINT or DONE; RST_N clears the
        hold and RDY's synchroniser.
      - Project rows supply_stall_no_conversion, supply_stall_code, brownout_deint_code,
-       brownout_idle_code and brownout_level at every corner; ``make rtl-test`` hold and ready cases;
+       brownout_idle_code, sup_brownout_falling and _rising (1.53 to 1.57 V falling), sup_stall_rdy_low
+       and the reference's error at its first use after a brown-out, a stall and power-up (at most
+       0.11 %) at every corner; powerup_after_wakeup; ``make rtl-test`` hold and ready cases;
        rtl_model_failures.
    * - L1
      - The trim scaled the synchroniser latency with GAIN (up to 1.3 LSB).
