@@ -328,14 +328,13 @@ Layout pictures from `python3 layout/png.py CELL` on `make layout`.
 
 ## CI time
 
-The last clean-clone run of `.ci/run` (a path with capitals, empty HOME) took 23 min 20 s on 8 cores
-and 168 core-minutes of user and system time (9,842 s and 222 s), against 30 minutes and 200
-core-minutes. The adc configuration's rows took 1,270 s and its faults 66 s; the core configuration,
-beside it on two cores, 210 s for its rows. Both configurations gave their verdicts; the last step,
-the datasheet, then stopped on two rows that shared a text, which were renamed, and the datasheet was
-made from that run's results. A first run with the same rows, before the savings below, took
-52 min 26 s and 295 core-minutes (it also failed on a recovery transient that stopped one DONE early,
-since mended). The five longest benches, one corner each, on the loaded machine:
+The final clean-clone run of `.ci/run` (a path with capitals, empty HOME) exited 0 in 24 min 2 s on 8
+cores and 175 core-minutes of user and system time (10,246 s and 223 s), against 30 minutes and 200
+core-minutes; the datasheet it wrote equals the committed one. The adc configuration's rows took
+1,302 s and its faults 83 s; the core configuration, beside it on two cores, 192 s for its rows. The
+run before it (23 min 20 s, 168 core-minutes, the same verdicts and figures) stopped at the datasheet,
+on two rows that shared a text, since renamed. A first run with the same rows, before the savings
+below, took 52 min 26 s and 295 core-minutes. The five longest benches, one corner each, on the loaded machine:
 
 | Bench | Corner | Time (s) |
 |---|---|---|
