@@ -334,15 +334,16 @@ core-minutes; the datasheet it wrote equals the committed one. The adc configura
 1,302 s and its faults 83 s; the core configuration, beside it on two cores, 192 s for its rows. The
 run before it (23 min 20 s, 168 core-minutes, the same verdicts and figures) stopped at the datasheet,
 on two rows that shared a text, since renamed. A first run with the same rows, before the savings
-below, took 52 min 26 s and 295 core-minutes. The five longest benches, one corner each, on the loaded machine:
+below, took 52 min 26 s and 295 core-minutes. The five longest benches of the final run, one corner each,
+on the loaded machine:
 
 | Bench | Corner | Time (s) |
 |---|---|---|
-| conversion (trim, 50/100/150/220 nA, eight fractional inputs) | tt | 405 |
-| range_ends (50 thresholds, five conversions) | tt | 350 |
-| model_agreement (block benches, trim, eight conversions) | tt | 303 |
-| overrange (eleven transients) | ss_cold | 293 |
-| flow (the controller through OpenROAD) | | 290 |
+| conversion (trim, 50/100/150/220 nA, eight fractional inputs) | tt | 377 |
+| range_ends (50 thresholds, five conversions) | tt | 362 |
+| overrange (eleven transients) | ss_cold | 354 |
+| powerup (seven transients from 0 V and settled) | ff_hot | 349 |
+| overrange | tt | 347 |
 
 Where the time went down, with no row dropped or weakened:
 
